@@ -1,0 +1,50 @@
+# Peltrim: a trimmed 0.600 V current-mode bandgap reference on SKY130.
+#   make build     d_cosim libraries of the trim logic and the offset search instrument (build/cosim)
+#   make trim      the main job: the whole circuit powers up and trims itself at typical; prints the
+#                  code, the untrimmed and the trimmed VREF
+#   make test      pytest (product tests), then `signoff run` on each configuration in signoff/
+#   make tables    regenerate the gm/ID tables (tables/gmid_*.csv) and the StrongARM delay table
+#   make bench B=name [C=tt]   one bench at one corner, no mismatch (while designing)
+#   make tc-ends   TC with the code forced to 0 and 63 at ff_hot and at ff, 1.62 V, 125 C (R8; long)
+include mk/build.mk
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(sort $(wildcard signoff/*.toml))
+LIMITS  := $(wildcard signoff/*.limits.toml)
+RUNCONFIGS := $(filter-out $(LIMITS),$(CONFIGS))
+B ?= trim
+C ?= tt
+
+.DEFAULT_GOAL := build
+.PHONY: trim test pytest signoff tables bench tc-ends
+
+trim: build
+	$(SIGNOFF) sim signoff/peltrim.toml trim --corner tt --samples 0 | tee build/trim_tt.txt
+	@log=build/signoff/peltrim.sim.trim/spec/trim/tt_temp_27/run.log; \
+	  test -f $$log || { echo "make trim: no run log $$log" >&2; exit 1; }; \
+	  echo "---- Peltrim trim at typical (tt, 27 C, schematic), from $$log"; \
+	  grep -E '^(code|vref_untrimmed_pct|vref_v|vref_err_pct|trim_done|cmp_en_after) = ' $$log; \
+	  grep -qE '^vref_err_pct = ' $$log || { echo "make trim: no trimmed VREF in the log" >&2; exit 1; }
+
+pytest: build
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@test -n "$(RUNCONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
+	@for c in $(RUNCONFIGS); do \
+	  echo "==== signoff run $$c"; \
+	  $(SIGNOFF) run $$c > build/signoff_$$(basename $$c .toml).txt 2>&1; rc=$$?; \
+	  cat build/signoff_$$(basename $$c .toml).txt; \
+	  tail -n 1 build/signoff_$$(basename $$c .toml).txt | grep -qE '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	  test $$rc -eq 0 || exit $$rc; \
+	done
+
+test: pytest signoff
+
+tables:
+	$(PYTHON) tools/gmid.py
+	$(PYTHON) tools/sa_delay.py
+
+bench: build
+	$(SIGNOFF) sim signoff/peltrim.toml $(B) --corner $(C) --samples 0

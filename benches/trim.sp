@@ -1,0 +1,92 @@
+Peltrim trim: power up, trim at 27 C through the comparator and trim logic, then hold the code over temperature
+* Hand-written deck. The whole circuit (cells/peltrim.spice) with the trim logic in d_cosim.
+* Phase 1, at the corner's process and 27 C: VDD ramps 0 -> 1.80 V in 10 us; rst_n releases at 40 us;
+* start rises at 60 us; the logic searches 8 clocks (50 kHz) with VTST = 0.6008 V (0.600 V + 1/2 LSB,
+* architecture, Trim sequence), ends with the comparator off and the code held; VDD then moves to the
+* corner's {vdd} (from 260 us); VREF is read at 320 us.
+*   vref_err_pct        |VREF - 0.600| / 0.600, in %
+*   code                the trim code found
+*   vref_untrimmed_pct  (VREF(31.5) - 0.600) / 0.600 in %, from VREF at code 32 (the search's first
+*                       trial, read as the first strobe rises) scaled by (R_base + 31.5 Ru)/(R_base + 32 Ru)
+* Phase 2, same mismatch draw (alterparam, reset): the code is fused (otp = code, no start), VDD
+* ramps straight to {vdd}, and VREF is read after 80 us at eight temperatures, -40 to 125 C:
+*   tc_ppm              box method, (max - min) / (VREF(27 C) * 165 K)
+.param otp5=0 otp4=0 otp3=0 otp2=0 otp1=0 otp0=0
+.param start_on=1 t_sw=260u vtst=0.6008
+.include $ROOT/cells/peltrim.spice
+.include $ROOT/benches/include/logic_io.spice
+.include $ROOT/benches/include/vref_load.spice
+.include $ROOT/benches/include/tester_pin.spice
+
+vsup vdd 0 pwl(0 0 10u 1.8 {t_sw} 1.8 {t_sw + 10u} {vdd})
+xdut vdd 0 vref vtst trim5 trim4 trim3 trim2 trim1 trim0 cmp_en cmp_clk cmp_out peltrim
+* chip clock and power-on reset, 0/1 V logic levels with 100 ns edges into the logic's bridges
+vclk aclk 0 pulse(0 1 10u 100n 100n 9.9u 20u)
+vrst arst 0 pwl(0 0 40u 0 40.1u 1)
+vstart astart 0 pwl(0 0 60u 0 60.1u {start_on})
+votp5 aotp5 0 dc {otp5}
+votp4 aotp4 0 dc {otp4}
+votp3 aotp3 0 dc {otp3}
+votp2 aotp2 0 dc {otp2}
+votp1 aotp1 0 dc {otp1}
+votp0 aotp0 0 dc {otp0}
+
+.control
+set num_threads=1
+save vref cmp_clk trim5 trim4 trim3 trim2 trim1 trim0 done cmp_en
+tran 50n 320u uic
+meas tran vref_32 find v(vref) when v(cmp_clk)=0.9 rise=1 td=60u
+meas tran vref_fin find v(vref) at=319u
+meas tran b5 find v(trim5) at=319u
+meas tran b4 find v(trim4) at=319u
+meas tran b3 find v(trim3) at=319u
+meas tran b2 find v(trim2) at=319u
+meas tran b1 find v(trim1) at=319u
+meas tran b0 find v(trim0) at=319u
+meas tran dn find v(done) at=319u
+meas tran en find v(cmp_en) at=319u
+let c5 = b5 gt 0.8
+let c4 = b4 gt 0.8
+let c3 = b3 gt 0.8
+let c2 = b2 gt 0.8
+let c1 = b1 gt 0.8
+let c0 = b0 gt 0.8
+let code = 32*c5 + 16*c4 + 8*c3 + 4*c2 + 2*c1 + c0
+let vref_err_pct = 100*abs(vref_fin - 0.6)/0.6
+let vref_untrimmed_pct = 100*(vref_32*393.7/394.2 - 0.6)/0.6
+echo "trim_done = $&dn"
+echo "cmp_en_after = $&en"
+echo "code = $&code"
+echo "vref_v = $&vref_fin"
+echo "vref_err_pct = $&vref_err_pct"
+echo "vref_untrimmed_pct = $&vref_untrimmed_pct"
+* ---- phase 2: the code fused, same draw, over temperature
+alterparam otp5 = $&c5
+alterparam otp4 = $&c4
+alterparam otp3 = $&c3
+alterparam otp2 = $&c2
+alterparam otp1 = $&c1
+alterparam otp0 = $&c0
+alterparam start_on = 0
+alterparam t_sw = 12u
+reset
+setplot const
+let vmx = -10
+let vmn = 10
+let v27 = 0
+foreach tk -40 -15 10 27 50 75 100 125
+  option temp = $tk
+  tran 50n 80u uic
+  meas tran vk find v(vref) at=79u
+  let const.vmx = 0.5*(const.vmx + vk + abs(const.vmx - vk))
+  let const.vmn = 0.5*(const.vmn + vk - abs(const.vmn - vk))
+  if $tk = 27
+    let const.v27 = vk
+  end
+  echo "vref_tc = $&vk at $tk C"
+end
+setplot const
+let tc_ppm = 1e6*(vmx - vmn)/(v27*165)
+echo "tc_ppm = $&tc_ppm"
+.endc
+.end

@@ -1,0 +1,196 @@
+* pt_cmp: trim comparator of Peltrim (hand-written)
+* Ports: VDD VSS VPG INP INN CLK EN OUT
+*   VPG  the core's mirror gate; biases the preamplifier's tail, never switched
+*   INP  VREF (5 pF gate load, ~150 kohm trim-string source); INN the tester's pin VTST
+*   CLK  high: the StrongARM evaluates; low: it resets and the SR latch holds
+*   EN   low: no static current anywhere, OUT low
+*   OUT  1 when INP > INN, decided while CLK is high, held until the next decision
+*
+* Signal path: pfet_01v8_lvt preamplifier (gain >= 10) with res_high_po loads to VSS
+* -> NMOS StrongARM -> inverter pair -> NAND SR latch -> OUT buffer gated by EN.
+* Offset budget (architecture, Budgets: Comparator): pair <= 1.0 mV, loads <= 0.6 mV,
+* latch / preamp gain <= 0.8 mV, sigma <= 1.5 mV in all.
+*
+* gm/ID and VSG below are from a hand sweep (no gm/ID table yet): pfet_01v8_lvt, DC sweep
+* of VSG at VSD = 0.5 V, bulk on source, read at the stated current, at the corners
+* tt / ss_cold / ff_hot (written in that order). Circuit figures marked "dev bench" are from
+* signoff sim build/dev/cmp.toml cmp_dev --corner tt,ss_cold,ff_hot (VPG from a stand-in
+* for the core: a diode-connected mirror unit on res_high_po, 4.1 uA at nominal R).
+* Measured there: preamp gain 11.4 / 12.2 / 10.0, output common mode 0.677 / 0.657 /
+* 0.689 V, decision at 0.3 mV 3.4 / 5.6 / 2.7 ns, kickback onto INP (150 kohm, 5 pF)
+* 0.004 / 0.003 / 0.009 mV, EN-low current 0.07 / 0.05 / 4.6 nA.
+
+.subckt pt_cmp VDD VSS VPG INP INN CLK EN OUT
+
+*------------------------------------------------------------------ enable
+* Logic: minimum sizes, pMOS pfet_01v8_hvt (as the kit's standard cells). With EN low the
+* block's current is the logic's leakage: with pfet_01v8 pull-ups it was 1.04 uA at ff_hot
+* (~110 nA/um of off pMOS; hand .op with EN low), against the 0.1 uA target; with hvt
+* pull-ups 4.5 nA.
+* ENB = not EN: drives the tail's series switch.
+XMEP ENB EN VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMEN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+*------------------------------------------------------------------ preamplifier
+* Series enable switch in the tail's source: EN never touches VPG. W=16 L=0.5 pfet_01v8:
+* drops ~2 mV at 4 uA (W=4 dropped 9 mV and cost the tail 9% of its current, tt hand run);
+* off, it leaks pA (ff_hot hand .op with EN low).
+* Switching the tail's source moves TS by ~0.5 V and the tail's gate charge with it:
+* VPG of the stand-in (~30 kohm) jumps 55 mV at EN rising and 38 mV at EN falling (dev
+* bench, tt; 84 / 50 mV at ff_hot). The core's loop must absorb this two clocks before
+* the first decision and after the last.
+XMSW TS ENB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Tail: the core's mirror unit, gate on VPG: ~4.1 uA (architecture, Budgets: Core).
+* One unit: 2.05 uA a side keeps the pair in weak inversion (higher gm/ID, hence gain)
+* and adds the least gate load to the core's loop node. VSG 0.67 / 0.84 / 0.45 V at
+* 4.1 uA (hand sweep). At ss_cold 1.62 V it keeps 0.31 V across itself (TAIL at 1.305 V,
+* dev bench). The tail carries 4.0 / 3.6 / 4.4 uA (dev bench, block current with EN high).
+XMT TAIL VPG TS VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* Input pair: four units a side (separate instances for a common-centroid ABBA row),
+* each W=35 L=2, i.e. W=140 L=2 a side: WL = 280 um^2 gives sigma(dVth) =
+* 10.89 mV um * sqrt(2/280) = 0.92 mV (kit matching constant), inside the 1.0 mV line.
+* L=2 rather than longer for gm/ID: at 2.05 uA a side W/L = 70 gives gm/ID ~18 / 21 / 16
+* (hand sweep, W=120 L=2), against 11 / 13 / 9 at W=30 L=8, same area.
+* Bulk on VDD (one n-well with the tail): the body effect raises the pair's source, which
+* keeps the pair saturated at ff_hot, where its VSG is only ~0.15 V. With the bulk on TAIL
+* the source sat at 0.75 V under a 0.68 V output common mode (gain lost, wrong decisions,
+* ff_hot hand run of the dev bench); with the bulk on VDD it sits at 0.97 V (hand .op of
+* one half at 2.05 uA, gate 0.6 V, drain 0.65 V: source 1.16 / 1.31 / 0.97 V, gm/ID
+* 19 / 21 / 17), leaving the tail ~0.3 V at ss_cold 1.62 V.
+XMPA1 OA INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=35 L=2 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XMPA2 OA INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=35 L=2 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XMPA3 OA INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=35 L=2 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XMPA4 OA INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=35 L=2 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XMPB1 OB INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=35 L=2 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XMPB2 OB INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=35 L=2 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XMPB3 OB INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=35 L=2 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XMPB4 OB INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=35 L=2 ad=10.15 as=10.15 pd=70.58 ps=70.58
+
+* Loads: res_high_po like the core's resistors, so the output common mode
+* I_tail/2 * R_L ~ 0.65 V tracks the resistor corner (the core's current goes as 1/R).
+* R_L ~ 340 kohm a side from four series units W=0.69 L=180 each (~85 kohm, head ~0.5%),
+* sized for 0.65 to 0.7 V at the ~4 uA that the tail gives through the enable switch
+* (measured 0.677 / 0.657 / 0.689 V, dev bench).
+* Body WL = 124 um^2 a unit: sigma(dR/R) of the two sides 2.06% * sqrt(2/(4*124)) = 0.13%,
+* i.e. 0.13% / gm/ID(18) = 0.07 mV at the input.
+* Gain A = gm/ID * V_RL ~ 18 * 0.65 ~ 12 at tt (measured 11.4 / 12.2 / 10.0, dev bench).
+XRA1 OA RA1 VSS sky130_fd_pr__res_high_po_0p69 L=180
+XRA2 RA1 RA2 VSS sky130_fd_pr__res_high_po_0p69 L=180
+XRA3 RA2 RA3 VSS sky130_fd_pr__res_high_po_0p69 L=180
+XRA4 RA3 VSS VSS sky130_fd_pr__res_high_po_0p69 L=180
+XRB1 OB RB1 VSS sky130_fd_pr__res_high_po_0p69 L=180
+XRB2 RB1 RB2 VSS sky130_fd_pr__res_high_po_0p69 L=180
+XRB3 RB2 RB3 VSS sky130_fd_pr__res_high_po_0p69 L=180
+XRB4 RB3 VSS VSS sky130_fd_pr__res_high_po_0p69 L=180
+
+* Kickback filter: 1 pF MIM from each preamp output to VSS (W=L=22.4, 2 fF/um^2). The
+* StrongARM's input pair dumps charge on OA and OB at each clock edge, and the pair's Cgd
+* carries the jump onto INP through 150 kohm / 5 pF. Kickback onto INP (dev bench, tt):
+* 0.62 mV with a fast latch tail and no capacitors in the first cut; 0.04 mV without these
+* capacitors in the final circuit, 0.004 mV with them (target 0.2 mV). Settling cost:
+* R_L * 1 pF ~ 0.34 us against the 10 us half period; they also limit the preamp's noise
+* bandwidth to ~0.7 MHz (pi/2 times their 0.45 MHz pole).
+XCA OA VSS sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
+XCB OB VSS sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
+
+*------------------------------------------------------------------ clock gating
+* CLKI = CLK and EN: with EN low the StrongARM stays in reset (no evaluation, no current).
+XMC1 CLKN CLK VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMC2 CLKN EN VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMC3 CLKN CLK NC1 VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMC4 NC1 EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+* CLKI driver: loads are the latch tail and four reset switches (~15 fF)
+XMC5 CLKI CLKN VDD VDD sky130_fd_pr__pfet_01v8_hvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC6 CLKI CLKN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+*------------------------------------------------------------------ StrongARM latch
+* INP > INN -> OA < OB -> XB falls first -> SB low, SA high.
+* Tail switch W=0.42 L=1: a current-limiting tail. It lengthens the integration phase
+* (more integration gain, so the cross-coupled pairs' offset counts less) and keeps the
+* decision resolvable by ngspice's trapezoidal rule: with W=2 L=0.15 the latch decided in
+* 0.4 ns and trap runs with 1 to 20 ns maximum steps gave wrong decisions at +-0.3 mV
+* (gear was right); with L=1 trap and gear agree (tt hand runs, +-0.3 mV alternating).
+* Decision, CLK to the latch output: 2.8 / 4.2 / 2.3 ns at 0.3 mV on INP, 1.1 / 1.3 / 1.1 ns
+* at 30 mV (strongarm_delay table, tools/sa_delay.py); CLK to OUT adds ~0.6 / 1.5 / 0.4 ns.
+* Benches that resolve the threshold need reltol=1e-4: at 1e-3 decisions at +-0.1 mV came
+* out at random (tt hand runs).
+XML0 P CLKI VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Input pair nfet_01v8_lvt W=5 L=0.5: sigma(dVth) = 5.456 mV um * sqrt(2/2.5) = 4.9 mV,
+* over the preamp gain (>= 10) <= 0.5 mV, inside the 0.8 mV line with the cross-coupled
+* pair's share. lvt, not nfet_01v8: at ss_cold with the gate at 0.65 V a W=4 L=0.5
+* nfet_01v8 carries 0.9 uA and the lvt 10 uA (hand sweep "nfet at VGS = 0.65 V, VDS = 0.9 V"),
+* so the decision stays fast at the low end of the preamp's common mode (CLK to latch
+* output 4.2 ns at 0.3 mV at ss_cold, strongarm_delay table, against the 200 ns budget).
+XML1 XA OA P VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XML2 XB OB P VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Cross-coupled pair: L=0.3 for matching at small area; their offset enters reduced
+* by the input pair's integration gain.
+XML3 SA SB XA VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML4 SB SA XB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML5 SA SB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML6 SB SA VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Reset switches to VDD while CLKI is low: minimum size, a node each
+XML7 SA CLKI VDD VDD sky130_fd_pr__pfet_01v8 W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XML8 SB CLKI VDD VDD sky130_fd_pr__pfet_01v8 W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XML9 XA CLKI VDD VDD sky130_fd_pr__pfet_01v8 W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XML10 XB CLKI VDD VDD sky130_fd_pr__pfet_01v8 W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+
+*------------------------------------------------------------------ SR latch
+* Each StrongARM output drives one identical inverter (both outputs low in reset), so
+* SA and SB see equal loads whatever the SR latch holds. Driving the NAND inputs directly
+* gave SA and SB loads that changed with the stored state: the latch followed its last
+* decision against 11 mV at its input (tt hand run of the dev bench).
+XMI1 DA SA VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMI2 DA SA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI3 DB SB VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMI4 DB SB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Second inverters restore active-low set/reset for the NAND latch: SETN = SB, RSTN = SA.
+XMI5 SETN DB VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMI6 SETN DB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI7 RSTN DA VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMI8 RSTN DA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* NAND SR latch: Q = NAND(SETN, QB), QB = NAND(RSTN, Q, EN). SETN low sets Q; both high
+* (reset) hold. EN low forces QB high and so Q low: a defined state at power-up and with
+* the block off (the symmetric operating point was metastable, drawing 22 uA of crowbar
+* current with EN low in the tt hand run).
+XMS1 Q SETN VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMS2 Q QB VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMS3 Q SETN NS1 VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMS4 NS1 QB VSS VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMS5 QB RSTN VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMS6 QB Q VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMS7 QB EN VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMS8 QB RSTN NS2 VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMS9 NS2 Q NS3 VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMS10 NS3 EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+
+*------------------------------------------------------------------ output buffer
+* OUT = Q and EN: NAND then an inverter sized to drive a logic input and wiring (~20 fF)
+XMO1 QN Q VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMO2 QN EN VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMO3 QN Q NO1 VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMO4 NO1 EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMO5 OUT QN VDD VDD sky130_fd_pr__pfet_01v8_hvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMO6 OUT QN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+*------------------------------------------------------------------ wiring
+* estimated wire load: inputs routed across the pair's common-centroid row
+CWINP INP VSS 10f
+* estimated wire load
+CWINN INN VSS 10f
+* estimated wire load: tail node across the pair row
+CWTAIL TAIL VSS 8f
+* estimated wire load: preamp outputs from the pair over the load resistors to the latch
+CWOA OA VSS 8f
+* estimated wire load
+CWOB OB VSS 8f
+* estimated wire load: StrongARM outputs to the SR latch
+CWSA SA VSS 2f
+* estimated wire load
+CWSB SB VSS 2f
+* estimated wire load: internal clock to the latch tail and reset switches
+CWCLKI CLKI VSS 4f
+* estimated wire load: VPG from the core to the tail gate
+CWVPG VPG VSS 5f
+.ends pt_cmp

@@ -1,0 +1,59 @@
+* pt_start: start-up of Peltrim's core.
+* Hand-written. Ports: VDD VSS VPG VB QE.
+* It pulls VPG down until the PTAT voltage across R1 (VB - QE: ~54 mV running at 27 C, ~0 in the
+* zero-current and half-current false states) passes a threshold that is itself PTAT:
+* a PMOS pair in weak inversion with a 3:2 width ratio balances at
+*   dV = n VT ln 1.5 ~ 0.6 VT,
+* ~37% of VT ln 8 at every temperature (20 mV at 27 C, 17 mV at -40 C against 42 mV running).
+* Its tail and load are always-on long PMOS, so it works from zero current; running, it draws
+* ~0.3 uA at 27 C and its pull-down is off.
+.subckt pt_start VDD VSS VPG VB QE
+
+* ---- tail: two pfet_01v8 W=0.42 L=20 in series (the model's longest L), gates at VSS: ~0.2 uA at
+* 1.8 V, always on, so the detector works from zero core current. Three in series starved the
+* tail at ss, -40 C, 1.62 V, where TS sits at QE + 0.55 V = 1.33 V (design notes).
+XMT1 TM1 VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMT2 TS VSS TM1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ---- pair: pfet_01v8_lvt W=10 L=1 units at ~0.05 uA each, deep weak inversion (gm/ID ~ 25 /V,
+* tables/gmid_pfet_01v8_lvt.csv, L=1). PA (gate VB) is three units, PB (gate QE) two: the pair
+* balances at dV = n VT ln(3/2) ~ 0.6 VT with this slope factor (n ~ 1.5): 20 mV at 27 C, 17 mV at
+* ss, -40 C (hand run, DC sweep of VB - QE), against VT ln 8 = 54 and 42 mV running. A 2:1 ratio
+* tripped at 30 mV at ss, -40 C, too close to the running 42 mV (design notes). Offset sigma
+* ~1.5 mV (WL = 10 um^2 a unit): the release lies > 10 sigma from both states.
+* The pair's n-well is tied to its sources (TS): with the well on VDD the body effect pushed the
+* pair into leakage at ff, 125 C and the zero state read as running (design notes).
+XPA1 DA VB TS TS sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPA2 DA VB TS TS sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPA3 DA VB TS TS sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPB1 D QE TS TS sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPB2 D QE TS TS sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* ---- NMOS mirror load (diode on the PA side): nfet_01v8_lvt W=4 L=1, weak inversion: its VGS (~0.3 V)
+* stays below the pair's VSG when VB and QE sit at 0 V in the zero state; nfet_01v8 W=1 L=4 (VGS
+* 0.55 V at ff, 125 C) left the pair in triode there and the zero state read as running (design notes)
+XNA DA DA VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNB D DA VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* D high: PTAT present, released. D low: pull VPG down.
+* ---- gain stage D -> S: an nfet_01v8_lvt (W=1 L=1) against a weak always-on load (three pfet_01v8
+* W=0.42 L=20 in series, ~0.1 uA). D swings from ~0 to ~TS (0.75 V at ff, 125 C, 1.4 V at ss, -40 C),
+* which turns the NMOS fully on or off at every corner; a CMOS inverter on VDD did not turn off
+* when D topped out 1.2 V below VDD and left the pull-down half on, and a plain nfet_01v8 here did
+* not pull S down from D = 0.54 V at ff, 125 C (design notes).
+XNI S D VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPL1 SL1 VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPL2 SL2 VSS SL1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPL3 S VSS SL2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ---- pull-down: nfet_01v8 W=1 L=1, tens of uA with S at VDD, enough to override the amplifier's
+* 2 uA second-stage bias and pull VPG (and the mirror) into conduction.
+XMPD VPG S VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ---- VB sink: nfet_01v8 W=0.42 L=20, ~1 uA out of VB while S is high. In the half-current false
+* state (PNPs nearly off, VA = VB set by the R2 pair, ~0.78 V at -40 C) the amplifier's input sees
+* no real difference, its offset decides, and its second stage (tens of uA) outpulls the VPG
+* pull-down; sinking from VB makes VB < VA, a real signal that turns the amplifier itself toward
+* more current (design notes). It also gives the release some hysteresis: VB - QE must pass the
+* threshold with the sink still on.
+XMSB VB S VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ---- estimated wire loads
+CWD D VSS 5f     $ estimated wire load: detector output to the inverter
+CWS S VSS 5f     $ estimated wire load: inverter output to the pull-down gate
+.ends pt_start
