@@ -5,6 +5,7 @@
 #   make test      pytest (product tests), then `signoff run` on each configuration in signoff/
 #   make tables    regenerate the gm/ID tables (tables/gmid_*.csv) and the StrongARM delay table
 #   make bench B=name [C=tt]   one bench at one corner, no mismatch (while designing)
+#   make r1        the trim search with VTST moved to need codes below 16 and above 48 (R1), tt
 #   make tc-ends   TC with the code forced to 0 and 63 at ff_hot and at ff, 1.62 V, 125 C (R8; long)
 include mk/build.mk
 
@@ -17,7 +18,7 @@ B ?= trim
 C ?= tt
 
 .DEFAULT_GOAL := build
-.PHONY: trim test pytest signoff tables bench tc-ends
+.PHONY: trim test pytest signoff tables bench tc-ends r1
 
 trim: build
 	$(SIGNOFF) sim signoff/peltrim.toml trim --corner tt --samples 0 | tee build/trim_tt.txt
@@ -48,3 +49,6 @@ tables:
 
 bench: build
 	$(SIGNOFF) sim signoff/peltrim.toml $(B) --corner $(C) --samples 0
+
+r1: build
+	$(SIGNOFF) sim signoff/peltrim.toml trim_r1 --corner tt --samples 0

@@ -53,6 +53,11 @@ xbclk at0 0 0 vdd vdd cmp_clk sky130_fd_sc_hd__buf_2
 * the logic input on CMP_OUT and its wire
 cout cmp_out 0 10f
 
+* the running state, roughly (VA = VB ~ VBE, QE ~ VBE - 55 mV, VPG ~ VDD - 0.6 V, pull-down off):
+* only a start for the operating-point search, which the deck then checks
+.nodeset v(va)=0.7 v(vb)=0.7 v(qe)=0.645 v(vpgl)={vdd-0.6} v(vpga)={vdd-0.6}
++ v(top)=0.65 v(vref)=0.6 v(xstart.s)=0
+
 .control
 set num_threads=1
 foreach en 0 1
@@ -67,8 +72,8 @@ foreach en 0 1
   op
   let vptat = v(vb) - v(qe)
   let vgate = v(vdd) - v(vpgl)
-  echo "loop_op: va $&v(va) vb $&v(vb) vptat $&vptat vsg_mirror $&vgate vref $&v(vref) en $&v(cmp_en)"
-  let run_ok = (v(va) gt 0.4) & (v(va) lt 0.95) & (vptat gt 0.03) & (v(vref) gt 0.5) & (v(vref) lt 0.7)
+  echo "loop_op: va $&v(va) vb $&v(vb) vptat $&vptat vsg_mirror $&vgate vref $&v(vref) pd_gate $&v(xstart.s) en $&v(cmp_en)"
+  let run_ok = (v(va) gt 0.4) & (v(va) lt 0.95) & (vptat gt 0.03) & (v(vref) gt 0.5) & (v(vref) lt 0.7) & (v(xstart.s) lt 0.2)
   if run_ok = 0
     echo "loop: ERROR the operating point is not the running state; no figure"
   else
@@ -92,31 +97,40 @@ foreach en 0 1
     let ph_dc = tph[0]
     let db_end = tdb[npt - 1]
     echo "loop: T at 0.1 Hz: $&dc_gain_db dB, $&ph_dc deg"
-    * sentinels: a failed measure keeps the old value
-    let ugf_hz = -1
-    let ph_u = 1000
-    let f180 = -1
-    let g180 = 1000
-    meas ac ugf_hz when tdb=0 fall=1
-    meas ac ph_u find tph when tdb=0 fall=1
-    meas ac f180 when tph=-180 fall=1
-    meas ac g180 find tdb when tph=-180 fall=1
+    * a measure runs only where its crossing exists (T starts above 0 dB at ~0 deg, so a minimum
+    * below 0 dB or -180 deg means a falling crossing); -1 marks no crossing. The m_ names are
+    * the measures' own printouts, not figures.
+    let db_min = vecmin(tdb)
+    let ph_min = vecmin(tph)
+    let m_ugf = -1
+    let m_phu = 0
+    let m_f180 = -1
+    let m_g180 = 0
+    if (dc_gain_db gt 0) & (db_min lt 0)
+      meas ac m_ugf when tdb=0 fall=1
+      meas ac m_phu find tph when tdb=0 fall=1
+    end
+    if (abs(ph_dc) lt 20) & (ph_min lt -180)
+      meas ac m_f180 when tph=-180 fall=1
+      meas ac m_g180 find tdb when tph=-180 fall=1
+    end
     if abs(ph_dc) gt 20
       echo "loop: ERROR the phase of T at 0.1 Hz is not ~0 deg (sign convention or break wrong); no figure"
     else
       if dc_gain_db lt 0
         echo "loop: ERROR the loop gain is below 0 dB at 0.1 Hz; no figure"
       else
-        if ugf_hz lt 0
+        if m_ugf lt 0
           echo "loop: ERROR the loop gain never crosses 0 dB inside the sweep; no figure"
         else
-          let pm_deg = 180 + ph_u
+          let ugf_hz = m_ugf
+          let pm_deg = 180 + m_phu
           echo "dc_gain_db = $&dc_gain_db"
           echo "ugf_hz = $&ugf_hz"
           echo "pm_deg = $&pm_deg"
-          if f180 gt 0
-            let gm_db = -g180
-            echo "loop: phase crosses -180 deg at $&f180 Hz"
+          if m_f180 gt 0
+            let gm_db = -m_g180
+            echo "loop: phase crosses -180 deg at $&m_f180 Hz"
             echo "gm_db = $&gm_db"
           else
             echo "loop: the phase of T does not reach -180 deg up to 1 GHz; |T| there is $&db_end dB"

@@ -11,14 +11,23 @@
 * Offset budget (architecture, Budgets: Comparator): pair <= 1.0 mV, loads <= 0.6 mV,
 * latch / preamp gain <= 0.8 mV, sigma <= 1.5 mV in all.
 *
-* gm/ID and VSG below are from a hand sweep (no gm/ID table yet): pfet_01v8_lvt, DC sweep
-* of VSG at VSD = 0.5 V, bulk on source, read at the stated current, at the corners
-* tt / ss_cold / ff_hot (written in that order). Circuit figures marked "dev bench" are from
-* signoff sim build/dev/cmp.toml cmp_dev --corner tt,ss_cold,ff_hot (VPG from a stand-in
-* for the core: a diode-connected mirror unit on res_high_po, 4.1 uA at nominal R).
+* gm/ID and VSG below are from a hand sweep made before the gm/ID tables existed:
+* pfet_01v8_lvt, DC sweep of VSG at VSD = 0.5 V, bulk on source, read at the stated
+* current, at the corners tt / ss_cold / ff_hot (written in that order). The gm/ID table
+* for pfet_01v8_lvt (tools/gmid.py, |VDS| = 0.6 V) agrees: at L=2 and ID/W = 14.6 nA/um
+* (the pair) gm/ID 18.1 / 20.7 / 15.7; at L=4 and 256 nA/um (the tail) VSG 0.666 / 0.838 /
+* 0.448 V. Circuit figures marked "dev bench" are from
+* the dev bench benches/dev/cmp_dev.sp run by signoff sim at tt, ss_cold and ff_hot (VPG
+* from a stand-in for the core: a diode-connected mirror unit on res_high_po, 4.1 uA at
+* nominal R).
 * Measured there: preamp gain 11.4 / 12.2 / 10.0, output common mode 0.677 / 0.657 /
 * 0.689 V, decision at 0.3 mV 3.4 / 5.6 / 2.7 ns, kickback onto INP (150 kohm, 5 pF)
 * 0.004 / 0.003 / 0.009 mV, EN-low current 0.07 / 0.05 / 4.6 nA.
+* Offset by a slow ramp (dev bench benches/dev/cmp_os_dev.sp, signoff sim --samples, same
+* stand-in):
+* sigma 0.94 mV at tt (30 samples, mean -0.18 mV), 1.13 / 1.19 mV at ss_cold / ff_hot
+* (10 samples, means -0.40 / -0.39 mV; the same 10 draws give 1.16 mV at tt); without
+* mismatch +0.04 / +0.04 / -0.07 mV (+-0.05 mV resolution). Design target 1.5 mV.
 
 .subckt pt_cmp VDD VSS VPG INP INN CLK EN OUT
 

@@ -6,9 +6,10 @@
 * The error amplifier (pt_amp) holds VA = VB through VPG, so each branch carries
 *   I = VT ln(8) / R1 + VBE1 / R2.
 * Sizes (architecture, Budgets: Core, resistors and current):
-*   R1 = 1 unit, R2 = 10 units of res_high_po_1p41 L=128 (~30 kohm, head share 0.7%):
+*   R1 = 1 unit, R2 = 10 units of res_high_po_1p41 L=130.4 (~30 kohm, head share 0.7%):
 *   R2/R1 = 10 nulls the slope of VREF from the kit's VBE(T) (-1.8 mV/K against
-*   VT ln 8 / T = 0.179 mV/K); branch current ~4.1 uA at 27 C.
+*   VT ln 8 / T = 0.179 mV/K); branch current ~4.1 uA at 27 C. L=130.4 rather than 128 centres
+*   VREF(31.5) on 0.600 V at tt (trim bench, tt, schematic: +1.85% untrimmed with L=128).
 .subckt pt_core VDD VSS VPG VA VB QE TOP
 
 * ---- cascoded PMOS mirror on VPG (pfet_01v8_lvt)
@@ -50,28 +51,28 @@ XQ2g VSS VSS QE sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2h VSS VSS QE sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * ---- R1: one unit, VB to QE (PTAT: VT ln 8 ~ 54 mV at 27 C)
-XR1 VB QE VSS sky130_fd_pr__res_high_po_1p41 L=128
+XR1 VB QE VSS sky130_fd_pr__res_high_po_1p41 L=130.4
 * ---- R2a (VA to VSS) and R2b (VB to VSS): ten units each, interleaved with R1 in layout
-XR2a1 VA  A1 VSS sky130_fd_pr__res_high_po_1p41 L=128
-XR2a2 A1  A2 VSS sky130_fd_pr__res_high_po_1p41 L=128
-XR2a3 A2  A3 VSS sky130_fd_pr__res_high_po_1p41 L=128
-XR2a4 A3  A4 VSS sky130_fd_pr__res_high_po_1p41 L=128
-XR2a5 A4  A5 VSS sky130_fd_pr__res_high_po_1p41 L=128
-XR2a6 A5  A6 VSS sky130_fd_pr__res_high_po_1p41 L=128
-XR2a7 A6  A7 VSS sky130_fd_pr__res_high_po_1p41 L=128
-XR2a8 A7  A8 VSS sky130_fd_pr__res_high_po_1p41 L=128
-XR2a9 A8  A9 VSS sky130_fd_pr__res_high_po_1p41 L=128
-XR2a10 A9 VSS VSS sky130_fd_pr__res_high_po_1p41 L=128
-XR2b1 VB  B1 VSS sky130_fd_pr__res_high_po_1p41 L=128
-XR2b2 B1  B2 VSS sky130_fd_pr__res_high_po_1p41 L=128
-XR2b3 B2  B3 VSS sky130_fd_pr__res_high_po_1p41 L=128
-XR2b4 B3  B4 VSS sky130_fd_pr__res_high_po_1p41 L=128
-XR2b5 B4  B5 VSS sky130_fd_pr__res_high_po_1p41 L=128
-XR2b6 B5  B6 VSS sky130_fd_pr__res_high_po_1p41 L=128
-XR2b7 B6  B7 VSS sky130_fd_pr__res_high_po_1p41 L=128
-XR2b8 B7  B8 VSS sky130_fd_pr__res_high_po_1p41 L=128
-XR2b9 B8  B9 VSS sky130_fd_pr__res_high_po_1p41 L=128
-XR2b10 B9 VSS VSS sky130_fd_pr__res_high_po_1p41 L=128
+XR2a1 VA  A1 VSS sky130_fd_pr__res_high_po_1p41 L=130.4
+XR2a2 A1  A2 VSS sky130_fd_pr__res_high_po_1p41 L=130.4
+XR2a3 A2  A3 VSS sky130_fd_pr__res_high_po_1p41 L=130.4
+XR2a4 A3  A4 VSS sky130_fd_pr__res_high_po_1p41 L=130.4
+XR2a5 A4  A5 VSS sky130_fd_pr__res_high_po_1p41 L=130.4
+XR2a6 A5  A6 VSS sky130_fd_pr__res_high_po_1p41 L=130.4
+XR2a7 A6  A7 VSS sky130_fd_pr__res_high_po_1p41 L=130.4
+XR2a8 A7  A8 VSS sky130_fd_pr__res_high_po_1p41 L=130.4
+XR2a9 A8  A9 VSS sky130_fd_pr__res_high_po_1p41 L=130.4
+XR2a10 A9 VSS VSS sky130_fd_pr__res_high_po_1p41 L=130.4
+XR2b1 VB  B1 VSS sky130_fd_pr__res_high_po_1p41 L=130.4
+XR2b2 B1  B2 VSS sky130_fd_pr__res_high_po_1p41 L=130.4
+XR2b3 B2  B3 VSS sky130_fd_pr__res_high_po_1p41 L=130.4
+XR2b4 B3  B4 VSS sky130_fd_pr__res_high_po_1p41 L=130.4
+XR2b5 B4  B5 VSS sky130_fd_pr__res_high_po_1p41 L=130.4
+XR2b6 B5  B6 VSS sky130_fd_pr__res_high_po_1p41 L=130.4
+XR2b7 B6  B7 VSS sky130_fd_pr__res_high_po_1p41 L=130.4
+XR2b8 B7  B8 VSS sky130_fd_pr__res_high_po_1p41 L=130.4
+XR2b9 B8  B9 VSS sky130_fd_pr__res_high_po_1p41 L=130.4
+XR2b10 B9 VSS VSS sky130_fd_pr__res_high_po_1p41 L=130.4
 
 * ---- estimated wire loads
 CWVA VA VSS 50f   $ estimated wire load: VA to Q1, R2a and the amplifier, ~150 um of metal 2

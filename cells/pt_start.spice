@@ -45,13 +45,15 @@ XPL3 S VSS SL2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 p
 * ---- pull-down: nfet_01v8 W=1 L=1, tens of uA with S at VDD, enough to override the amplifier's
 * 2 uA second-stage bias and pull VPG (and the mirror) into conduction.
 XMPD VPG S VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* ---- VB sink: nfet_01v8 W=0.42 L=20, ~1 uA out of VB while S is high. In the half-current false
+* ---- VB sink: two nfet_01v8 W=0.42 L=10 in series, ~1 uA out of VB while S is high. In the half-current false
 * state (PNPs nearly off, VA = VB set by the R2 pair, ~0.78 V at -40 C) the amplifier's input sees
 * no real difference, its offset decides, and its second stage (tens of uA) outpulls the VPG
 * pull-down; sinking from VB makes VB < VA, a real signal that turns the amplifier itself toward
 * more current (design notes). It also gives the release some hysteresis: VB - QE must pass the
 * threshold with the sink still on.
-XMSB VB S VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* (A single L=20 device stopped every transient at ss, -40 C at its first time point.)
+XMSB1 VB S SB1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSB2 SB1 S VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---- estimated wire loads
 CWD D VSS 5f     $ estimated wire load: detector output to the inverter

@@ -5,8 +5,10 @@
 * res_high_po, so the stand-in's resistor is sized to give 4.1 uA at nominal resistance:
 * its length is (vdd - VSG) * 516 um, with VSG of the unit at 4.1 uA (0.844, 0.671,
 * 0.452 V at ss_cold, tt, ff_hot: pfet_01v8_lvt hand sweep) fitted as a quadratic in {vdd},
-* which names the corner. Valid at the three corners' supplies only. The product's offset
-* bench biases pt_cmp from the core itself.
+* which names the corner. Valid at the three corners only: elsewhere its current follows
+* (vdd - VSG) (ff, 1.62 V, 125 C: 6.2 uA, which lifts the preamp's outputs to 0.97 V and
+* takes its pair out of saturation, a stand-in artefact). The product's offset bench
+* biases pt_cmp from the core itself.
 * INP is VREF: the signal source through 150 kohm (trim string) with 5 pF (gate load).
 * INN is VTST: 0.600 V through a 1 kohm / 10 pF tester-pin model.
 * CLK and EN come through kit buffers, as from the trim logic. Trim timing: 20 us period,

@@ -1,0 +1,59 @@
+Peltrim psrr: supply rejection at VREF, whole circuit at code 32, 5 pF gate load, comparator off
+* Hand-written deck. The whole circuit (cells/peltrim.spice) with TRIM held at code 32 and the
+* comparator's EN and CLK low by kit buffers on VDD (sky130_fd_sc_hd__buf_2, as the trim logic's
+* drivers; the logic itself has no DC state here: its d_cosim outputs are not evaluated in an
+* operating point). VREF carries its 5 pF gate load, VTST the tester-pin model. AC of 1 V on VDD;
+* the buffers follow VDD as on the chip.
+* The operating point must be the running state (VREF 0.5 to 0.7 V, PTAT voltage across R1 above
+* 30 mV, start-up pull-down gate below 0.2 V), or the deck prints no figure. The .nodeset values
+* only start the operating-point search near the running state.
+*   psrr_db   -20 log10 |v(vref)/v(vdd)| at 1 kHz
+* Figures from the runs (signoff sim build/dev/benches.toml psrr, schematic, no mismatch):
+*   see the end of this header once released.
+.param vtst=0.6008
+.include $ROOT/cells/peltrim.spice
+.include $ROOT/benches/include/vref_load.spice
+.include $ROOT/benches/include/tester_pin.spice
+
+vsup vdd 0 dc {vdd} ac 1
+xdut vdd 0 vref vtst trim5 trim4 trim3 trim2 trim1 trim0 cmp_en cmp_clk cmp_out peltrim
+* code 32 (TRIM5 high), EN and CLK low, through kit buffers on VDD
+vhi ahi 0 dc {vdd}
+vlo alo 0 dc 0
+xb5 ahi 0 0 vdd vdd trim5 sky130_fd_sc_hd__buf_2
+xb4 alo 0 0 vdd vdd trim4 sky130_fd_sc_hd__buf_2
+xb3 alo 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_2
+xb2 alo 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_2
+xb1 alo 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
+xb0 alo 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
+xben alo 0 0 vdd vdd cmp_en sky130_fd_sc_hd__buf_2
+xbclk alo 0 0 vdd vdd cmp_clk sky130_fd_sc_hd__buf_2
+* the logic input on CMP_OUT and its wire
+cout cmp_out 0 10f
+
+* the running state, roughly (VA = VB ~ VBE, QE ~ VBE - 55 mV, VPG ~ VDD - 0.6 V, pull-down off)
+.nodeset v(xdut.va)=0.7 v(xdut.vb)=0.7 v(xdut.qe)=0.645 v(xdut.vpg)={vdd-0.6}
++ v(xdut.top)=0.65 v(vref)=0.6 v(xdut.xstart.s)=0
+
+.control
+set num_threads=1
+op
+let vptat = v(xdut.vb) - v(xdut.qe)
+echo "psrr_op: vref $&v(vref) va $&v(xdut.va) vptat $&vptat pd_gate $&v(xdut.xstart.s) trim5 $&v(trim5) cmp_en $&v(cmp_en)"
+let run_ok = (v(vref) gt 0.5) & (v(vref) lt 0.7) & (vptat gt 0.03) & (v(xdut.xstart.s) lt 0.2)
+if run_ok = 0
+  echo "psrr: ERROR the operating point is not the running state; no figure"
+else
+  save v(vref) v(vdd)
+  ac dec 10 10 1meg
+  let rej = -db(v(vref)/v(vdd))
+  let m_psrr = 0
+  meas ac m_psrr find rej at=1k
+  let psrr_db = m_psrr
+  let p10 = rej[0]
+  let p100k = rej[40]
+  echo "psrr: rejection at 10 Hz $&p10 dB, at 100 kHz $&p100k dB"
+  echo "psrr_db = $&psrr_db"
+end
+.endc
+.end

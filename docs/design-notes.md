@@ -1,0 +1,118 @@
+# Peltrim design notes
+
+Each design failure met, with its cause and fix. Figures name the run that showed them; all are
+schematic runs (no layout exists yet) at the corner named, tt = typical process, 1.80 V, 27 C.
+
+## Core, amplifier and start-up (hand runs of the core with a 146 kohm stand-in load, then the trim bench)
+
+1. **Cascode bias leg cut the cascodes off during start-up.** A PMOS on VPG into a resistor made
+   VCP = I R; with the start-up pulling VPG low the leg's current rose, VCP went to 1.75 V and the
+   cascodes turned off, so no current reached the PNPs and the start-up never released (tt).
+   Fix: the leg's current goes through an NMOS mirror into a diode-connected PMOS (MCD), so
+   VCP = VDD - VSG(MCD) falls when more current flows.
+2. **Amplifier biased from VPG latched its own output.** The second stage's sink was fed from a
+   PMOS on VPG: VPG low raised the sink, which pulled VPG lower; the open-loop amplifier was
+   bistable and the loop-gain run showed -180 deg at DC. A degeneration resistor only bounded the
+   latch. Fix: the amplifier's bias comes from VBE (INN) through a native follower over a
+   res_high_po (IB ~ VBE / RS), independent of VPG. Loop at tt then: DC gain 68 dB, unity gain
+   400 kHz, phase margin 69 deg (hand run, loop broken at VPG, comparator absent).
+3. **Loop phase margin 40 deg with the first sizes.** Output pole near 0.8 MHz (1 uA second stage,
+   ~2.5 pF of mirror gates on VPG) against a 450 kHz crossover. Fix: second stage 2 uA
+   (pfet_01v8_lvt W=32 L=2), tail 0.5 uA, CC 2.5 pF with RZ 60 kohm: 69 deg at tt, 83 deg at
+   ss_cold, 66 deg at ff_hot (same hand run).
+4. **No headroom for the first stage at ss, -40 C, 1.62 V.** With a strongly inverted load
+   (W=2 L=8) D sat 0.8 V below VDD, at the pair's tail node; the pair left saturation and the
+   core stuck at high current (VPG 0.06 V). Fix: load W=16 L=8 in moderate inversion (VSG ~0.65 V
+   cold), second stage scaled to match.
+5. **Start-up threshold too high.** A 2:1 pair tripped at 30 mV at ss, -40 C against 42 mV running
+   (DC sweep of VB - QE). Fix: a 3:2 ratio, ~0.6 VT: 19 mV at tt, 16 mV at ss_cold, 24 mV at ff_hot
+   (same sweep, before the later changes below).
+6. **CMOS inverter after the detector never turned off at ff, 125 C.** The detector output tops out
+   at the pair's tail node, ~1.2 V below VDD there, and the inverter's PMOS stayed on, leaving the
+   pull-down half on. Fix: an NMOS against an always-on weak load.
+7. **Pair body effect at ff, 125 C.** With the pair's well on VDD (1.4 V above its sources) the
+   zero state read as running (the pair was in leakage). Fix: the pair's well on its sources.
+8. **Pair in triode in the zero state at ff, 125 C.** With VB = QE = 0 V the nfet_01v8 mirror's VGS
+   (0.55 V) exceeded the pair's VSG; D sat at the tail node and the zero state read as running.
+   Fix: nfet_01v8_lvt W=4 L=1 mirror (VGS ~0.3 V); the same change lifted the trip point to
+   29 / 24 / 42 mV at tt / ss_cold / ff_hot (DC sweep), which is above half of VT ln 8 at tt and
+   ff_hot: see the project's review table (second review, case 1).
+9. **The same gain stage's plain nfet_01v8 did not pull S down from D = 0.54 V at ff, 125 C**: the
+   VB sink (10) then stayed on and VREF rose 24%. Fix: nfet_01v8_lvt W=1 L=1.
+10. **Half-current false state at -40 C (R6).** The trim bench's TC sweep at tt read VREF = 0.38 to
+    0.39 V at -40 and -15 C: the PNPs nearly off, VA = VB set by the R2 pair, the amplifier's input
+    seeing no real difference and its second stage outpulling the VPG pull-down. Fix: the
+    start-up also sinks ~1 uA from VB while engaged, a real VB < VA that turns the amplifier itself
+    toward more current. The same run then read 0.5990 V at -40 C and tc_ppm = 23.3.
+11. **Relaxation between start-up and amplifier at ss, -40 C.** With only the VPG pull-down the core
+    hunted (start-up engaging and releasing every ~40 us). The VB sink of (10) removed it: the core
+    settles by 35 us at ss_cold (hand run).
+12. **A single nfet_01v8 W=0.42 L=20 stopped every transient at ss, -40 C at its first time point**
+    ("timestep too small", reported at Q1). Fix: two L=10 devices in series. The pull-down on VPG
+    stays at L=8 for the same reason; a weaker L=20 pull-down also failed at ff, 125 C.
+13. **Untrimmed VREF off centre (R12).** With R1, R2 units of L=128 the trim bench read
+    vref_untrimmed_pct = +1.85% at tt (code 25). Fix: L=130.4.
+
+## Trim network and gm/ID tables (tools/gmid.py, benches/dev/trim_dev.sp)
+
+14. **nfet_03v3_nvt at L = 0.908 um has no model bin in ngspice** ("could not find a valid
+    modelname": 0.908 rounds just above the bin's maximum). Fix: the tables and the amplifier stop
+    at L = 0.9.
+15. **gm/ID generator signs.** Taking magnitudes lost the native device's negative VGS and
+    threshold. Fix: signed VGS, threshold as the model reports it.
+16. **Switch leakage is the junctions, not the channel.** Fine W=1 / coarse W=2 at L=1 gave -0.27 /
+    -0.29 mV of VREF error at codes 0 and 63 at ff_hot, near the 0.3 mV budget (R8); the off gate
+    sits >= 0.27 V below its source, so channel leakage is < 0.02 pA. Fix: W=0.7 / 1.5 at L=0.5,
+    -0.21 / -0.23 mV (dev bench, ff_hot).
+17. **"Ten time constants" in 10 us is not reachable.** R_tap (up to 173 kohm at ss_cold) with
+    5.4 pF alone is ~0.93 us; the full-scale step still settles to 0.15 mV in 7.7 us at ss_cold
+    (8.6 us with TOP at 0.70 V), the search's 32 -> 16 step in 5.0 us (dev bench).
+18. **A dev current source drifted with the corner** (2.9 to 5.5 uA): the dev bench sets its bias
+    resistor per corner; the product is judged with the real core in the trim bench.
+
+## Trim logic and search instrument (tests/test_search.py, tests/test_trim_ctrl.py)
+
+19. **-GN=12 silently dropped.** ngspice took Verilator's -GN=12 in `ngspice vlnggen -GN=12 ...` as
+    its own option; every library was built with N=10. Fix: `ngspice -- vlnggen ...`, and
+    mk/build.mk checks the generated port width.
+20. **vlnggen can exit 0 with nothing built.** Fix: mk/build.mk removes the old library first and
+    fails if no new one appears.
+21. **A start held high through reset started a search.** The synchroniser reset to 0, so an edge
+    appeared two clocks after reset. Fix: the synchroniser and edge flops reset to 1.
+22. **Vectors in .control named like digital nodes** read the node, not the measure. Fix: measures
+    named m_code, m_done, m_fail.
+23. **An undriven d_cosim input, a missing library or a port-count mismatch gives no error in
+    ngspice.** The instrument's fail flag and the deck's done check make each case fail loudly.
+
+## Benches
+
+24. **`let c = b > x` in ngspice's .control is a redirection**, not a comparison: the first trim
+    run wrote a file named after the right-hand side and reported code 45 for a search that had
+    ended on 25. Fix: `gt`. The same holds for the ternary form; maxima and minima are written
+    0.5 (a + b +- |a - b|).
+25. **Vectors made with let belong to the current plot**, so a temperature loop lost its counter
+    after the first tran. Fix: foreach over the temperatures and accumulators in the const plot.
+
+## Trim comparator (benches/dev/cmp_dev.sp, benches/dev/cmp_os_dev.sp, VPG from a stand-in)
+
+26. **Kickback 0.62 mV onto INP** (target 0.2 mV): the latch pair's charge kicked the preamplifier
+    outputs and the pair's Cgd carried it to INP. Fix: 1 pF MIM on each preamplifier output and a
+    current-limited latch tail: 0.004 mV at tt (dev bench).
+27. **The latch repeated its last decision** even against 11 mV: the NAND latch loaded the StrongARM
+    outputs by its stored state. Fix: one identical inverter on each output.
+28. **22 uA with EN low**: the SR latch powered up in its symmetric metastable state. Fix: the latch
+    is forced to Q = 0 while EN is low.
+29. **Wrong decisions at +-0.3 mV** from ringing of the trapezoidal integration with a fast latch.
+    Fix: the current-limited latch tail (W=0.42 L=1).
+30. **Random decisions at +-0.1 mV** at ngspice's default tolerance. Fix: reltol = 1e-4 in every
+    bench (signoff/peltrim.toml, [spice]).
+31. **Gain lost at ff, 125 C** with the pair's body on its source (source below the output common
+    mode). Fix: the pair's body on VDD.
+32. **1.04 uA with EN low at ff, 125 C** from standard-Vt PMOS leakage in the logic. Fix: hvt PMOS,
+    4.5 nA.
+33. **Tail current 9% low** through a W=4 enable switch. Fix: W=16.
+34. **Enabling the comparator moves VPG** by 55 mV at tt (84 mV at ff_hot) on the stand-in bias: the
+    switch in the tail's source carries the tail's gate charge. The architecture asks for that
+    switch; a switch in the tail's drain gave 20 mV in a hand run. Open: the loop must absorb it
+    within the two bias clocks before the first decision (the trim runs show the search correct at
+    all three corners).
