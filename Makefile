@@ -6,6 +6,7 @@
 #   make tables    regenerate the gm/ID tables (tables/gmid_*.csv) and the StrongARM delay table
 #   make bench B=name [C=tt]   one bench at one corner, no mismatch (while designing)
 #   make r1        the trim search with VTST moved to need codes below 16 and above 48 (R1), tt
+#   make r10       the error amplifier across its input common mode at ss_cold and ff_hot (R10)
 #   make tc-ends   TC with the code forced to 0 and 63 at ff_hot and at ff, 1.62 V, 125 C (R8; long)
 include mk/build.mk
 
@@ -18,14 +19,14 @@ B ?= trim
 C ?= tt
 
 .DEFAULT_GOAL := build
-.PHONY: trim test pytest signoff tables bench tc-ends r1
+.PHONY: trim test pytest signoff tables bench tc-ends r1 r10
 
 trim: build
 	$(SIGNOFF) sim signoff/peltrim.toml trim --corner tt --samples 0 | tee build/trim_tt.txt
 	@log=build/signoff/peltrim.sim.trim/spec/trim/tt_temp_27/run.log; \
 	  test -f $$log || { echo "make trim: no run log $$log" >&2; exit 1; }; \
 	  echo "---- Peltrim trim at typical (tt, 27 C, schematic), from $$log"; \
-	  grep -E '^(code|vref_untrimmed_pct|vref_v|vref_err_pct|trim_done|cmp_en_after) = ' $$log; \
+	  grep -E '^(code|vref_untrimmed_v|vref_untrimmed_pct|vref_v|vref_err_pct|trim_done|cmp_en_after) = ' $$log; \
 	  grep -qE '^vref_err_pct = ' $$log || { echo "make trim: no trimmed VREF in the log" >&2; exit 1; }
 
 pytest: build
@@ -52,3 +53,6 @@ bench: build
 
 r1: build
 	$(SIGNOFF) sim signoff/peltrim.toml trim_r1 --corner tt --samples 0
+
+r10: build
+	$(SIGNOFF) sim signoff/peltrim.toml amp_cm --corner ss_cold,ff_hot --samples 0

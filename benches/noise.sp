@@ -10,8 +10,10 @@ Peltrim noise: output noise at VREF from .noise, whole circuit at code 32, compa
 * the kit's models, poly resistors included):
 *   vref_uvrms    output noise integrated from 10 Hz to 100 kHz, in uVrms
 *   nv_rthz_1k    output noise density at 1 kHz, in nV/rtHz
-* Figures from the runs (signoff sim build/dev/benches.toml noise, schematic, no mismatch):
-*   see the end of this header once released.
+* Figures (signoff sim build/dev/benches.toml noise --corner tt / ss_cold / ff_hot --samples 0 (schematic)):
+*   vref_uvrms 209 / 187 / 256, nv_rthz_1k 1005 / 980 / 1091. At 1 kHz, tt, the PNPs' flicker
+*   noise dominates (Q1 552 nV/rtHz, each Q2 unit 136 nV/rtHz at VREF), then R1's thermal noise
+*   (113 nV/rtHz): hand run with per-device noise output.
 .param vtst=0.6008
 .include $ROOT/cells/peltrim.spice
 .include $ROOT/benches/include/vref_load.spice

@@ -8,8 +8,8 @@ Peltrim psrr: supply rejection at VREF, whole circuit at code 32, 5 pF gate load
 * 30 mV, start-up pull-down gate below 0.2 V), or the deck prints no figure. The .nodeset values
 * only start the operating-point search near the running state.
 *   psrr_db   -20 log10 |v(vref)/v(vdd)| at 1 kHz
-* Figures from the runs (signoff sim build/dev/benches.toml psrr, schematic, no mismatch):
-*   see the end of this header once released.
+* Figures (signoff sim build/dev/benches.toml psrr --corner tt / ss_cold / ff_hot --samples 0 (schematic)):
+*   psrr_db 46.9 / 37.7 / 47.5 (rejection at 10 Hz 56.0 / 37.9 / 66.6 dB).
 .param vtst=0.6008
 .include $ROOT/cells/peltrim.spice
 .include $ROOT/benches/include/vref_load.spice

@@ -15,8 +15,10 @@ Peltrim startup: VREF 50 us after a 10 us supply ramp, against the started opera
 *   settle_err_pct      100 |VREF(t_ramp + 50 us) - vref_final_v| / vref_final_v
 *   startup_pd_gate_v   the start-up's pull-down gate v(xdut.xstart.s) at t_ramp + 50 us (~0 V:
 *                       the pull-down is off in the final state)
-* Figures from the runs (signoff sim build/dev/benches.toml startup, schematic, no mismatch):
-*   see the end of this header once released.
+* Figures (signoff sim build/dev/benches.toml startup --corner tt / ss_cold / ff_hot --samples 0 (schematic)), code 0 / code 63:
+*   vref_final_v 0.5517 / 0.6477 (tt), 0.5533 / 0.6503 (ss_cold), 0.5479 / 0.6423 (ff_hot);
+*   settle_err_pct <= 0.0016 everywhere; startup_pd_gate_v 1.7 mV / 0.6 mV / 15.6 mV.
+*   signoff sim ... startup --corner ss_cold --samples 12: all 24 settle_err_pct <= 0.00023.
 .param fused=0 ns=1 tramp=10u vtst=0.6008
 .csparam t_meas={tramp + 50u}
 .csparam t_stop={tramp + 51u}

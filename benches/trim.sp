@@ -6,8 +6,10 @@ Peltrim trim: power up, trim at 27 C through the comparator and trim logic, then
 * corner's {vdd} (from 260 us); VREF is read at 320 us.
 *   vref_err_pct        |VREF - 0.600| / 0.600, in %
 *   code                the trim code found
-*   vref_untrimmed_pct  (VREF(31.5) - 0.600) / 0.600 in %, from VREF at code 32 (the search's first
-*                       trial, read as the first strobe rises) scaled by (R_base + 31.5 Ru)/(R_base + 32 Ru)
+*   vref_untrimmed_v    VREF(31.5), from VREF at code 32 (the search's first trial, read as the first
+*                       strobe rises) scaled by (R_base + 31.5 Ru)/(R_base + 32 Ru)
+*   vref_untrimmed_pct  (vref_untrimmed_v - 0.600) / 0.600 in %
+*   vref_v              the trimmed VREF
 * Phase 2, same mismatch draw (alterparam, reset): the code is fused (otp = code, no start), VDD
 * ramps straight to {vdd}, and VREF is read after 80 us at eight temperatures, -40 to 125 C:
 *   tc_ppm              box method, (max - min) / (VREF(27 C) * 165 K)
@@ -53,12 +55,14 @@ let c1 = b1 gt 0.8
 let c0 = b0 gt 0.8
 let code = 32*c5 + 16*c4 + 8*c3 + 4*c2 + 2*c1 + c0
 let vref_err_pct = 100*abs(vref_fin - 0.6)/0.6
-let vref_untrimmed_pct = 100*(vref_32*393.7/394.2 - 0.6)/0.6
+let vref_untrimmed_v = vref_32*393.7/394.2
+let vref_untrimmed_pct = 100*(vref_untrimmed_v - 0.6)/0.6
 echo "trim_done = $&dn"
 echo "cmp_en_after = $&en"
 echo "code = $&code"
 echo "vref_v = $&vref_fin"
 echo "vref_err_pct = $&vref_err_pct"
+echo "vref_untrimmed_v = $&vref_untrimmed_v"
 echo "vref_untrimmed_pct = $&vref_untrimmed_pct"
 * ---- phase 2: the code fused, same draw, over temperature
 alterparam otp5 = $&c5

@@ -27,11 +27,13 @@ XPA2 DA VB TS TS sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=
 XPA3 DA VB TS TS sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XPB1 D QE TS TS sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XPB2 D QE TS TS sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* ---- NMOS mirror load (diode on the PA side): nfet_01v8_lvt W=4 L=1, weak inversion: its VGS (~0.3 V)
-* stays below the pair's VSG when VB and QE sit at 0 V in the zero state; nfet_01v8 W=1 L=4 (VGS
-* 0.55 V at ff, 125 C) left the pair in triode there and the zero state read as running (design notes)
-XNA DA DA VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNB D DA VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ---- NMOS mirror load (diode on the PA side): nfet_01v8_lvt W=20 L=1, deep weak inversion: its
+* VGS (~0.3 V) stays well below the pair's VSG when VB and QE sit near 0 V in the zero state, so PA
+* keeps its drain voltage and the 3:2 imbalance reads "not running". nfet_01v8 W=1 L=4 (VGS 0.55 V at
+* ff, 125 C) and then nfet_01v8_lvt W=4 L=1 (one mismatch sample at ss, -40 C: D at mid-rail, the core
+* held at zero by the amplifier) each left PA in triode there (design notes).
+XNA DA DA VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XNB D DA VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * D high: PTAT present, released. D low: pull VPG down.
 * ---- gain stage D -> S: an nfet_01v8_lvt (W=1 L=1) against a weak always-on load (three pfet_01v8
 * W=0.42 L=20 in series, ~0.1 uA). D swings from ~0 to ~TS (0.75 V at ff, 125 C, 1.4 V at ss, -40 C),

@@ -34,7 +34,24 @@ named, without mismatch unless a row says so. tt = typical, 1.80 V, 27 C; ss_col
 1.80 V and read VREF at the corner's supply. The full list of what is not met yet is
 signoff/pending; CI prints it.
 
-RESULTS_TABLE
+| row (limit) | figure | run (bench, corner), schematic |
+|---|---|---|
+| main_tt: trimmed VREF error <= 1.5% | 0.078% (code 32, VREF 0.60047 V) | trim, tt |
+| main_corners | 0.078% / 0.379% / 0.025% (codes 32 / 31 / 33) | trim, tt / ss_cold / ff_hot |
+| untrimmed VREF (R12, no limit) | -0.05% / +0.37% / -0.41% | trim, tt / ss_cold / ff_hot |
+| trimmed_tc <= 90 ppm/C (stretch 40 at tt) | 25.0 / 28.4 / 25.2 ppm/C | trim, tt / ss_cold / ff_hot, no mismatch |
+| comparator_offset sigma <= 2 mV | 0.57 mV (8 samples); +0.03 mV without mismatch | offset, tt |
+| psrr_1k >= 50 dB | 46.9 dB: not met (signoff/pending) | psrr, tt |
+| startup <= 1% | 0.0002% (fused code 0 and 63) | startup, tt |
+| startup_slow_ramp <= 1% | 0.00004% | startup_slow, tt |
+| supply_current <= 30 uA | 17.8 uA | iq, tt |
+| loop_phase_margin >= 45 deg | 66.5 deg (comparator off), 67.1 deg (on) | loop, tt |
+| loop_gain_margin >= 10 dB | 23.1 dB; unity gain 382 kHz, DC loop gain 68.5 dB | loop, tt |
+| output_noise (estimate, no limit) | 209 uVrms, 10 Hz to 100 kHz; 1005 nV/rtHz at 1 kHz | noise, tt (.noise estimate) |
+
+The trimmed rows under mismatch (12 samples a corner), the comparator's offset at 30 samples a
+corner and every row at ss_cold and ff_hot are run by CI (`make test`); their figures are in
+build/signoff/peltrim/ after a run, and what misses stands in signoff/pending.
 
 ## Set-up and commands
 

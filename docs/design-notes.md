@@ -116,3 +116,48 @@ schematic runs (no layout exists yet) at the corner named, tt = typical process,
     switch; a switch in the tail's drain gave 20 mV in a hand run. Open: the loop must absorb it
     within the two bias clocks before the first decision (the trim runs show the search correct at
     all three corners).
+
+## PSRR at 1 kHz (row psrr_1k, >= 50 dB): unmet, three attempts recorded
+
+The psrr bench (benches/psrr.sp, schematic, code 32, comparator off) reads 46.9 dB at tt, 37.7 dB at
+ss_cold and 47.5 dB at ff_hot (rejection at 10 Hz: 56.0, 37.9, 66.6 dB). At ss_cold the loss is
+already at DC: VREF moves 12.7 mV/V because the mirror current falls 2.1%/V, and the amplifier's
+input (VB - VA) moves 2.3 mV/V. A hand run of the amplifier alone at ss_cold, its output tied
+back through an ideal model of the core (VB - VA = -1.1 (VPG - VDD + 0.782 V)), gives 2.0 mV/V at
+its input: the error is the amplifier's own. The native pair's intrinsic gain is the cause found
+so far: gm/gds = 16 a unit at ss_cold, 27 at tt, 33 at ff_hot (operating-point print of one pair
+unit), so the first stage gives a gain near 16 and any supply-dependent imbalance of the second
+stage reaches the input nearly undivided; the nvt models stop at L = 0.9 um, and at 1.62 V with VBE
+at 0.81 V there is no headroom to cascode the pair, its load or the second stage's sink. At tt and
+ff_hot the loss at 1 kHz is the loop's gain there (unity gain 382 and 290 kHz against the 560 kHz
+planned).
+
+Attempts, each in a scratch copy of the project, `signoff sim ... psrr loop`, schematic:
+1. Bias follower's PMOS diode W=2 L=8 -> W=8 L=2 (the follower had only 41 mV across it at ss_cold):
+   psrr 46.8 / 37.3 / 47.4 dB at tt / ss_cold / ff_hot; loop unchanged. Not the cause.
+2. First-stage load W=16 L=8 -> W=48 L=4 and second stage W=32 L=2 -> W=64 L=1 (0.1 V more across
+   the pair at ss_cold): psrr 44.8 / 38.0 / 46.4 dB; DC loop gain fell 68 -> 62 dB at tt. Worse.
+3. Bias follower nfet_03v3_nvt L=0.9 -> nfet_01v8_lvt W=2 L=4, meant to remove the bias current's
+   rise with VDD (the tail's current rose 213%/V at ss_cold through the short native's drain
+   voltage; not re-measured after the change): psrr 46.8 / 38.4 dB at tt / ss_cold; unity gain fell to
+   250 kHz at tt. Not the cause.
+The row stays in signoff/pending with these figures. Next: a first stage with more intrinsic gain
+at VBE common mode (a cascode that the headroom allows only above ~1.7 V, or a different input
+topology), and the loop's crossover moved to the planned 560 kHz.
+
+## Found by the first whole sign-off run
+
+35. **The core stayed at zero in one mismatch sample at ss, -40 C** (offset bench, sample 13 of 30:
+    VREF 31 mV, the search then ended at code 1023, a failed search). The start-up's detector sat
+    at mid-rail: with VB and QE near 0 V the pair's tail node was only ~0.1 V above the NMOS
+    mirror's diode (nfet_01v8_lvt W=4 L=1, VGS ~0.45 V cold), PA was in triode and mismatch did
+    the rest; the amplifier, unbiased near zero, held VPG high. Fix: the mirror W=20 L=1 (deep weak
+    inversion, VGS lower by ~70 mV, four times the area). The same sample then starts (VREF
+    0.6026 V by 40 us), and the offset bench's 30 samples and the startup bench's 12 at ss_cold all
+    pass (signoff sim, ss_cold). The trip points moved to 31 / 26 / 44 mV at tt / ss_cold / ff_hot
+    (DC sweep of VB - QE).
+36. **The amplifier's first stage has 0.15 V across its pair at VBE = 0.81 V, 1.62 V, ss, -40 C**
+    (benches/amp_cm.sp, `make r10`), against the 0.25 V that R10 asks: the input offset there is
+    0.93 mV (0.59 mV at 0.51 V) and the amplifier still regulates to 0.90 V of common mode, but the
+    native pair's gain is low there, which is also the supply-rejection loss above. At ff_hot the
+    pair keeps 0.70 to 0.97 V and the offset is < 0.1 mV.
