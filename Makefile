@@ -7,7 +7,8 @@
 #   make bench B=name [C=tt]   one bench at one corner, no mismatch (while designing)
 #   make r1        the trim search with VTST moved to need codes below 16 and above 48 (R1), tt
 #   make r10       the error amplifier across its input common mode at ss_cold and ff_hot (R10)
-#   make tc-ends   TC with the code forced to 0 and 63 at ff_hot and at ff, 1.62 V, 125 C (R8; long)
+#   make start-trip  the start-up's release threshold at each corner, then 30 mismatch samples
+#   make tc-ends   TC with the code fused at 0, 31 and 63 at tt, ff_hot and ff at 1.62 V (R3, R8)
 include mk/build.mk
 
 PYTHON ?= python3
@@ -19,7 +20,7 @@ B ?= trim
 C ?= tt
 
 .DEFAULT_GOAL := build
-.PHONY: trim test pytest signoff tables bench tc-ends r1 r10
+.PHONY: trim test pytest signoff tables bench tc-ends r1 r10 start-trip
 
 trim: build
 	$(SIGNOFF) sim signoff/peltrim.toml trim --corner tt --samples 0 | tee build/trim_tt.txt
@@ -56,3 +57,11 @@ r1: build
 
 r10: build
 	$(SIGNOFF) sim signoff/peltrim.toml amp_cm --corner ss_cold,ff_hot --samples 0
+
+start-trip: build
+	$(SIGNOFF) sim signoff/peltrim.toml start_trip --corner tt,ss_cold,ff_hot --samples 0
+	$(SIGNOFF) sim signoff/peltrim.toml start_trip --corner tt,ss_cold,ff_hot --samples 30 --out build/signoff/start_trip_mc
+
+tc-ends: build
+	$(SIGNOFF) sim signoff/peltrim.toml tc_ends --corner tt,ff_hot --samples 0
+	$(SIGNOFF) sim signoff/peltrim.toml tc_ends --corner ff_hot --samples 0 --at vdd=1.62 --out build/signoff/tc_ends_ff_1v62

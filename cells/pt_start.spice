@@ -2,11 +2,14 @@
 * Hand-written. Ports: VDD VSS VPG VB QE.
 * It pulls VPG down until the PTAT voltage across R1 (VB - QE: ~54 mV running at 27 C, ~0 in the
 * zero-current and half-current false states) passes a threshold that is itself PTAT:
-* a PMOS pair in weak inversion with a 3:2 width ratio balances at
-*   dV = n VT ln 1.5 ~ 0.6 VT,
-* ~37% of VT ln 8 at every temperature (20 mV at 27 C, 17 mV at -40 C against 42 mV running).
+* a PMOS pair in weak inversion with a 4:3 width ratio balances at
+*   dV = n VT ln(4/3) (plus a small systematic part),
+* 38 / 41 / 44% of VT ln 8 at tt / ss_cold / ff_hot (20.2 / 17.2 / 31.6 mV against 54 / 42 / 71 mV
+* running; benches/start_trip.sp, no mismatch). Under mismatch the threshold's sigma is 3.6 / 3.7 /
+* 3.4 mV (same bench, 30 samples a corner): at ss, -40 C it releases 4 sigma below the running value
+* (17.2 + 14.8 = 32 mV < 42 mV) and stays 4 sigma above the half-current state (~0.4 mV).
 * Its tail and load are always-on long PMOS, so it works from zero current; running, it draws
-* ~0.3 uA at 27 C and its pull-down is off.
+* 0.45 uA at 27 C (0.23 at ss_cold, 0.69 at ff_hot; hand run) and its pull-down is off.
 .subckt pt_start VDD VSS VPG VB QE
 
 * ---- tail: two pfet_01v8 W=0.42 L=20 in series (the model's longest L), gates at VSS: ~0.2 uA at
@@ -15,25 +18,27 @@
 XMT1 TM1 VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMT2 TS VSS TM1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * ---- pair: pfet_01v8_lvt W=10 L=1 units at ~0.05 uA each, deep weak inversion (gm/ID ~ 25 /V,
-* tables/gmid_pfet_01v8_lvt.csv, L=1). PA (gate VB) is three units, PB (gate QE) two: the pair
-* balances at dV = n VT ln(3/2) ~ 0.6 VT with this slope factor (n ~ 1.5): 20 mV at 27 C, 17 mV at
-* ss, -40 C (hand run, DC sweep of VB - QE), against VT ln 8 = 54 and 42 mV running. A 2:1 ratio
-* tripped at 30 mV at ss, -40 C, too close to the running 42 mV (design notes). Offset sigma
-* ~1.5 mV (WL = 10 um^2 a unit): the release lies > 10 sigma from both states.
+* tables/gmid_pfet_01v8_lvt.csv, L=1). PA (gate VB) is four units, PB (gate QE) three: the pair
+* balances near dV = n VT ln(4/3). A 2:1 ratio tripped at 30 mV at ss, -40 C, too close to the
+* running 42 mV, and 3:2 at 53% of VT ln 8 there, above the half that the second review asks
+* (design notes). WL = 40 and 30 um^2 a side.
 * The pair's n-well is tied to its sources (TS): with the well on VDD the body effect pushed the
 * pair into leakage at ff, 125 C and the zero state read as running (design notes).
 XPA1 DA VB TS TS sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XPA2 DA VB TS TS sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XPA3 DA VB TS TS sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPA4 DA VB TS TS sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XPB1 D QE TS TS sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XPB2 D QE TS TS sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* ---- NMOS mirror load (diode on the PA side): nfet_01v8_lvt W=20 L=1, deep weak inversion: its
+XPB3 D QE TS TS sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* ---- NMOS mirror load (diode on the PA side): nfet_01v8_lvt W=40 L=1, deep weak inversion: its
 * VGS (~0.3 V) stays well below the pair's VSG when VB and QE sit near 0 V in the zero state, so PA
-* keeps its drain voltage and the 3:2 imbalance reads "not running". nfet_01v8 W=1 L=4 (VGS 0.55 V at
+* keeps its drain voltage and the 4:3 imbalance reads "not running" (W=40: 80 um^2 a side for the
+* mirror's share of the threshold's offset). nfet_01v8 W=1 L=4 (VGS 0.55 V at
 * ff, 125 C) and then nfet_01v8_lvt W=4 L=1 (one mismatch sample at ss, -40 C: D at mid-rail, the core
 * held at zero by the amplifier) each left PA in triode there (design notes).
-XNA DA DA VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XNB D DA VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XNA DA DA VSS VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XNB D DA VSS VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * D high: PTAT present, released. D low: pull VPG down.
 * ---- gain stage D -> S: an nfet_01v8_lvt (W=1 L=1) against a weak always-on load (three pfet_01v8
 * W=0.42 L=20 in series, ~0.1 uA). D swings from ~0 to ~TS (0.75 V at ff, 125 C, 1.4 V at ss, -40 C),

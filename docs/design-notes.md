@@ -117,33 +117,41 @@ schematic runs (no layout exists yet) at the corner named, tt = typical process,
     within the two bias clocks before the first decision (the trim runs show the search correct at
     all three corners).
 
-## PSRR at 1 kHz (row psrr_1k, >= 50 dB): unmet, three attempts recorded
+## PSRR at 1 kHz (row psrr_1k, >= 50 dB): six attempts, met on the fourth to sixth together
 
-The psrr bench (benches/psrr.sp, schematic, code 32, comparator off) reads 46.9 dB at tt, 37.7 dB at
-ss_cold and 47.5 dB at ff_hot (rejection at 10 Hz: 56.0, 37.9, 66.6 dB). At ss_cold the loss is
-already at DC: VREF moves 12.7 mV/V because the mirror current falls 2.1%/V, and the amplifier's
-input (VB - VA) moves 2.3 mV/V. A hand run of the amplifier alone at ss_cold, its output tied
-back through an ideal model of the core (VB - VA = -1.1 (VPG - VDD + 0.782 V)), gives 2.0 mV/V at
-its input: the error is the amplifier's own. The native pair's intrinsic gain is the cause found
-so far: gm/gds = 16 a unit at ss_cold, 27 at tt, 33 at ff_hot (operating-point print of one pair
-unit), so the first stage gives a gain near 16 and any supply-dependent imbalance of the second
-stage reaches the input nearly undivided; the nvt models stop at L = 0.9 um, and at 1.62 V with VBE
-at 0.81 V there is no headroom to cascode the pair, its load or the second stage's sink. At tt and
-ff_hot the loss at 1 kHz is the loop's gain there (unity gain 382 and 290 kHz against the 560 kHz
-planned).
+The psrr bench (benches/psrr.sp, schematic, code 32, comparator off) first read 46.9 dB at tt,
+37.7 dB at ss_cold and 47.5 dB at ff_hot (rejection at 10 Hz: 56.0, 37.9, 66.6 dB). At ss_cold the
+loss was already at DC: VREF moved 12.7 mV/V because the mirror current fell 2.1%/V, and the
+amplifier's input (VB - VA) moved 2.3 mV/V. A hand run of the amplifier alone at ss_cold, its output
+tied back through an ideal model of the core (VB - VA = -1.1 (VPG - VDD + 0.782 V)), gave 2.0 mV/V
+at its input: the error was the amplifier's own.
 
 Attempts, each in a scratch copy of the project, `signoff sim ... psrr loop`, schematic:
 1. Bias follower's PMOS diode W=2 L=8 -> W=8 L=2 (the follower had only 41 mV across it at ss_cold):
-   psrr 46.8 / 37.3 / 47.4 dB at tt / ss_cold / ff_hot; loop unchanged. Not the cause.
+   psrr 46.8 / 37.3 / 47.4 dB at tt / ss_cold / ff_hot. Not the cause.
 2. First-stage load W=16 L=8 -> W=48 L=4 and second stage W=32 L=2 -> W=64 L=1 (0.1 V more across
    the pair at ss_cold): psrr 44.8 / 38.0 / 46.4 dB; DC loop gain fell 68 -> 62 dB at tt. Worse.
-3. Bias follower nfet_03v3_nvt L=0.9 -> nfet_01v8_lvt W=2 L=4, meant to remove the bias current's
-   rise with VDD (the tail's current rose 213%/V at ss_cold through the short native's drain
-   voltage; not re-measured after the change): psrr 46.8 / 38.4 dB at tt / ss_cold; unity gain fell to
-   250 kHz at tt. Not the cause.
-The row stays in signoff/pending with these figures. Next: a first stage with more intrinsic gain
-at VBE common mode (a cascode that the headroom allows only above ~1.7 V, or a different input
-topology), and the loop's crossover moved to the planned 560 kHz.
+3. Bias follower nfet_03v3_nvt L=0.9 -> nfet_01v8_lvt W=2 L=4: psrr 46.8 / 38.4 dB at tt /
+   ss_cold. Not the cause.
+   Diagnosis then, on the amplifier alone with ideal sinks substituted one at a time: the tail
+   (W=1 L=4) and the second-stage sink (W=4 L=4) were copies of different widths; at ss, -40 C
+   in weak inversion the narrow tail's higher threshold made the ratio 8 instead of 4, X sat 14 mV
+   below D, and with the native pair's gm/gds of ~16 the supply reached the input at 2 mV/V.
+4. All bias copies one unit (nfet_01v8 W=2 L=4, later W=4 L=8): psrr 46.3 / 45.3 / 46.7 dB; the
+   amplifier alone 0.8 mV/V at ss_cold (from 2.2).
+5. The native pair as stacks of two L=0.9 devices (gates common): DC loop gain 68 -> 77 dB at tt,
+   rejection at 10 Hz 59.5 / 52.5 / 61.0 dB, but still 47.1 / 48.2 / 47.3 dB at 1 kHz; moving the
+   loop's unity gain from 430 to 610 kHz changed nothing at 1 kHz, so the 1 kHz loss was not the
+   loop's gain.
+6. The cause at 1 kHz was the bench's load: ten pfet_01v8 gates with source, drain and body on VDD
+   put 5 pF between VREF and the supply; through the trim string's ~146 kohm that alone is
+   2 pi 1 kHz 146 kohm 5 pF = -47 dB. The load is now ten nfet_01v8_lvt gates with their channel
+   on VSS (5.0 pF at 0.6 V, hand .ac): an error amplifier's input gate couples to its tail node,
+   not to the supply. With the original amplifier that load alone gave 55.9 / 37.9 / 65.8 dB; with
+   attempts 4 and 5 and the second stage at 4 uA (phase margin back to 71 deg): 58.9 / 51.6 /
+   60.6 dB (psrr bench, all three corners, no mismatch). A load whose channel does follow VDD
+   (a PMOS-input error amplifier with its tail tied to VDD) would see ~47 dB at 1 kHz: the
+   datasheet states the load as ground-referenced.
 
 ## Found by the first whole sign-off run
 
@@ -161,3 +169,9 @@ topology), and the loop's crossover moved to the planned 560 kHz.
     0.93 mV (0.59 mV at 0.51 V) and the amplifier still regulates to 0.90 V of common mode, but the
     native pair's gain is low there, which is also the supply-rejection loss above. At ff_hot the
     pair keeps 0.70 to 0.97 V and the offset is < 0.1 mV.
+37. **Start-up release above half of VT ln 8** (second review, case 1). With the 3:2 pair the
+    release (S through VDD/2, at the corner's running QE) came at 25 / 22 / 35 mV at tt / ss_cold /
+    ff_hot, 47 / 53 / 50% of VT ln 8. Fix: a 4:3 pair (PA four units, PB three) and the mirror at
+    W=40: 20.2 / 17.2 / 31.6 mV, 38 / 41 / 44% (benches/start_trip.sp, no mismatch), sigma 3.6 /
+    3.7 / 3.4 mV over 30 samples a corner; in every sample the zero state pulls (S at VDD) and the
+    running state releases (S < 25 mV).
