@@ -8,6 +8,7 @@
 #   make r1        the trim search with VTST moved to need codes below 16 and above 48 (R1), tt
 #   make r10       the error amplifier across its input common mode at ss_cold and ff_hot (R10)
 #   make start-trip  the start-up's release threshold at each corner, then 30 mismatch samples
+#   make start-dc  the whole circuit's DC solution from a zero start, 30 mismatch samples a corner (R6)
 #   make tc-ends   TC with the code fused at 0, 31 and 63 at tt, ff_hot and ff at 1.62 V (R3, R8)
 include mk/build.mk
 
@@ -20,7 +21,7 @@ B ?= trim
 C ?= tt
 
 .DEFAULT_GOAL := build
-.PHONY: trim test pytest signoff tables bench tc-ends r1 r10 start-trip
+.PHONY: trim test pytest signoff tables bench tc-ends r1 r10 start-trip start-dc
 
 trim: build
 	$(SIGNOFF) sim signoff/peltrim.toml trim --corner tt --samples 0 | tee build/trim_tt.txt
@@ -65,3 +66,6 @@ start-trip: build
 tc-ends: build
 	$(SIGNOFF) sim signoff/peltrim.toml tc_ends --corner tt,ff_hot --samples 0
 	$(SIGNOFF) sim signoff/peltrim.toml tc_ends --corner ff_hot --samples 0 --at vdd=1.62 --out build/signoff/tc_ends_ff_1v62
+
+start-dc: build
+	$(SIGNOFF) sim signoff/peltrim.toml start_dc --corner tt,ss_cold,ff_hot --samples 30 --out build/signoff/start_dc_mc

@@ -10,8 +10,8 @@ Peltrim iq: supply current with the comparator powered down, from a transient
 *            on VDD, static)
 * The deck checks that the circuit is running at 80 us (VREF 0.5 to 0.7 V, PTAT voltage across
 * R1 above 30 mV) and prints no figure otherwise.
-* Figures (signoff sim build/dev/benches.toml iq --corner tt / ss_cold / ff_hot --samples 0 (schematic)):
-*   idd_ua 17.8 / 16.1 / 19.6.
+* Figures (signoff sim signoff/peltrim.toml iq --corner tt / ss_cold / ff_hot --samples 0 (schematic)):
+*   idd_ua 19.3 / 17.4 / 21.2.
 .param vtst=0.6008
 .include $ROOT/cells/peltrim.spice
 .include $ROOT/benches/include/logic_io.spice

@@ -22,15 +22,11 @@ Peltrim loop: loop gain of the core's loop broken at VPG (Middlebrook), comparat
 *                below -10 dB there, and an echo says so
 * TRIM is held at code 32 by kit buffers on VDD; VREF carries its 5 pF gate load, VTST the
 * tester-pin model at 0.6008 V.
-* Figures (signoff sim build/dev/benches.toml loop --corner tt / ss_cold / ff_hot --samples 0 (schematic)):
-*   comparator off: dc_gain_db 68.5 / 66.0 / 66.0, ugf_hz 382 k / 458 k / 290 k,
-*                   pm_deg 67.1 / 74.2 / 63.8, gm_db 23.1 / 19.1 / 19.8
-*   comparator on:  dc_gain_db 68.5 / 66.0 / 66.0, ugf_hz 382 k / 457 k / 290 k,
-*                   pm_deg 66.5 / 73.6 / 63.1, gm_db 23.1 / 19.4 / 19.5
-*   Check of the method (hand runs at tt with the cells of those runs, comparator off): a
-*   1e12 H / 1e6 F break gave PM 75.8 deg, UGF 387 kHz, since it takes VPG's gate load (1.74 pF,
-*   read from the current injection at 200 kHz) off the amplifier's output; with 1.74 pF put back
-*   on the amplifier's side it gave 67.1 deg and 382 kHz, as this deck does.
+* Figures (signoff sim signoff/peltrim.toml loop --corner tt / ss_cold / ff_hot --samples 0 (schematic)):
+*   comparator off: dc_gain_db 77.5 / 73.0 / 74.0, ugf_hz 435 k / 571 k / 309 k,
+*                   pm_deg 71.2 / 78.4 / 67.3, gm_db 17.8 / 13.0 / 22.5
+*   comparator on:  dc_gain_db 77.5 / 73.0 / 74.0, ugf_hz 434 k / 571 k / 309 k,
+*                   pm_deg 70.8 / 78.0 / 66.9, gm_db 18.1 / 13.2 / 22.9
 .param en_on=0 vtst=0.6008
 .include $ROOT/benches/include/vref_load.spice
 .include $ROOT/benches/include/tester_pin.spice

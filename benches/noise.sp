@@ -10,10 +10,10 @@ Peltrim noise: output noise at VREF from .noise, whole circuit at code 32, compa
 * the kit's models, poly resistors included):
 *   vref_uvrms    output noise integrated from 10 Hz to 100 kHz, in uVrms
 *   nv_rthz_1k    output noise density at 1 kHz, in nV/rtHz
-* Figures (signoff sim build/dev/benches.toml noise --corner tt / ss_cold / ff_hot --samples 0 (schematic)):
-*   vref_uvrms 209 / 187 / 256, nv_rthz_1k 1005 / 980 / 1091. At 1 kHz, tt, the PNPs' flicker
-*   noise dominates (Q1 552 nV/rtHz, each Q2 unit 136 nV/rtHz at VREF), then R1's thermal noise
-*   (113 nV/rtHz): hand run with per-device noise output.
+* Figures (signoff sim signoff/peltrim.toml noise --corner tt / ss_cold / ff_hot --samples 0 (schematic)):
+*   vref_uvrms 172 / 151 / 216, nv_rthz_1k 923 / 905 / 990. At 1 kHz, tt, the PNPs' flicker
+*   noise dominated (Q1 552 nV/rtHz, each Q2 unit 136 nV/rtHz at VREF), then R1's thermal noise
+*   (113 nV/rtHz): hand run with per-device noise output, on the first amplifier and load.
 .param vtst=0.6008
 .include $ROOT/cells/peltrim.spice
 .include $ROOT/benches/include/vref_load.spice
@@ -37,6 +37,8 @@ cout cmp_out 0 10f
 
 * the running state, roughly (VA = VB ~ VBE, QE ~ VBE - 55 mV, VPG ~ VDD - 0.6 V, pull-down off)
 .nodeset v(xdut.va)=0.7 v(xdut.vb)=0.7 v(xdut.qe)=0.645 v(xdut.vpg)={vdd-0.6}
++ v(xdut.xamp.x)={vdd-0.7} v(xdut.xamp.d)={vdd-0.7} v(xdut.xamp.nb)=0.65 v(xdut.xamp.t)=0.62
++ v(xdut.xcore.vcp)={vdd-1.05} v(xdut.xstart.d)={vdd-0.7}
 + v(xdut.top)=0.65 v(vref)=0.6 v(xdut.xstart.s)=0
 
 .control

@@ -8,8 +8,8 @@ Peltrim psrr: supply rejection at VREF, whole circuit at code 32, 5 pF gate load
 * 30 mV, start-up pull-down gate below 0.2 V), or the deck prints no figure. The .nodeset values
 * only start the operating-point search near the running state.
 *   psrr_db   -20 log10 |v(vref)/v(vdd)| at 1 kHz
-* Figures (signoff sim build/dev/benches.toml psrr --corner tt / ss_cold / ff_hot --samples 0 (schematic)):
-*   psrr_db 46.9 / 37.7 / 47.5 (rejection at 10 Hz 56.0 / 37.9 / 66.6 dB).
+* Figures (signoff sim signoff/peltrim.toml psrr --corner tt / ss_cold / ff_hot --samples 0 (schematic)):
+*   psrr_db 58.9 / 51.6 / 60.6 (rejection at 10 Hz 59.4 / 51.9 / 60.9 dB).
 .param vtst=0.6008
 .include $ROOT/cells/peltrim.spice
 .include $ROOT/benches/include/vref_load.spice
@@ -33,6 +33,8 @@ cout cmp_out 0 10f
 
 * the running state, roughly (VA = VB ~ VBE, QE ~ VBE - 55 mV, VPG ~ VDD - 0.6 V, pull-down off)
 .nodeset v(xdut.va)=0.7 v(xdut.vb)=0.7 v(xdut.qe)=0.645 v(xdut.vpg)={vdd-0.6}
++ v(xdut.xamp.x)={vdd-0.7} v(xdut.xamp.d)={vdd-0.7} v(xdut.xamp.nb)=0.65 v(xdut.xamp.t)=0.62
++ v(xdut.xcore.vcp)={vdd-1.05} v(xdut.xstart.d)={vdd-0.7}
 + v(xdut.top)=0.65 v(vref)=0.6 v(xdut.xstart.s)=0
 
 .control

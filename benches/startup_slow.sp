@@ -15,9 +15,9 @@ Peltrim startup_slow: VREF 50 us after a 1 ms supply ramp, against the started o
 *   settle_err_pct      100 |VREF(t_ramp + 50 us) - vref_final_v| / vref_final_v
 *   startup_pd_gate_v   the start-up's pull-down gate v(xdut.xstart.s) at t_ramp + 50 us (~0 V:
 *                       the pull-down is off in the final state)
-* Figures (signoff sim build/dev/benches.toml startup_slow --corner tt / ss_cold / ff_hot --samples 0 (schematic)), code 0 / code 63:
-*   vref_final_v 0.5517 / 0.6477 (tt), 0.5533 / 0.6503 (ss_cold), 0.5479 / 0.6423 (ff_hot);
-*   settle_err_pct <= 0.0016 everywhere; startup_pd_gate_v 1.7 mV / 0.6 mV / 15.6 mV.
+* Figures (signoff sim signoff/peltrim.toml startup_slow --corner tt / ss_cold / ff_hot --samples 0 (schematic)), code 0 / code 63:
+*   vref_final_v 0.5494 / 0.6450 (tt), 0.5477 / 0.6438 (ss_cold), 0.5471 / 0.6413 (ff_hot);
+*   settle_err_pct <= 0.0005 everywhere; startup_pd_gate_v 1.8 mV / 0.6 mV / 18.3 mV.
 .param fused=0 ns=1 tramp=1m vtst=0.6008
 .csparam t_meas={tramp + 50u}
 .csparam t_stop={tramp + 51u}
@@ -73,11 +73,15 @@ rh2 htrim2 ptrim2 1e12
 rh1 htrim1 ptrim1 1e12
 rh0 htrim0 ptrim0 1e12
 
-* the running state, roughly, for the operating point (ns = 1). ngspice takes .nodeset values as
+* the running state, roughly, for the operating point (ns = 1); the amplifier's and the start-up's
+* inner nodes too: without them one mismatch sample at ss_cold found the zero-current state,
+* in which the amplifier holds VPG up against the start-up (design notes). ngspice takes .nodeset values as
 * initial conditions in a uic transient: seen here, the ramp then began at the running state's
 * voltages, so the transient runs with ns = 0 (every node from 0 V).
 .nodeset v(xdut.va)={0.7*ns} v(xdut.vb)={0.7*ns} v(xdut.qe)={0.645*ns} v(xdut.vpg)={(vdd-0.6)*ns}
 + v(xdut.top)={0.65*ns} v(vref)={0.6*ns} v(xdut.xstart.s)=0
++ v(xdut.xamp.x)={(vdd-0.7)*ns} v(xdut.xamp.d)={(vdd-0.7)*ns} v(xdut.xamp.nb)={0.65*ns}
++ v(xdut.xamp.t)={0.62*ns} v(xdut.xcore.vcp)={(vdd-1.05)*ns} v(xdut.xstart.d)={(vdd-0.7)*ns}
 
 .control
 set num_threads=1

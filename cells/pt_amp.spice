@@ -68,6 +68,19 @@ XML2 X D VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=8 ad=4.64 as=4.64 pd=32.58 p
 * 78 / 67 deg at tt / ss_cold / ff_hot, loop bench).
 XMP2 VPG X VDD VDD sky130_fd_pr__pfet_01v8_lvt W=64 L=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
+* ---- output release clamp: while VPG sits within ~0.3 V of VDD (the core's mirror off: the zero
+* and low-current states), MCD's source-gate voltage is below its threshold, G falls to VSS through
+* the weak sink MCS (two L=10 in series, ~20 nA), and MCU pulls X to VDD: the second stage lets go
+* of VPG and the start-up's pull-down wins. Running, VPG is 0.45 to 0.78 V below VDD, G sits within
+* 0.06 V of VDD (hand .op, all three corners) and MCU (hvt, L=8: pA at 125 C) is off. Without it
+* the DC solution of 2 of 12 mismatch samples at ss_cold was the zero-current state with the
+* start-up fully on: the amplifier, biased from VA even at 0 V, held VPG up with its output
+* offset (design notes). (MCU as lvt L=1 leaked ~10 nA into X at ff, 125 C: +2% on VREF.)
+XMCD G VPG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMCS1 G NB GS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMCS2 GS NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMCU X G VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * ---- Miller compensation: MIM 35 x 35 um (~2.5 pF) in series with RZ = 60 kohm > 1/gm2 (~14 kohm),
 * which puts the zero in the left half plane near 1.4 MHz. Unity gain 435 / 571 / 309 kHz.
 XCC X CZ sky130_fd_pr__cap_mim_m3_1 W=35 L=35 MF=1

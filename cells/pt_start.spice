@@ -49,8 +49,11 @@ XNI S D VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2
 XPL1 SL1 VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPL2 SL2 VSS SL1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPL3 S VSS SL2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* ---- pull-down: nfet_01v8 W=1 L=1, tens of uA with S at VDD, enough to override the amplifier's
-* 2 uA second-stage bias and pull VPG (and the mirror) into conduction.
+* ---- pull-down: nfet_01v8 W=0.42 L=8, ~5 uA with S at VDD: it pulls VPG from the rail into
+* conduction; the amplifier lets go of VPG while the mirror is off (its release clamp, pt_amp), so
+* the pull-down need not overpower it. Stronger ones (W=1 L=1; W=0.42 L=4) wound the amplifier's
+* Miller capacitor up and the core hunted between the start-up and the half-current state at
+* ss, -40 C (4 of 12 mismatch samples at L=4); L=20 failed to start at ff, 125 C (design notes).
 XMPD VPG S VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * ---- VB sink: two nfet_01v8 W=0.42 L=10 in series, ~1 uA out of VB while S is high. In the half-current false
 * state (PNPs nearly off, VA = VB set by the R2 pair, ~0.78 V at -40 C) the amplifier's input sees

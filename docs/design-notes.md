@@ -175,3 +175,17 @@ Attempts, each in a scratch copy of the project, `signoff sim ... psrr loop`, sc
     W=40: 20.2 / 17.2 / 31.6 mV, 38 / 41 / 44% (benches/start_trip.sp, no mismatch), sigma 3.6 /
     3.7 / 3.4 mV over 30 samples a corner; in every sample the zero state pulls (S at VDD) and the
     running state releases (S < 25 mV).
+38. **A zero-current DC state with the start-up fully on** (second whole sign-off run: the startup
+    bench's operating point at ss_cold found it in 1 of 12 samples, and in 2 of 12 with the added
+    nodesets): VA = VB ~ 0, the pull-down gate at VDD, VPG held 0.07 V below VDD by the amplifier,
+    whose native follower still biases it at VA = 0 and whose output offset then decides. The
+    transient from power-up still started in those samples (VREF 0.57 V by 20 us), but the state is
+    a real equilibrium. Tried: (a) the pull-down at L=4 (twice as strong): DC clean in 90 samples
+    (benches/start_dc.sp) but the start-up and the half-current state then hunted in 4 of 12 startup
+    samples at ss_cold; (b) an nfet_01v8_lvt follower (no bias at VA = 0): the 1 ms ramp then stuck
+    at tt with X floating low; (c) a VB sink that fades with the pair's current, at 1x and 10x: 20 of
+    24 startup values failed, or the running state kept a sink (VREF +60% at ff_hot); (d) a larger
+    detector pair (sigma 1.8 mV) with the L=4 pull-down: the DC lock came back. Fix kept: a release
+    clamp in pt_amp (X pulled to VDD while VPG is within ~0.3 V of VDD) with the L=8 pull-down:
+    start_dc running in 90 of 90 samples (30 a corner), startup at ss_cold in 24 of 24 values
+    (signoff sim, 12 samples), and the rows at the three corners unchanged.
