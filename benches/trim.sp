@@ -1,9 +1,11 @@
 Peltrim trim: power up, trim at 27 C through the comparator and trim logic, then hold the code over temperature
 * Hand-written deck. The whole circuit (cells/peltrim.spice) with the trim logic in d_cosim.
 * Phase 1, at the corner's process and 27 C: VDD ramps 0 -> 1.80 V in 10 us; rst_n releases at 40 us;
-* start rises at 60 us; the logic searches 8 clocks (50 kHz) with VTST = 0.6008 V (0.600 V + 1/2 LSB,
-* architecture, Trim sequence), ends with the comparator off and the code held; VDD then moves to the
-* corner's {vdd} (from 260 us); VREF is read at 320 us.
+* start rises at 60 us and is seen at the 110 us clock edge (two synchronising flops); the logic
+* searches 8 clocks (50 kHz) with VTST = 0.6008 V (0.600 V + 1/2 LSB, architecture, Trim sequence)
+* and ends at 270 us with the comparator off and the code held; VDD then moves to the corner's
+* {vdd} (280 to 290 us); VREF is read at 339 us. (A first cut moved VDD from 260 us, during the
+* last decision: design notes.)
 *   vref_err_pct        |VREF - 0.600| / 0.600, in %
 *   code                the trim code found
 *   vref_untrimmed_v    VREF(31.5), from VREF at code 32 (the search's first trial, read as the first
@@ -14,7 +16,7 @@ Peltrim trim: power up, trim at 27 C through the comparator and trim logic, then
 * ramps straight to {vdd}, and VREF is read after 80 us at eight temperatures, -40 to 125 C:
 *   tc_ppm              box method, (max - min) / (VREF(27 C) * 165 K)
 .param otp5=0 otp4=0 otp3=0 otp2=0 otp1=0 otp0=0
-.param start_on=1 t_sw=260u vtst=0.6008
+.param start_on=1 t_sw=280u vtst=0.6008
 .include $ROOT/cells/peltrim.spice
 .include $ROOT/benches/include/logic_io.spice
 .include $ROOT/benches/include/vref_load.spice
@@ -36,17 +38,17 @@ votp0 aotp0 0 dc {otp0}
 .control
 set num_threads=1
 save vref cmp_clk trim5 trim4 trim3 trim2 trim1 trim0 done cmp_en
-tran 50n 320u uic
+tran 50n 340u uic
 meas tran vref_32 find v(vref) when v(cmp_clk)=0.9 rise=1 td=60u
-meas tran vref_fin find v(vref) at=319u
-meas tran b5 find v(trim5) at=319u
-meas tran b4 find v(trim4) at=319u
-meas tran b3 find v(trim3) at=319u
-meas tran b2 find v(trim2) at=319u
-meas tran b1 find v(trim1) at=319u
-meas tran b0 find v(trim0) at=319u
-meas tran dn find v(done) at=319u
-meas tran en find v(cmp_en) at=319u
+meas tran vref_fin find v(vref) at=339u
+meas tran b5 find v(trim5) at=339u
+meas tran b4 find v(trim4) at=339u
+meas tran b3 find v(trim3) at=339u
+meas tran b2 find v(trim2) at=339u
+meas tran b1 find v(trim1) at=339u
+meas tran b0 find v(trim0) at=339u
+meas tran dn find v(done) at=339u
+meas tran en find v(cmp_en) at=339u
 let c5 = b5 gt 0.8
 let c4 = b4 gt 0.8
 let c3 = b3 gt 0.8

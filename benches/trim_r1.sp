@@ -32,14 +32,14 @@ foreach kt 8 56
   let vt = 0.6*(362.2 + $kt + 0.5)/393.7
   alterparam vtst = $&vt
   reset
-  tran 50n 260u uic
-  meas tran vf find v(vref) at=259u
-  meas tran b5 find v(trim5) at=259u
-  meas tran b4 find v(trim4) at=259u
-  meas tran b3 find v(trim3) at=259u
-  meas tran b2 find v(trim2) at=259u
-  meas tran b1 find v(trim1) at=259u
-  meas tran b0 find v(trim0) at=259u
+  tran 50n 300u uic
+  meas tran vf find v(vref) at=299u
+  meas tran b5 find v(trim5) at=299u
+  meas tran b4 find v(trim4) at=299u
+  meas tran b3 find v(trim3) at=299u
+  meas tran b2 find v(trim2) at=299u
+  meas tran b1 find v(trim1) at=299u
+  meas tran b0 find v(trim0) at=299u
   let cd = 32*(b5 gt 0.8) + 16*(b4 gt 0.8) + 8*(b3 gt 0.8) + 4*(b2 gt 0.8) + 2*(b1 gt 0.8) + (b0 gt 0.8)
   let er = 1000*(vf - const.vt)
   if $kt = 8

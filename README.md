@@ -34,24 +34,33 @@ named, without mismatch unless a row says so. tt = typical, 1.80 V, 27 C; ss_col
 1.80 V and read VREF at the corner's supply. The full list of what is not met yet is
 signoff/pending; CI prints it.
 
-| row (limit) | figure | run (bench, corner), schematic |
-|---|---|---|
-| main_tt: trimmed VREF error <= 1.5% | 0.078% (code 32, VREF 0.60047 V) | trim, tt |
-| main_corners | 0.078% / 0.379% / 0.025% (codes 32 / 31 / 33) | trim, tt / ss_cold / ff_hot |
-| untrimmed VREF (R12, no limit) | -0.05% / +0.37% / -0.41% | trim, tt / ss_cold / ff_hot |
-| trimmed_tc <= 90 ppm/C (stretch 40 at tt) | 25.0 / 28.4 / 25.2 ppm/C | trim, tt / ss_cold / ff_hot, no mismatch |
-| comparator_offset sigma <= 2 mV | 0.57 mV (8 samples); +0.03 mV without mismatch | offset, tt |
-| psrr_1k >= 50 dB | 46.9 dB: not met (signoff/pending) | psrr, tt |
-| startup <= 1% | 0.0002% (fused code 0 and 63) | startup, tt |
-| startup_slow_ramp <= 1% | 0.00004% | startup_slow, tt |
-| supply_current <= 30 uA | 17.8 uA | iq, tt |
-| loop_phase_margin >= 45 deg | 66.5 deg (comparator off), 67.1 deg (on) | loop, tt |
-| loop_gain_margin >= 10 dB | 23.1 dB; unity gain 382 kHz, DC loop gain 68.5 dB | loop, tt |
-| output_noise (estimate, no limit) | 209 uVrms, 10 Hz to 100 kHz; 1005 nV/rtHz at 1 kHz | noise, tt (.noise estimate) |
+Without mismatch (`signoff sim signoff/peltrim.toml BENCH --corner tt,ss_cold,ff_hot --samples 0`,
+schematic):
 
-The trimmed rows under mismatch (12 samples a corner), the comparator's offset at 30 samples a
-corner and every row at ss_cold and ff_hot are run by CI (`make test`); their figures are in
-build/signoff/peltrim/ after a run, and what misses stands in signoff/pending.
+| row (limit) | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|
+| main_tt, main_corners: trimmed VREF error (<= 1.5%) | 0.091% (code 33) | 0.007% (code 33) | 0.091% (code 34) | trim |
+| untrimmed VREF, R12 (no limit) | -0.47% | -0.33% | -0.57% | trim |
+| trimmed_tc (<= 90 ppm/C; stretch 40 at tt) | 25.1 ppm/C | 24.9 ppm/C | 26.2 ppm/C | trim |
+| psrr_1k (>= 50 dB) | 58.9 dB | 51.6 dB | 60.6 dB | psrr |
+| startup (<= 1%), codes 0 and 63 | 0.0002% | 0.0002% | 0.0005% | startup |
+| startup_slow_ramp (<= 1%), codes 0 and 63 | 0.00003% | 0.00003% | 0.000005% | startup_slow |
+| supply_current (<= 30 uA, at tt) | 19.3 uA | 17.4 uA | 21.2 uA | iq |
+| loop_phase_margin (>= 45 deg), comparator off / on | 71.2 / 70.7 deg | 78.4 / 78.0 deg | 67.3 / 66.8 deg | loop |
+| loop_gain_margin (>= 10 dB), comparator off / on | 17.8 / 18.1 dB | 13.0 / 13.3 dB | 22.5 / 22.9 dB | loop |
+| loop unity gain, DC loop gain (no limit) | 435 kHz, 77.5 dB | 571 kHz, 73.0 dB | 309 kHz, 74.0 dB | loop |
+| output_noise, 10 Hz to 100 kHz (estimate from .noise, no limit) | 172 uVrms | 151 uVrms | 216 uVrms | noise |
+| comparator offset, no mismatch | +0.03 mV | +0.03 mV | +0.03 mV | offset |
+| start-up release, share of VT ln 8 (second review, case 1) | 20.2 mV, 38% | 17.2 mV, 41% | 31.6 mV, 44% | start_trip |
+| TC at codes 0 / 31 / 63 (R3, R8) | 22.9 / 25.0 / 28.4 ppm/C | | 23.6 / 25.9 / 29.4 ppm/C (24.0 / 26.0 / 29.3 at 1.62 V) | tc_ends |
+
+With mismatch (the rows' own sample counts, from the sign-off run of `make test`, schematic):
+
+MISMATCH_TABLE
+
+The loads: VREF drives 5 pF of MOS gates whose channel is on ground (benches/include/vref_load.spice);
+VTST reaches the comparator through a tester-pin model (benches/include/tester_pin.spice). What
+misses stands in signoff/pending, with its reason.
 
 ## Set-up and commands
 

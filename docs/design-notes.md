@@ -189,3 +189,9 @@ Attempts, each in a scratch copy of the project, `signoff sim ... psrr loop`, sc
     clamp in pt_amp (X pulled to VDD while VPG is within ~0.3 V of VDD) with the L=8 pull-down:
     start_dc running in 90 of 90 samples (30 a corner), startup at ss_cold in 24 of 24 values
     (signoff sim, 12 samples), and the rows at the three corners unchanged.
+39. **Two timing slips in the trim benches.** The search's start is seen at the 110 us clock edge
+    (two synchronising flops after start rises at 60 us), so done comes at 270 us; the trim bench
+    moved VDD to the corner's supply from 260 us, during the last decision, and the R1 bench read
+    the code at 259 us, before bit 0 was decided (it reported codes 11 and 59, VREF 0.8 to 1.1 mV
+    above VTST). Fix: VDD moves from 280 us and VREF is read at 339 us; the R1 bench reads at 299 us
+    (codes 10 and 58, 0.38 and 0.73 mV below VTST, `make r1`, tt).
