@@ -59,8 +59,10 @@ let code = 32*c5 + 16*c4 + 8*c3 + 4*c2 + 2*c1 + c0
 let vref_err_pct = 100*abs(vref_fin - 0.6)/0.6
 let vref_untrimmed_v = vref_32*393.7/394.2
 let vref_untrimmed_pct = 100*(vref_untrimmed_v - 0.6)/0.6
-echo "trim_done = $&dn"
-echo "cmp_en_after = $&en"
+let trim_done = dn gt 0.8
+let cmp_en_after = en gt 0.8
+echo "trim_done = $&trim_done"
+echo "cmp_en_after = $&cmp_en_after"
 echo "code = $&code"
 echo "vref_v = $&vref_fin"
 echo "vref_err_pct = $&vref_err_pct"

@@ -15,12 +15,13 @@ result within LSB/2 = 0.244 mV. An 11-step search must miss that bound on at lea
 
 import math
 import re
-import shutil
 import subprocess
 from fractions import Fraction
 from pathlib import Path
 
 import pytest
+
+from cosim_build import build_cosim
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "tests" / "cases" / "pt_search_behavioural.cir"
@@ -35,16 +36,7 @@ def library(n):
 @pytest.fixture(scope="module", autouse=True)
 def built_libraries():
     """Make the d_cosim libraries from source (mk/build.mk); fail clearly if that cannot be done."""
-    for tool in ("make", "ngspice", "verilator"):
-        if shutil.which(tool) is None:
-            pytest.fail(f"{tool} is not on PATH: the instrument cannot be built or run")
-    run = subprocess.run(["make", "-j4", "-f", "mk/build.mk", "build"], cwd=ROOT,
-                         capture_output=True, text=True)
-    if run.returncode != 0:
-        pytest.fail("make -f mk/build.mk build failed:\n" + run.stdout + run.stderr)
-    for n in (10, 11, 12):
-        if not library(n).is_file():
-            pytest.fail(f"{library(n)} is missing after make -f mk/build.mk build")
+    build_cosim([library(n) for n in (10, 11, 12)], "the instrument")
 
 
 def render(n, span, l_ideal, thr, so=None):

@@ -7,11 +7,12 @@ logic's nodes come back as a VCD file (eprvcd) and are checked edge by edge.
 """
 
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
+
+from cosim_build import build_cosim
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "tests" / "cases" / "pt_trim_ctrl_behavioural.cir"
@@ -25,15 +26,7 @@ TRIM = [f"trim{i}" for i in range(5, -1, -1)]
 @pytest.fixture(scope="module", autouse=True)
 def built_library():
     """Make the d_cosim libraries from source (mk/build.mk); fail clearly if that cannot be done."""
-    for tool in ("make", "ngspice", "verilator"):
-        if shutil.which(tool) is None:
-            pytest.fail(f"{tool} is not on PATH: the trim logic cannot be built or run")
-    run = subprocess.run(["make", "-j4", "-f", "mk/build.mk", "build"], cwd=ROOT,
-                         capture_output=True, text=True)
-    if run.returncode != 0:
-        pytest.fail("make -f mk/build.mk build failed:\n" + run.stdout + run.stderr)
-    if not LIBRARY.is_file():
-        pytest.fail(f"{LIBRARY} is missing after make -f mk/build.mk build")
+    build_cosim([LIBRARY], "the trim logic")
 
 
 def edge(k):

@@ -56,7 +56,18 @@ schematic):
 
 With mismatch (the rows' own sample counts, from the sign-off run of `make test`, schematic):
 
-MISMATCH_TABLE
+| row (limit) | tt | ss_cold | ff_hot | samples |
+|---|---|---|---|---|
+| trimmed_accuracy (<= 1.5%; stretch 0.75%) | max 0.36% | max 0.54% | max 0.31% | 12 a corner |
+| trimmed_tc (<= 90 ppm/C; stretch 40 at tt) | max 64.4 ppm/C (5 of 12 above 40) | max 74.1 ppm/C | max 61.7 ppm/C | 12 a corner |
+| codes found | 23 to 43 | 21 to 43 | 25 to 42 | 12 a corner |
+| untrimmed VREF (R12, no limit) | sigma 1.24%, -2.7 to +1.9% | sigma 1.38%, -2.8 to +2.4% | sigma 1.10%, -2.6 to +1.5% | 12 a corner |
+| comparator_offset sigma (<= 2 mV) | 1.46 mV (mean -0.59 mV) | 0.88 mV (mean -0.25 mV) | 1.53 mV (mean -0.62 mV) | 30 a corner |
+| startup_mismatch (<= 1%), codes 0 and 63 | | max 0.00025% | | 12 |
+
+(`make test`'s sign-off run on a fresh clone: SIGNOFF OPEN, 12 of 21 rows met, the other 9 rows are
+the model's, the logic bench's, the reset test's and the flow's, which are not built yet; 715 s in
+all on 8 cores.)
 
 The loads: VREF drives 5 pF of MOS gates whose channel is on ground (benches/include/vref_load.spice);
 VTST reaches the comparator through a tester-pin model (benches/include/tester_pin.spice). What
@@ -70,8 +81,12 @@ On a machine with the tools (ngspice 45, Verilator, the SKY130 kit under PDK_ROO
     make test     # the tests: pytest, then `signoff run` on each configuration in signoff/
 
 `make build` makes the d_cosim libraries (build/cosim); `make bench B=name C=corner` runs one bench
-at one corner; `make r1` runs the trim search with VTST moved (review finding R1); `make tables`
-regenerates the gm/ID and StrongARM delay tables. `.ci/run` is what CI runs.
+at one corner without mismatch; `make tables` regenerates the gm/ID and StrongARM delay tables.
+Longer or review runs, outside CI, their results recorded in "Peltrim: review table": `make r1` (the search
+with VTST moved, R1), `make r10` (the amplifier across its input common mode), `make start-trip`
+(the start-up's release threshold, with 30 mismatch samples a corner), `make start-dc` (the DC
+solution from a zero start, 30 samples a corner), `make tc-ends` (TC with the code fused at 0, 31
+and 63). `.ci/run` is what CI runs.
 
 ## Sign-off
 

@@ -1,7 +1,8 @@
 # Peltrim: review table
 
-Each finding of the plan's design review (R1 to R13) and each case of the second review of the
-plan, with the run or test that shows it, or "not yet" with its reason. All figures are from
+Each finding of the plan's design review (R1 to R13), with the run or test that shows it, or "not
+yet" with its reason. The cases of the second review of the plan are in "Peltrim: second review of
+the plan". All figures are from
 schematic runs (no block is drawn yet): tt is typical process at 1.80 V, 27 C; ss_cold slow process
 at 1.62 V, -40 C, high R and C; ff_hot fast process at 1.98 V, 125 C, low R and C. "signoff sim"
 runs are `signoff sim signoff/peltrim.toml BENCH --corner C --samples 0` unless samples are named;
@@ -14,13 +15,11 @@ runs are `signoff sim signoff/peltrim.toml BENCH --corner C --samples 0` unless 
 | R3 resistor TC across codes | String alone (hand run at tt): R_tap's TC +500.8 / +495.0 / +489.9 ppm/K at codes 0 / 31 / 63. Whole circuit, `make tc-ends` (benches/tc_ends.sp): TC 22.9 / 25.0 / 28.4 ppm/C at codes 0 / 31 / 63 at tt, 23.6 / 25.9 / 29.4 at ff_hot. | shown |
 | R4 model agreement row could not fail | The model is not built (signoff/pending: model, model_agreement). | not yet |
 | R5 search tests catch a factor of 2 | tests/test_search.py: the N = 12 instrument in d_cosim finds codes 1012, 2275, 3025 for thresholds -505.7, 111.2, 477.3 mV (errors +0.085, -0.116, -0.005 mV, within LSB/2 = 0.244 mV); the N = 11 build misses LSB/2 on all three (0.329, 0.360, 0.249 mV); a missing comparator input and a garbled setting each fail with an error. | shown |
-| R6 false start-up state at -40 C | Release on the PTAT voltage across R1 (cells/pt_start.spice), with a sink on VB while engaged and the amplifier's release clamp. Found and fixed: the half-current state at -40 C (trim bench TC sweep, design notes 10), a zero state in one mismatch sample (design notes 35) and a zero-current DC state (design notes 38). `make start-dc` (benches/start_dc.sp, DC from a zero start): running in 90 of 90 samples (30 a corner). startup and startup_slow at every corner and startup_mismatch (12 samples at ss_cold): STARTUP_MC. The crossing ff, low resistance, -40 C: not yet run. | shown |
+| R6 false start-up state at -40 C | Release on the PTAT voltage across R1 (cells/pt_start.spice), with a sink on VB while engaged and the amplifier's release clamp. Found and fixed: the half-current state at -40 C (trim bench TC sweep, design notes 10), a zero state in one mismatch sample (design notes 35) and a zero-current DC state (design notes 38). `make start-dc` (benches/start_dc.sp, DC from a zero start): running in 90 of 90 samples (30 a corner). startup and startup_slow at every corner and startup_mismatch (12 samples at ss_cold): settle error <= 0.0005% at all three corners without mismatch, and at most 0.00025% over 12 samples (24 values, codes 0 and 63) at ss_cold (CI). The crossing ff, low resistance, -40 C: not yet run. | shown |
 | R7 fused code reaches the switches with no load event | rtl/pt_trim_ctrl.sv: TRIM = trim_active ? sar_code : otp_code, combinational; tests/test_trim_ctrl.py: rst_n clears trim_active and TRIM then equals otp_code; start held high 40 clocks after done keeps the code. The startup benches run with the logic present and the fused code at 0 and at 63 (settle error <= 0.0005% at all corners). | shown |
 | R8 switch leakage at 125 C | pt_trim dev bench at ff_hot against ideal switches: -0.21 mV at code 0, -0.23 mV at code 63 (budget 0.3 mV). `make tc-ends` at ff_hot and at ff, 1.62 V, 125 C: TC 23.6 / 29.4 and 24.0 / 29.3 ppm/C at codes 0 / 63. | shown |
-| R9 TC budget at the plan's values | R2/R1 = 10 from the kit's VBE(T) (cells/pt_core.spice); cascoded mirror. Trim bench tc_ppm without mismatch 25.1 / 24.9 / 26.2 ppm/C; under mismatch TC_MC. | shown |
+| R9 TC budget at the plan's values | R2/R1 = 10 from the kit's VBE(T) (cells/pt_core.spice); cascoded mirror. Trim bench tc_ppm without mismatch 25.1 / 24.9 / 26.2 ppm/C; under mismatch at most 64.4 / 74.1 / 61.7 ppm/C over 12 samples a corner (CI; the 40 ppm/C stretch at tt is missed by 5 of 12). | shown |
 | R10 pMOS pair at a tap of R2 | pt_amp senses at full VBE with stacked nfet_03v3_nvt pairs. `make r10` (benches/amp_cm.sp, input common mode swept 0.45 to 0.90 V): the amplifier regulates over the whole sweep at ss_cold and ff_hot; offset -0.04 / -0.10 mV at 0.51 / 0.81 V at ss_cold, -0.14 / -0.20 mV at ff_hot; across the pair 0.45 / 0.18 V at ss_cold and 1.01 / 0.74 V at ff_hot: the 0.25 V that R10 asks is missed at VBE = 0.81 V, 1.62 V, -40 C (design notes 36). Loop rows met at all corners. | shown; headroom at the cold end short |
-| R11 accuracy budget | Comparator offset: OFFSET_MC. Noise estimate 172 uVrms (10 Hz to 100 kHz, tt, .noise); the budget's line for noise frozen into the code is not yet re-derived from it. Trimmed VREF under mismatch: TRIM_MC. | partly |
-| R12 untrimmed VREF off centre | Trim bench without mismatch: -0.47 / -0.33 / -0.57% at tt / ss_cold / ff_hot. Under mismatch UNTRIM_MC: the spread is above the budget's 4.5% at 4 sigma (an open design target; the trimmed rows hold). Codes found under mismatch: CODES_MC. | shown; spread over budget |
-| R13 CI time | Measured, one run each on this machine: trim 38 s, offset 18 s, loop 4 s, psrr 1 s, noise 1 s, iq 4 s, startup 6 s, startup_slow 17 s at tt (signoff sim); the whole of `make test` CI_TIME. | shown |
-| Second review, case 1: start-up release threshold | A 4:3 weak-inversion pair: release at 20.2 / 17.2 / 31.6 mV, 38 / 41 / 44% of VT ln 8 at tt / ss_cold / ff_hot (`make start-trip`, benches/start_trip.sp), sigma 3.6 / 3.7 / 3.4 mV over 30 samples a corner: at -40 C it releases 4 sigma below the running 42 mV and stays 4 sigma above the half-current state. In every sample the zero state pulls and the running state leaves the pull-down's gate below 25 mV; the startup benches print that gate in the final state (1.8 / 0.6 / 18.3 mV). | fixed |
-| Second review, case 2: start as a level | rtl/pt_trim_ctrl.sv synchronises start, acts on its rising edge only, ignores it during a search, and needs it low before another search; tests/test_trim_ctrl.py holds start high 40 clocks after done and checks the code and that no strobe follows, and checks that a start high through reset starts nothing. The logic's self-checking bench around the model (logic_bench row) is not built yet. | fixed |
+| R11 accuracy budget | Comparator offset: sigma 1.46 / 0.88 / 1.53 mV, mean -0.59 / -0.25 / -0.62 mV over 30 samples a corner (benches/offset.sp, pt_cmp biased by the schematic core, CI): the row's 2 mV holds; the 1.5 mV design target is missed by 0.03 mV at ff_hot and the 0.5 mV mean target at tt and ff_hot. Noise estimate 172 uVrms (10 Hz to 100 kHz, tt, .noise); the budget's line for noise frozen into the code is not yet re-derived from it. Trimmed VREF under mismatch: at most 0.36 / 0.54 / 0.31% over 12 samples a corner (CI), inside the 0.75% stretch. | partly |
+| R12 untrimmed VREF off centre | Trim bench without mismatch: -0.47 / -0.33 / -0.57% at tt / ss_cold / ff_hot. Under mismatch sigma 1.24 / 1.38 / 1.10% over 12 samples a corner (CI), -2.8 to +2.4% in all: 4 sigma is 5.0 / 5.5 / 4.4%, against the budget's 4.5% (an open design target, inside the +-8% range; the trimmed rows hold). Codes found under mismatch: 23 to 43 at tt, 21 to 43 at ss_cold, 25 to 42 at ff_hot. | shown; spread over budget |
+| R13 CI time | Measured, one run each on this machine: trim 38 s, offset 18 s, loop 4 s, psrr 1 s, noise 1 s, iq 4 s, startup 6 s, startup_slow 17 s at tt (signoff sim); the whole of `make test` took 715 s on 8 cores (CI log). | shown |
