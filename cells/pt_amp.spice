@@ -8,8 +8,9 @@
 .subckt pt_amp VDD VSS INP INN VPG
 
 * ---- bias from VBE, not from VPG: a native follower MNF (gate INN = VA = VBE, VGS ~ 0 in weak
-* inversion) across RS sets IB ~ VBE / RS ~ 1 uA (1.2 uA at -40 C, 0.75 uA at 125 C). A bias taken
-* from VPG itself made the amplifier's own output loop back into its bias (design notes).
+* inversion) across RS (~0.7 Mohm) sets IB ~ VBE / RS, ~1 uA, falling with temperature as VBE does.
+* A bias taken from VPG itself made the amplifier's own output loop back into its bias (design
+* notes). The native keeps some bias with VA at 0 V: the release clamp below deals with that state.
 XMNF PB INN SF VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRS SF VSS VSS sky130_fd_pr__res_high_po_0p35 L=750
 * PMOS diode and its copy into the NMOS bias diode: pfet_01v8_lvt W=2 L=8, strong inversion
