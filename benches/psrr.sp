@@ -11,25 +11,9 @@ Peltrim psrr: supply rejection at VREF, whole circuit at code 32, 5 pF gate load
 * Figures (signoff sim signoff/peltrim.toml psrr --corner tt / ss_cold / ff_hot --samples 0 (schematic)):
 *   psrr_db 58.9 / 51.6 / 60.6 (rejection at 10 Hz 59.4 / 51.9 / 60.9 dB).
 .param vtst=0.6008
-.include $ROOT/cells/peltrim.spice
-.include $ROOT/benches/include/vref_load.spice
-.include $ROOT/benches/include/tester_pin.spice
+.include $ROOT/benches/include/held_code32.spice
 
 vsup vdd 0 dc {vdd} ac 1
-xdut vdd 0 vref vtst trim5 trim4 trim3 trim2 trim1 trim0 cmp_en cmp_clk cmp_out peltrim
-* code 32 (TRIM5 high), EN and CLK low, through kit buffers on VDD
-vhi ahi 0 dc {vdd}
-vlo alo 0 dc 0
-xb5 ahi 0 0 vdd vdd trim5 sky130_fd_sc_hd__buf_2
-xb4 alo 0 0 vdd vdd trim4 sky130_fd_sc_hd__buf_2
-xb3 alo 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_2
-xb2 alo 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_2
-xb1 alo 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
-xb0 alo 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
-xben alo 0 0 vdd vdd cmp_en sky130_fd_sc_hd__buf_2
-xbclk alo 0 0 vdd vdd cmp_clk sky130_fd_sc_hd__buf_2
-* the logic input on CMP_OUT and its wire
-cout cmp_out 0 10f
 
 * the running state, roughly (VA = VB ~ VBE, QE ~ VBE - 55 mV, VPG ~ VDD - 0.6 V, pull-down off)
 .nodeset v(xdut.va)=0.7 v(xdut.vb)=0.7 v(xdut.qe)=0.645 v(xdut.vpg)={vdd-0.6}

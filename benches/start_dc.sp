@@ -9,21 +9,8 @@ Peltrim start_dc: the whole circuit's DC solution from a zero start, for the fal
 * Run by `make start-dc` at each corner with 30 mismatch samples (recorded in the project's review
 * table; no row of the limits file uses it).
 .param vtst=0.6008
-.include $ROOT/cells/peltrim.spice
-.include $ROOT/benches/include/vref_load.spice
-.include $ROOT/benches/include/tester_pin.spice
+.include $ROOT/benches/include/held_code32.spice
 vsup vdd 0 dc {vdd}
-xdut vdd 0 vref vtst trim5 trim4 trim3 trim2 trim1 trim0 cmp_en cmp_clk cmp_out peltrim
-vhi ahi 0 dc {vdd}
-vlo alo 0 dc 0
-xb5 ahi 0 0 vdd vdd trim5 sky130_fd_sc_hd__buf_2
-xb4 alo 0 0 vdd vdd trim4 sky130_fd_sc_hd__buf_2
-xb3 alo 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_2
-xb2 alo 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_2
-xb1 alo 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
-xb0 alo 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
-xben alo 0 0 vdd vdd cmp_en sky130_fd_sc_hd__buf_2
-xbclk alo 0 0 vdd vdd cmp_clk sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 op

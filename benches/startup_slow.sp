@@ -21,67 +21,7 @@ Peltrim startup_slow: VREF 50 us after a 1 ms supply ramp, against the started o
 .param fused=0 ns=1 tramp=1m vtst=0.6008
 .csparam t_meas={tramp + 50u}
 .csparam t_stop={tramp + 51u}
-.include $ROOT/cells/peltrim.spice
-.include $ROOT/benches/include/vref_load.spice
-.include $ROOT/benches/include/tester_pin.spice
-
-* The DUT's TRIM pins (ptrim5..0) reach either the trim logic's buffers (trim5..0, logic_io) or
-* kit buffers held at the fused code (htrim5..0), through 1 ohm on the side in use and 1 Tohm on
-* the other (alter before the operating point; reset restores them): the operating point uses the
-* held buffers, the start-up the logic. The d_cosim outputs are not evaluated in an operating
-* point (they read 0 there), so the held buffers give the operating point the fused code; with
-* rst_n and start low the logic gives the same levels in the transient (trim_active cleared,
-* TRIM = otp_code). CMP_EN and CMP_CLK come from the logic in both: 0 at the operating point, and
-* 0 with start low.
-xdut vdd 0 vref vtst ptrim5 ptrim4 ptrim3 ptrim2 ptrim1 ptrim0 cmp_en cmp_clk cmp_out peltrim
-* the logic input on CMP_OUT and its wire
-cout cmp_out 0 10f
-
-* ---- supply: the ramp from 0 V in the transient; {vdd} in the operating point (the DC value)
-vsup vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
-
-* ---- the trim logic in d_cosim, 0/1 V logic levels with 100 ns edges
-.include $ROOT/benches/include/logic_io.spice
-vclk aclk 0 pulse(0 1 1u 100n 100n 9.9u 20u)
-vrst arst 0 pwl(0 0 {tramp + 1u} 0 {tramp + 1.1u} 1)
-vstart astart 0 dc 0
-votp5 aotp5 0 dc {fused}
-votp4 aotp4 0 dc {fused}
-votp3 aotp3 0 dc {fused}
-votp2 aotp2 0 dc {fused}
-votp1 aotp1 0 dc {fused}
-votp0 aotp0 0 dc {fused}
-rl5 trim5 ptrim5 1
-rl4 trim4 ptrim4 1
-rl3 trim3 ptrim3 1
-rl2 trim2 ptrim2 1
-rl1 trim1 ptrim1 1
-rl0 trim0 ptrim0 1
-
-* ---- the fused code held by kit buffers on VDD, for the operating point
-vcode acode 0 dc {fused*vdd}
-xh5 acode 0 0 vdd vdd htrim5 sky130_fd_sc_hd__buf_2
-xh4 acode 0 0 vdd vdd htrim4 sky130_fd_sc_hd__buf_2
-xh3 acode 0 0 vdd vdd htrim3 sky130_fd_sc_hd__buf_2
-xh2 acode 0 0 vdd vdd htrim2 sky130_fd_sc_hd__buf_2
-xh1 acode 0 0 vdd vdd htrim1 sky130_fd_sc_hd__buf_2
-xh0 acode 0 0 vdd vdd htrim0 sky130_fd_sc_hd__buf_2
-rh5 htrim5 ptrim5 1e12
-rh4 htrim4 ptrim4 1e12
-rh3 htrim3 ptrim3 1e12
-rh2 htrim2 ptrim2 1e12
-rh1 htrim1 ptrim1 1e12
-rh0 htrim0 ptrim0 1e12
-
-* the running state, roughly, for the operating point (ns = 1); the amplifier's and the start-up's
-* inner nodes too: without them one mismatch sample at ss_cold found the zero-current state,
-* in which the amplifier holds VPG up against the start-up (design notes). ngspice takes .nodeset values as
-* initial conditions in a uic transient: seen here, the ramp then began at the running state's
-* voltages, so the transient runs with ns = 0 (every node from 0 V).
-.nodeset v(xdut.va)={0.7*ns} v(xdut.vb)={0.7*ns} v(xdut.qe)={0.645*ns} v(xdut.vpg)={(vdd-0.6)*ns}
-+ v(xdut.top)={0.65*ns} v(vref)={0.6*ns} v(xdut.xstart.s)=0
-+ v(xdut.xamp.x)={(vdd-0.7)*ns} v(xdut.xamp.d)={(vdd-0.7)*ns} v(xdut.xamp.nb)={0.65*ns}
-+ v(xdut.xamp.t)={0.62*ns} v(xdut.xcore.vcp)={(vdd-1.05)*ns} v(xdut.xstart.d)={(vdd-0.7)*ns}
+.include $ROOT/benches/include/startup_setup.spice
 
 .control
 set num_threads=1

@@ -17,23 +17,7 @@ Peltrim trim: power up, trim at 27 C through the comparator and trim logic, then
 *   tc_ppm              box method, (max - min) / (VREF(27 C) * 165 K)
 .param otp5=0 otp4=0 otp3=0 otp2=0 otp1=0 otp0=0
 .param start_on=1 t_sw=280u vtst=0.6008
-.include $ROOT/cells/peltrim.spice
-.include $ROOT/benches/include/logic_io.spice
-.include $ROOT/benches/include/vref_load.spice
-.include $ROOT/benches/include/tester_pin.spice
-
-vsup vdd 0 pwl(0 0 10u 1.8 {t_sw} 1.8 {t_sw + 10u} {vdd})
-xdut vdd 0 vref vtst trim5 trim4 trim3 trim2 trim1 trim0 cmp_en cmp_clk cmp_out peltrim
-* chip clock and power-on reset, 0/1 V logic levels with 100 ns edges into the logic's bridges
-vclk aclk 0 pulse(0 1 10u 100n 100n 9.9u 20u)
-vrst arst 0 pwl(0 0 40u 0 40.1u 1)
-vstart astart 0 pwl(0 0 60u 0 60.1u {start_on})
-votp5 aotp5 0 dc {otp5}
-votp4 aotp4 0 dc {otp4}
-votp3 aotp3 0 dc {otp3}
-votp2 aotp2 0 dc {otp2}
-votp1 aotp1 0 dc {otp1}
-votp0 aotp0 0 dc {otp0}
+.include $ROOT/benches/include/trim_setup.spice
 
 .control
 set num_threads=1
