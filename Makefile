@@ -11,6 +11,8 @@
 #   make start-dc  the whole circuit's DC solution from a zero start, 30 mismatch samples a corner (R6)
 #   make tc-ends   TC with the code fused at 0, 31 and 63 at tt, ff_hot and ff at 1.62 V (R3, R8)
 include mk/build.mk
+# further targets, one file each: mk/layout.mk (the drawn comparator), mk/review.mk (runs outside CI)
+include $(filter-out mk/build.mk,$(sort $(wildcard mk/*.mk)))
 
 PYTHON ?= python3
 SIGNOFF ?= signoff

@@ -32,13 +32,14 @@
 .subckt pt_cmp VDD VSS VPG INP INN CLK EN OUT
 
 *------------------------------------------------------------------ enable
-* Logic: minimum sizes, pMOS pfet_01v8_hvt (as the kit's standard cells). With EN low the
-* block's current is the logic's leakage: with pfet_01v8 pull-ups it was 1.04 uA at ff_hot
-* (~110 nA/um of off pMOS; hand .op with EN low), against the 0.1 uA target; with hvt
-* pull-ups 4.5 nA.
+* Logic is kit standard cells (sky130_fd_sc_hd, at the kit's own sizes, pMOS pfet_01v8_hvt),
+* so that the drawn block places the kit's own cells and LVS compares like with like (hand-sized
+* logic transistors differed from the kit's by 23 to 35%). With EN low the block's current is
+* the logic's leakage (hvt pull-ups; pfet_01v8 pull-ups leaked 1.04 uA at ff_hot in the first cut).
 * ENB = not EN: drives the tail's series switch.
-XMEP ENB EN VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XMEN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIEN EN VSS VSS VDD VDD ENB sky130_fd_sc_hd__inv_1
+* the kit's well-tap cell for the logic row (the hd cells carry no taps of their own)
+XTAP VSS VDD sky130_fd_sc_hd__tapvpwrvgnd_1
 
 *------------------------------------------------------------------ preamplifier
 * Series enable switch in the tail's source: EN never touches VPG. W=16 L=0.5 pfet_01v8:
@@ -49,12 +50,13 @@ XMEN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd
 * bench, tt; 84 / 50 mV at ff_hot). The core's loop must absorb this two clocks before
 * the first decision and after the last.
 XMSW TS ENB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* Tail: the core's mirror unit, gate on VPG: ~4.1 uA (architecture, Budgets: Core).
-* One unit: 2.05 uA a side keeps the pair in weak inversion (higher gm/ID, hence gain)
-* and adds the least gate load to the core's loop node. VSG 0.67 / 0.84 / 0.45 V at
-* 4.1 uA (hand sweep). At ss_cold 1.62 V it keeps 0.31 V across itself (TAIL at 1.305 V,
-* dev bench). The tail carries 4.0 / 3.6 / 4.4 uA (dev bench, block current with EN high).
-XMT TAIL VPG TS VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Tail: two of the core's mirror units (W=16 L=4 pfet_01v8_lvt), gates on VPG. In pt_core a
+* branch is two such units for ~4.1 uA, so one unit carries ~2.05 uA and the tail needs two for
+* the 4.1 uA that the loads are sized for (architecture, Budgets: Comparator). A first cut had one
+* unit: 2.05 uA, output common mode ~0.35 V and preamp gain ~6 in the top cell (design notes).
+* Separate instances, drawn side by side, so each matches its core unit.
+XMT1 TAIL VPG TS VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMT2 TAIL VPG TS VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Input pair: four units a side (separate instances for a common-centroid ABBA row),
 * each W=35 L=2, i.e. W=140 L=2 a side: WL = 280 um^2 gives sigma(dVth) =
@@ -105,13 +107,9 @@ XCB OB VSS sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 
 *------------------------------------------------------------------ clock gating
 * CLKI = CLK and EN: with EN low the StrongARM stays in reset (no evaluation, no current).
-XMC1 CLKN CLK VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XMC2 CLKN EN VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XMC3 CLKN CLK NC1 VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XMC4 NC1 EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-* CLKI driver: loads are the latch tail and four reset switches (~15 fF)
-XMC5 CLKI CLKN VDD VDD sky130_fd_pr__pfet_01v8_hvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC6 CLKI CLKN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* nand2_1 then inv_2, whose two fingers drive the latch tail and four reset switches (~15 fF).
+XCG1 CLK EN VSS VSS VDD VDD CLKN sky130_fd_sc_hd__nand2_1
+XCG2 CLKN VSS VSS VDD VDD CLKI sky130_fd_sc_hd__inv_2
 
 *------------------------------------------------------------------ StrongARM latch
 * INP > INN -> OA < OB -> XB falls first -> SB low, SA high.
@@ -146,60 +144,24 @@ XML9 XA CLKI VDD VDD sky130_fd_pr__pfet_01v8 W=0.65 L=0.15 ad=0.1885 as=0.1885 p
 XML10 XB CLKI VDD VDD sky130_fd_pr__pfet_01v8 W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 
 *------------------------------------------------------------------ SR latch
-* Each StrongARM output drives one identical inverter (both outputs low in reset), so
+* Each StrongARM output drives one identical inverter (both outputs high in reset), so
 * SA and SB see equal loads whatever the SR latch holds. Driving the NAND inputs directly
 * gave SA and SB loads that changed with the stored state: the latch followed its last
-* decision against 11 mV at its input (tt hand run of the dev bench).
-XMI1 DA SA VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XMI2 DA SA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMI3 DB SB VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XMI4 DB SB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* decision against 11 mV at its input (tt hand run of the dev bench, first cut).
+XIA SA VSS VSS VDD VDD DA sky130_fd_sc_hd__inv_1
+XIB SB VSS VSS VDD VDD DB sky130_fd_sc_hd__inv_1
 * Second inverters restore active-low set/reset for the NAND latch: SETN = SB, RSTN = SA.
-XMI5 SETN DB VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XMI6 SETN DB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMI7 RSTN DA VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XMI8 RSTN DA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIS DB VSS VSS VDD VDD SETN sky130_fd_sc_hd__inv_1
+XIR DA VSS VSS VDD VDD RSTN sky130_fd_sc_hd__inv_1
 * NAND SR latch: Q = NAND(SETN, QB), QB = NAND(RSTN, Q, EN). SETN low sets Q; both high
 * (reset) hold. EN low forces QB high and so Q low: a defined state at power-up and with
 * the block off (the symmetric operating point was metastable, drawing 22 uA of crowbar
-* current with EN low in the tt hand run).
-XMS1 Q SETN VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XMS2 Q QB VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XMS3 Q SETN NS1 VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XMS4 NS1 QB VSS VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XMS5 QB RSTN VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XMS6 QB Q VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XMS7 QB EN VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XMS8 QB RSTN NS2 VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XMS9 NS2 Q NS3 VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XMS10 NS3 EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+* current with EN low in the first cut's tt hand run).
+XSQ SETN QB VSS VSS VDD VDD Q sky130_fd_sc_hd__nand2_1
+XSQB RSTN Q EN VSS VSS VDD VDD QB sky130_fd_sc_hd__nand3_1
 
 *------------------------------------------------------------------ output buffer
-* OUT = Q and EN: NAND then an inverter sized to drive a logic input and wiring (~20 fF)
-XMO1 QN Q VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XMO2 QN EN VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XMO3 QN Q NO1 VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XMO4 NO1 EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XMO5 OUT QN VDD VDD sky130_fd_pr__pfet_01v8_hvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO6 OUT QN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-*------------------------------------------------------------------ wiring
-* estimated wire load: inputs routed across the pair's common-centroid row
-CWINP INP VSS 10f
-* estimated wire load
-CWINN INN VSS 10f
-* estimated wire load: tail node across the pair row
-CWTAIL TAIL VSS 8f
-* estimated wire load: preamp outputs from the pair over the load resistors to the latch
-CWOA OA VSS 8f
-* estimated wire load
-CWOB OB VSS 8f
-* estimated wire load: StrongARM outputs to the SR latch
-CWSA SA VSS 2f
-* estimated wire load
-CWSB SB VSS 2f
-* estimated wire load: internal clock to the latch tail and reset switches
-CWCLKI CLKI VSS 4f
-* estimated wire load: VPG from the core to the tail gate
-CWVPG VPG VSS 5f
+* OUT = Q and EN: nand2_1 then inv_2, to drive a logic input and its wiring (~20 fF)
+XON Q EN VSS VSS VDD VDD QN sky130_fd_sc_hd__nand2_1
+XOB QN VSS VSS VDD VDD OUT sky130_fd_sc_hd__inv_2
 .ends pt_cmp

@@ -1,14 +1,14 @@
 * pt_cmp dev bench: decisions at +-1 mV and +-0.3 mV, delay, kickback on INP, EN-low current
 *
-* Sizing aid only. VPG comes from a stand-in: a diode-connected core mirror unit
-* (pfet_01v8_lvt W=16 L=4) fed by res_high_po to VSS. The core's current goes as 1/R of
-* res_high_po, so the stand-in's resistor is sized to give 4.1 uA at nominal resistance:
-* its length is (vdd - VSG) * 516 um, with VSG of the unit at 4.1 uA (0.844, 0.671,
-* 0.452 V at ss_cold, tt, ff_hot: pfet_01v8_lvt hand sweep) fitted as a quadratic in {vdd},
-* which names the corner. Valid at the three corners only: elsewhere its current follows
-* (vdd - VSG) (ff, 1.62 V, 125 C: 6.2 uA, which lifts the preamp's outputs to 0.97 V and
-* takes its pair out of saturation, a stand-in artefact). The product's offset bench
-* biases pt_cmp from the core itself.
+* Sizing aid only. VPG comes from a stand-in of kit devices that gives VPG as the core does:
+* two diode-connected core mirror units (pfet_01v8_lvt W=16 L=4, as a core branch) at one core
+* branch's current, fed by res_high_po to VSS (R21: one unit at a branch's current would drive a
+* two-unit tail at 8.2 uA). The core's current goes as 1/R of res_high_po, so the resistor is
+* sized for 4.1 uA at nominal resistance: its length is (vdd - VSG) * 516 um, with VSG of the
+* core's units at its branch current fitted as a quadratic in {vdd}, which names the corner.
+* Valid at the three corners only. The core itself (pt_core, pt_amp, pt_start, pt_trim at
+* code 32 with the 5 pF load) runs beside it, unconnected, so that the bench prints the
+* stand-in's VPG and current next to the core's (vpg_core_v, i_branch_core_ua).
 * INP is VREF: the signal source through 150 kohm (trim string) with 5 pF (gate load).
 * INN is VTST: 0.600 V through a 1 kohm / 10 pF tester-pin model.
 * CLK and EN come through kit buffers, as from the trim logic. Trim timing: 20 us period,
@@ -23,8 +23,21 @@ VDD vdd 0 {vdd}
 VIC vdd vddc 0
 
 * ---- VPG stand-in (dev bench only)
-XBIAS vpg vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XRBIAS vpg 0 0 sky130_fd_pr__res_high_po_0p69 L={({vdd}-0.671+1.0889*({vdd}-1.8)+0.7099*({vdd}-1.8)**2)*516}
+XBIAS1 vpg vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XBIAS2 vpg vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+VIB vpgr 0 0
+XRBIAS vpg vpgr 0 sky130_fd_pr__res_high_po_0p69 L={({vdd}-VSGFIT)*516}
+
+* ---- the core, for comparison only (not connected to the comparator)
+VCS vdd vddk 0
+xcore vddk 0 vpgk vak vbk qek topk pt_core
+xamp  vddk 0 vbk vak vpgk pt_amp
+xstart vddk 0 vpgk vbk qek pt_start
+VIT topk topt 0
+vt5 lt5 0 dc {vdd}
+vt0 lt0 0 dc 0
+xtrim vddk 0 topt vrefk lt5 lt0 lt0 lt0 lt0 lt0 pt_trim
+CLOADK vrefk 0 5p
 
 * ---- INP = VREF model: source through 150 kohm, 5 pF gate load
 VSIG sig 0 PWL(0 0.6008 20.5u 0.6008 20.51u 0.6010 40.5u 0.6010 40.51u 0.5990
@@ -51,9 +64,13 @@ COUT out 0 10f
 * at random (tt hand runs, trap and gear alike); at 1e-4 they are right to 0.02 mV.
 .option reltol=1e-4
 
+* VSG of the core's units at its branch current, VDD - VPG of the core at tt / ss_cold / ff_hot
+* (0.601 / 0.781 / 0.376 V at 4.09 / 3.71 / 4.47 uA, this bench's core), less the stand-in
+* resistor's offset from nominal, as a quadratic through the three corners
+.param VSGFIT = {0.5944 - 1.0911*(vdd-1.8) - 0.7253*(vdd-1.8)*(vdd-1.8)}
 .control
 set num_threads=1
-save v(vdd) v(inp) v(inn) v(clk) v(en) v(out) i(VIC) v(xdut.tail) v(xdut.oa) v(xdut.ob) v(vpg)
+save v(vpgk) i(VIT) i(VIB) v(vdd) v(inp) v(inn) v(clk) v(en) v(out) i(VIC) v(xdut.tail) v(xdut.oa) v(xdut.ob) v(vpg)
 tran 2n 118u 0 20n
 * EN-low supply current of pt_cmp alone (static, from the transient)
 meas tran ien_off AVG i(VIC) FROM=4u TO=9u
@@ -73,6 +90,14 @@ meas tran vvpg FIND v(vpg) AT=29u
 echo "preamp_out_cm_v = $&vcm"
 echo "tail_node_v = $&vtail"
 echo "vpg_v = $&vvpg"
+meas tran vvpgk FIND v(vpgk) AT=29u
+meas tran ibr FIND i(VIT) AT=29u
+meas tran isb FIND i(VIB) AT=29u
+let ibr_ua = 1e6*ibr
+let isb_ua = 1e6*isb
+echo "vpg_core_v = $&vvpgk"
+echo "i_branch_core_ua = $&ibr_ua"
+echo "i_standin_ua = $&isb_ua"
 * preamp gain at +1 mV, settled
 meas tran voa FIND v(xdut.oa) AT=29.9u
 meas tran vob FIND v(xdut.ob) AT=29.9u
