@@ -12,6 +12,10 @@ Peltrim trim: power up, trim at 27 C through the comparator and trim logic, then
 *                       strobe rises) scaled by (R_base + 31.5 Ru)/(R_base + 32 Ru)
 *   vref_untrimmed_pct  (vref_untrimmed_v - 0.600) / 0.600 in %
 *   vref_v              the trimmed VREF
+*   preamp_cm_v, preamp_gain   the comparator's preamplifier in the top cell, at the first
+*                       strobe (code 32): common mode of OA and OB, and (OB - OA)/(VREF - VTST)
+*                       (large-signal where |VREF - VTST| is more than a few mV; it includes the
+*                       preamplifier's own offset under mismatch)
 * Phase 2, same mismatch draw (alterparam, reset): the code is fused (otp = code, no start), VDD
 * ramps straight to {vdd}, and VREF is read after 80 us at eight temperatures, -40 to 125 C:
 *   tc_ppm              box method, (max - min) / (VREF(27 C) * 165 K)
@@ -21,9 +25,12 @@ Peltrim trim: power up, trim at 27 C through the comparator and trim logic, then
 
 .control
 set num_threads=1
-save vref cmp_clk trim5 trim4 trim3 trim2 trim1 trim0 done cmp_en
+save vref vtst xdut.xcmp.oa xdut.xcmp.ob cmp_clk trim5 trim4 trim3 trim2 trim1 trim0 done cmp_en
 tran 50n 340u uic
 meas tran vref_32 find v(vref) when v(cmp_clk)=0.9 rise=1 td=60u
+meas tran oa_1 find v(xdut.xcmp.oa) when v(cmp_clk)=0.9 rise=1 td=60u
+meas tran ob_1 find v(xdut.xcmp.ob) when v(cmp_clk)=0.9 rise=1 td=60u
+meas tran vtst_1 find v(vtst) when v(cmp_clk)=0.9 rise=1 td=60u
 meas tran vref_fin find v(vref) at=339u
 meas tran b5 find v(trim5) at=339u
 meas tran b4 find v(trim4) at=339u
@@ -45,6 +52,10 @@ let vref_untrimmed_v = vref_32*393.7/394.2
 let vref_untrimmed_pct = 100*(vref_untrimmed_v - 0.6)/0.6
 let trim_done = dn gt 0.8
 let cmp_en_after = en gt 0.8
+let preamp_cm_v = (oa_1 + ob_1)/2
+let preamp_gain = (ob_1 - oa_1)/(vref_32 - vtst_1)
+echo "preamp_cm_v = $&preamp_cm_v"
+echo "preamp_gain = $&preamp_gain"
 echo "trim_done = $&trim_done"
 echo "cmp_en_after = $&cmp_en_after"
 echo "code = $&code"

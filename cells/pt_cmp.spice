@@ -8,26 +8,26 @@
 *
 * Signal path: pfet_01v8_lvt preamplifier (gain >= 10) with res_high_po loads to VSS
 * -> NMOS StrongARM -> inverter pair -> NAND SR latch -> OUT buffer gated by EN.
-* Offset budget (architecture, Budgets: Comparator): pair <= 1.0 mV, loads <= 0.6 mV,
-* latch / preamp gain <= 0.8 mV, sigma <= 1.5 mV in all.
+* Offset budget (architecture, Budgets: Comparator): pair <= 1.0 mV, loads <= 0.3 mV,
+* latch / preamp gain <= 0.5 mV, design sigma <= 1.2 mV on the extraction (row: 2 mV).
 *
 * gm/ID and VSG below are from a hand sweep made before the gm/ID tables existed:
 * pfet_01v8_lvt, DC sweep of VSG at VSD = 0.5 V, bulk on source, read at the stated
 * current, at the corners tt / ss_cold / ff_hot (written in that order). The gm/ID table
 * for pfet_01v8_lvt (tools/gmid.py, |VDS| = 0.6 V) agrees: at L=2 and ID/W = 14.6 nA/um
-* (the pair) gm/ID 18.1 / 20.7 / 15.7; at L=4 and 256 nA/um (the tail) VSG 0.666 / 0.838 /
-* 0.448 V. Circuit figures marked "dev bench" are from
-* the dev bench benches/dev/cmp_dev.sp run by signoff sim at tt, ss_cold and ff_hot (VPG
-* from a stand-in for the core: a diode-connected mirror unit on res_high_po, 4.1 uA at
-* nominal R).
-* Measured there: preamp gain 11.4 / 12.2 / 10.0, output common mode 0.677 / 0.657 /
-* 0.689 V, decision at 0.3 mV 3.4 / 5.6 / 2.7 ns, kickback onto INP (150 kohm, 5 pF)
-* 0.004 / 0.003 / 0.009 mV, EN-low current 0.07 / 0.05 / 4.6 nA.
-* Offset by a slow ramp (dev bench benches/dev/cmp_os_dev.sp, signoff sim --samples, same
-* stand-in):
-* sigma 0.94 mV at tt (30 samples, mean -0.18 mV), 1.13 / 1.19 mV at ss_cold / ff_hot
-* (10 samples, means -0.40 / -0.39 mV; the same 10 draws give 1.16 mV at tt); without
-* mismatch +0.04 / +0.04 / -0.07 mV (+-0.05 mV resolution). Design target 1.5 mV.
+* (the pair) gm/ID 18.1 / 20.7 / 15.7.
+* Top cell (trim bench, schematic, signoff sim without mismatch; it trims at 27 C and 1.80 V
+* at each corner's process and resistors): preamp output common mode 0.690 / 0.685 /
+* 0.695 V and gain 11.5 / 11.6 / 11.4 at the first strobe.
+* Figures marked "dev bench" are from benches/dev/cmp_dev.sp (signoff sim, schematic) at the
+* corners' own supply and temperature, with a stand-in bias of two diode-connected core units
+* at one core branch's current, which gives the core's VPG and current there (stand-in / core:
+* 1.201 / 1.199 V, 0.842 / 0.839 V, 1.604 / 1.604 V; 4.09 / 4.09, 3.72 / 3.71, 4.47 / 4.47 uA):
+* preamp gain 11.3 / 11.9 / 10.0, output common mode 0.671 / 0.636 / 0.695 V, block current
+* with EN high 3.97 / 3.46 / 4.47 uA, decision at 0.3 mV 3.1 / 5.7 / 2.4 ns, kickback onto INP
+* (150 kohm, 5 pF) 0.004 / 0.002 / 0.009 mV, EN-low current 0.08 / 0.06 / 9.2 nA.
+* A first cut had a one-unit tail (2.05 uA) and its dev bench a one-unit stand-in at a whole
+* branch's current, which hid it: output common mode ~0.35 V and gain ~6 in the top cell.
 
 .subckt pt_cmp VDD VSS VPG INP INN CLK EN OUT
 
@@ -46,8 +46,8 @@ XTAP VSS VDD sky130_fd_sc_hd__tapvpwrvgnd_1
 * drops ~2 mV at 4 uA (W=4 dropped 9 mV and cost the tail 9% of its current, tt hand run);
 * off, it leaks pA (ff_hot hand .op with EN low).
 * Switching the tail's source moves TS by ~0.5 V and the tail's gate charge with it:
-* VPG of the stand-in (~30 kohm) jumps 55 mV at EN rising and 38 mV at EN falling (dev
-* bench, tt; 84 / 50 mV at ff_hot). The core's loop must absorb this two clocks before
+* VPG of the stand-in jumps 41 mV at EN rising and 33 mV at EN falling (dev bench, tt;
+* 64 / 41 mV at ff_hot). The core's loop must absorb this two clocks before
 * the first decision and after the last.
 XMSW TS ENB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * Tail: two of the core's mirror units (W=16 L=4 pfet_01v8_lvt), gates on VPG. In pt_core a
@@ -82,10 +82,10 @@ XMPB4 OB INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=35 L=2 ad=10.15 as=10.15 pd=
 * I_tail/2 * R_L ~ 0.65 V tracks the resistor corner (the core's current goes as 1/R).
 * R_L ~ 340 kohm a side from four series units W=0.69 L=180 each (~85 kohm, head ~0.5%),
 * sized for 0.65 to 0.7 V at the ~4 uA that the tail gives through the enable switch
-* (measured 0.677 / 0.657 / 0.689 V, dev bench).
+* (measured 0.671 / 0.636 / 0.695 V, dev bench; 0.690 / 0.685 / 0.695 V in the top cell).
 * Body WL = 124 um^2 a unit: sigma(dR/R) of the two sides 2.06% * sqrt(2/(4*124)) = 0.13%,
 * i.e. 0.13% / gm/ID(18) = 0.07 mV at the input.
-* Gain A = gm/ID * V_RL ~ 18 * 0.65 ~ 12 at tt (measured 11.4 / 12.2 / 10.0, dev bench).
+* Gain A = gm/ID * V_RL ~ 18 * 0.65 ~ 12 at tt (measured 11.3 / 11.9 / 10.0, dev bench; 11.5 / 11.6 / 11.4 in the top cell).
 XRA1 OA RA1 VSS sky130_fd_pr__res_high_po_0p69 L=180
 XRA2 RA1 RA2 VSS sky130_fd_pr__res_high_po_0p69 L=180
 XRA3 RA2 RA3 VSS sky130_fd_pr__res_high_po_0p69 L=180
@@ -124,8 +124,8 @@ XCG2 CLKN VSS VSS VDD VDD CLKI sky130_fd_sc_hd__inv_2
 * out at random (tt hand runs).
 XML0 P CLKI VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Input pair nfet_01v8_lvt W=5 L=0.5: sigma(dVth) = 5.456 mV um * sqrt(2/2.5) = 4.9 mV,
-* over the preamp gain (>= 10) <= 0.5 mV, inside the 0.8 mV line with the cross-coupled
-* pair's share. lvt, not nfet_01v8: at ss_cold with the gate at 0.65 V a W=4 L=0.5
+* over the preamp gain (11.4 to 11.6 in the top cell) 0.43 mV, the 0.5 mV line's main share;
+* the cross-coupled pair's enters further divided by the integration gain. lvt, not nfet_01v8: at ss_cold with the gate at 0.65 V a W=4 L=0.5
 * nfet_01v8 carries 0.9 uA and the lvt 10 uA (hand sweep "nfet at VGS = 0.65 V, VDS = 0.9 V"),
 * so the decision stays fast at the low end of the preamp's common mode (CLK to latch
 * output 4.2 ns at 0.3 mV at ss_cold, strongarm_delay table, against the 200 ns budget).
