@@ -25,7 +25,7 @@ C ?= tt
 .DEFAULT_GOAL := build
 .PHONY: trim test pytest signoff tables bench tc-ends r1 r10 start-trip start-dc
 
-trim: build
+trim: build layout
 	$(SIGNOFF) sim signoff/peltrim.toml trim --corner tt --samples 0 | tee build/trim_tt.txt
 	@log=build/signoff/peltrim.sim.trim/spec/trim/tt_temp_27/run.log; \
 	  test -f $$log || { echo "make trim: no run log $$log" >&2; exit 1; }; \
@@ -36,7 +36,7 @@ trim: build
 pytest: build
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
+signoff: build layout
 	@test -n "$(RUNCONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	@for c in $(RUNCONFIGS); do \
 	  echo "==== signoff run $$c"; \
@@ -52,22 +52,22 @@ tables:
 	$(PYTHON) tools/gmid.py
 	$(PYTHON) tools/sa_delay.py
 
-bench: build
+bench: build layout
 	$(SIGNOFF) sim signoff/peltrim.toml $(B) --corner $(C) --samples 0
 
-r1: build
+r1: build layout
 	$(SIGNOFF) sim signoff/peltrim.toml trim_r1 --corner tt --samples 0
 
-r10: build
+r10: build layout
 	$(SIGNOFF) sim signoff/peltrim.toml amp_cm --corner ss_cold,ff_hot --samples 0
 
-start-trip: build
+start-trip: build layout
 	$(SIGNOFF) sim signoff/peltrim.toml start_trip --corner tt,ss_cold,ff_hot --samples 0
 	$(SIGNOFF) sim signoff/peltrim.toml start_trip --corner tt,ss_cold,ff_hot --samples 30 --out build/signoff/start_trip_mc
 
-tc-ends: build
+tc-ends: build layout
 	$(SIGNOFF) sim signoff/peltrim.toml tc_ends --corner tt,ff_hot --samples 0
 	$(SIGNOFF) sim signoff/peltrim.toml tc_ends --corner ff_hot --samples 0 --at vdd=1.62 --out build/signoff/tc_ends_ff_1v62
 
-start-dc: build
+start-dc: build layout
 	$(SIGNOFF) sim signoff/peltrim.toml start_dc --corner tt,ss_cold,ff_hot --samples 30 --out build/signoff/start_dc_mc

@@ -33,40 +33,77 @@ XMN2f VPG NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=
 XMN2g VPG NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN2h VPG NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* ---- input pair: nfet_03v3_nvt, four units a side, each two W=50 L=0.9 in series with their gates
-* common (a stacked pair acting as one L=1.8 device: the models bin only L = 0.5 to 0.9 um, R10).
-* One L=0.9 native has gm/gds ~16 at ss, -40 C (operating-point print) from drain-induced barrier
-* lowering; the lower device of the stack sees little drain swing, which raised the loop's DC gain
-* from 68 to 77 dB at tt and the supply rejection at DC from 38 to 52 dB at ss_cold (design notes).
-* WL = 360 um^2 a side for the offset line (architecture, Budgets: Headroom). At ~0.25 uA a side
-* the pair is in weak inversion, gm/ID ~ 26 /V (tables/gmid_nfet_03v3_nvt.csv, L=0.9).
-XMA1 SA1 INP T VSS sky130_fd_pr__nfet_03v3_nvt W=50 L=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XMA1c X INP SA1 VSS sky130_fd_pr__nfet_03v3_nvt W=50 L=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XMA2 SA2 INP T VSS sky130_fd_pr__nfet_03v3_nvt W=50 L=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XMA2c X INP SA2 VSS sky130_fd_pr__nfet_03v3_nvt W=50 L=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XMA3 SA3 INP T VSS sky130_fd_pr__nfet_03v3_nvt W=50 L=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XMA3c X INP SA3 VSS sky130_fd_pr__nfet_03v3_nvt W=50 L=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XMA4 SA4 INP T VSS sky130_fd_pr__nfet_03v3_nvt W=50 L=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XMA4c X INP SA4 VSS sky130_fd_pr__nfet_03v3_nvt W=50 L=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XMB1 SB1 INN T VSS sky130_fd_pr__nfet_03v3_nvt W=50 L=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XMB1c D INN SB1 VSS sky130_fd_pr__nfet_03v3_nvt W=50 L=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XMB2 SB2 INN T VSS sky130_fd_pr__nfet_03v3_nvt W=50 L=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XMB2c D INN SB2 VSS sky130_fd_pr__nfet_03v3_nvt W=50 L=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XMB3 SB3 INN T VSS sky130_fd_pr__nfet_03v3_nvt W=50 L=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XMB3c D INN SB3 VSS sky130_fd_pr__nfet_03v3_nvt W=50 L=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XMB4 SB4 INN T VSS sky130_fd_pr__nfet_03v3_nvt W=50 L=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XMB4c D INN SB4 VSS sky130_fd_pr__nfet_03v3_nvt W=50 L=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58
-* ---- mirror load, diode on the INN side: pfet_01v8_lvt W=16 L=8 at 0.25 uA, moderate inversion
-* (gm/ID ~ 18 /V, tables/gmid_pfet_01v8_lvt.csv, L=8): VSG ~ 0.67 V at -40 C leaves ~0.15 V across
-* the pair at VBE = 0.81 V and 1.62 V (benches/amp_cm.sp; R10 asks 0.25 V: design notes); WL =
-* 128 um^2. (W=2 L=8 in strong inversion left no headroom at all there: design notes.)
+* ---- input pair: nfet_03v3_nvt self-cascodes (the models bin only L = 0.5 to 0.9 um, R10). Each
+* side is a lower stack of sixteen W=25 L=0.9 in series (one W=25 L=14.4 device: WL = 360 um^2 a
+* side for the offset line, architecture, Budgets: Headroom) under an upper part of four W=50 L=0.9
+* in parallel, all gates on the input. The upper part's W/L is ~128 times the stack's, so it sits
+* deeper in weak inversion and holds the stack's top ~0.13 V above T (SA - T at ss, -40 C, 1.62 V,
+* VBE 0.81 V, hand .op): the stack is saturated and the upper part shields it, a cascode without a
+* bias. At ~0.19 uA a side the stack is in weak inversion (gm/ID 24 to 35 /V along it, hand .op,
+* ss, -40 C).
+* The first cut (four units a side, each two W=50 L=0.9 with the gates common) had equal widths:
+* the lower device sat in triode at VDS = 20 mV, the stack's gm/gds was ~20, the first stage's gain
+* too, and at ss, -40 C, 1.62 V the supply reached the input at 0.47 mV/V (psrr 51.6 dB; design
+* notes). Now 0.017 mV/V there (hand .ac of the psrr deck at 10 Hz); the loop's DC gain is 94.8 /
+* 94.9 / 80.0 dB at tt / ss_cold / ff_hot (from 77.5 / 73.0 / 74.0) and psrr 68.7 / 61.4 / 70.3 dB
+* at 1 kHz (loop and psrr benches, schematic, no mismatch). The narrow stack also runs at a higher
+* current density than the old W=200 L=1.8 side, so its VGS is ~110 mV higher and T lower: 0.29 V
+* across the pair at VBE = 0.81 V, 1.62 V, -40 C, where the first cut kept 0.18 V (R10 asks 0.25 V;
+* benches/amp_cm.sp). Input gate area 540 um^2 a side (360 stack, 180 upper part).
+XMAL1 AL1 INP T VSS sky130_fd_pr__nfet_03v3_nvt W=25 L=0.9 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMAL2 AL2 INP AL1 VSS sky130_fd_pr__nfet_03v3_nvt W=25 L=0.9 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMAL3 AL3 INP AL2 VSS sky130_fd_pr__nfet_03v3_nvt W=25 L=0.9 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMAL4 AL4 INP AL3 VSS sky130_fd_pr__nfet_03v3_nvt W=25 L=0.9 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMAL5 AL5 INP AL4 VSS sky130_fd_pr__nfet_03v3_nvt W=25 L=0.9 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMAL6 AL6 INP AL5 VSS sky130_fd_pr__nfet_03v3_nvt W=25 L=0.9 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMAL7 AL7 INP AL6 VSS sky130_fd_pr__nfet_03v3_nvt W=25 L=0.9 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMAL8 AL8 INP AL7 VSS sky130_fd_pr__nfet_03v3_nvt W=25 L=0.9 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMAL9 AL9 INP AL8 VSS sky130_fd_pr__nfet_03v3_nvt W=25 L=0.9 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMAL10 AL10 INP AL9 VSS sky130_fd_pr__nfet_03v3_nvt W=25 L=0.9 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMAL11 AL11 INP AL10 VSS sky130_fd_pr__nfet_03v3_nvt W=25 L=0.9 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMAL12 AL12 INP AL11 VSS sky130_fd_pr__nfet_03v3_nvt W=25 L=0.9 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMAL13 AL13 INP AL12 VSS sky130_fd_pr__nfet_03v3_nvt W=25 L=0.9 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMAL14 AL14 INP AL13 VSS sky130_fd_pr__nfet_03v3_nvt W=25 L=0.9 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMAL15 AL15 INP AL14 VSS sky130_fd_pr__nfet_03v3_nvt W=25 L=0.9 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMAL16 SA INP AL15 VSS sky130_fd_pr__nfet_03v3_nvt W=25 L=0.9 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMAU1 X INP SA VSS sky130_fd_pr__nfet_03v3_nvt W=50 L=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMAU2 X INP SA VSS sky130_fd_pr__nfet_03v3_nvt W=50 L=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMAU3 X INP SA VSS sky130_fd_pr__nfet_03v3_nvt W=50 L=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMAU4 X INP SA VSS sky130_fd_pr__nfet_03v3_nvt W=50 L=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMBL1 BL1 INN T VSS sky130_fd_pr__nfet_03v3_nvt W=25 L=0.9 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMBL2 BL2 INN BL1 VSS sky130_fd_pr__nfet_03v3_nvt W=25 L=0.9 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMBL3 BL3 INN BL2 VSS sky130_fd_pr__nfet_03v3_nvt W=25 L=0.9 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMBL4 BL4 INN BL3 VSS sky130_fd_pr__nfet_03v3_nvt W=25 L=0.9 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMBL5 BL5 INN BL4 VSS sky130_fd_pr__nfet_03v3_nvt W=25 L=0.9 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMBL6 BL6 INN BL5 VSS sky130_fd_pr__nfet_03v3_nvt W=25 L=0.9 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMBL7 BL7 INN BL6 VSS sky130_fd_pr__nfet_03v3_nvt W=25 L=0.9 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMBL8 BL8 INN BL7 VSS sky130_fd_pr__nfet_03v3_nvt W=25 L=0.9 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMBL9 BL9 INN BL8 VSS sky130_fd_pr__nfet_03v3_nvt W=25 L=0.9 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMBL10 BL10 INN BL9 VSS sky130_fd_pr__nfet_03v3_nvt W=25 L=0.9 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMBL11 BL11 INN BL10 VSS sky130_fd_pr__nfet_03v3_nvt W=25 L=0.9 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMBL12 BL12 INN BL11 VSS sky130_fd_pr__nfet_03v3_nvt W=25 L=0.9 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMBL13 BL13 INN BL12 VSS sky130_fd_pr__nfet_03v3_nvt W=25 L=0.9 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMBL14 BL14 INN BL13 VSS sky130_fd_pr__nfet_03v3_nvt W=25 L=0.9 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMBL15 BL15 INN BL14 VSS sky130_fd_pr__nfet_03v3_nvt W=25 L=0.9 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMBL16 SB INN BL15 VSS sky130_fd_pr__nfet_03v3_nvt W=25 L=0.9 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMBU1 D INN SB VSS sky130_fd_pr__nfet_03v3_nvt W=50 L=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMBU2 D INN SB VSS sky130_fd_pr__nfet_03v3_nvt W=50 L=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMBU3 D INN SB VSS sky130_fd_pr__nfet_03v3_nvt W=50 L=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMBU4 D INN SB VSS sky130_fd_pr__nfet_03v3_nvt W=50 L=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58
+* ---- mirror load, diode on the INN side: pfet_01v8_lvt W=16 L=8 at ~0.19 uA (ss, -40 C) to 0.21 uA
+* (tt, ff, 125 C), moderate inversion (gm/ID 16 to 19 /V, gm/gds > 100, hand .op at the three
+* corners): VSG ~ 0.69 V at -40 C, 1.62 V sets D and X at 0.93 V, which with T at 0.63 V leaves 0.29 V
+* across the pair at VBE = 0.81 V. WL = 128 um^2. (W=2 L=8 in strong inversion left no headroom at
+* all there; W=64 L=8 with the second stage unchanged put X 65 mV below D and the supply reached the
+* input at 5 mV/V: the load and MP2 keep one current density: design notes.)
 XML1 D D VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XML2 X D VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * ---- second stage: pfet_01v8_lvt common source W=64 L=2 at 4 uA (W/L 16 times a load's, as its
 * current is 16 times a load's: little systematic offset), gm/ID ~ 18 /V (gm2 ~ 70 uS): the output
-* pole with ~2 pF of mirror gates on VPG lies well above the loop's unity gain (phase margin 71 /
-* 78 / 67 deg at tt / ss_cold / ff_hot, loop bench).
+* pole with ~2 pF of mirror gates on VPG lies well above the loop's unity gain (phase margin 67.1 /
+* 70.9 / 64.8 deg at tt / ss_cold / ff_hot with the comparator off, 66.5 / 70.3 / 64.1 on; gain
+* margin 23.7 / 18.9 / 27.9 dB off; loop bench, schematic).
 XMP2 VPG X VDD VDD sky130_fd_pr__pfet_01v8_lvt W=64 L=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * ---- output release clamp: while VPG sits within ~0.3 V of VDD (the core's mirror off: the zero
@@ -83,12 +120,14 @@ XMCS2 GS NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 
 XMCU X G VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---- Miller compensation: MIM 35 x 35 um (~2.5 pF) in series with RZ = 60 kohm > 1/gm2 (~14 kohm),
-* which puts the zero in the left half plane near 1.4 MHz. Unity gain 435 / 571 / 309 kHz.
+* which puts the zero in the left half plane near 1.4 MHz. Unity gain 319 / 389 / 244 kHz (loop bench).
 XCC X CZ sky130_fd_pr__cap_mim_m3_1 W=35 L=35 MF=1
 XRZ1 CZ RZM VSS sky130_fd_pr__res_high_po_1p41 L=128
 XRZ2 RZM VPG VSS sky130_fd_pr__res_high_po_1p41 L=128
 
 * ---- estimated wire loads
 CWX X VSS 20f   $ estimated wire load: first-stage output to the second stage and CC
-CWT T VSS 20f   $ estimated wire load: tail node across the eight pair stacks
+CWT T VSS 20f   $ estimated wire load: tail node to the two stacks
+CWSA SA VSS 10f $ estimated wire load: stack top to the four upper devices, side A
+CWSB SB VSS 10f $ estimated wire load: stack top to the four upper devices, side B
 .ends pt_amp

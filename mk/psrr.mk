@@ -1,0 +1,28 @@
+# mk/psrr.mk: supply rejection under mismatch (Peltrim design review, R16), a run outside CI whose
+# result is recorded in the project's review table. Included by the Makefile.
+#
+#   make psrr-mc   the psrr bench (benches/psrr.sp, schematic) at ss_cold over 30 mismatch samples,
+#                  fixed seeds, then worst, mean and sigma of psrr_db over the samples
+#
+# The row psrr_1k has no samples: `signoff sim --samples 30` still runs the bench's 30 mismatch
+# samples beside the nominal run and prints their range and sigma, while the row is judged on the
+# nominal run alone. The mean is read from the samples' own run logs (one psrr_db a log); the
+# summary is left in build/signoff/psrr_mc.summary, signoff's output in build/signoff/psrr_mc.txt.
+
+PSRR_MC_OUT ?= build/signoff/psrr_mc
+PSRR_MC_J   ?= 2
+
+.PHONY: psrr-mc
+
+psrr-mc:
+	@mkdir -p $(dir $(PSRR_MC_OUT))
+	$(SIGNOFF) sim signoff/peltrim.toml psrr --corner ss_cold --samples 30 -j $(PSRR_MC_J) --out $(PSRR_MC_OUT) > $(PSRR_MC_OUT).txt 2>&1; \
+	  rc=$$?; cat $(PSRR_MC_OUT).txt; exit $$rc
+	@logs=$$(ls $(PSRR_MC_OUT)/spec/psrr/ss_cold_sample_*/run.log 2>/dev/null); \
+	  n=$$(echo $$logs | wc -w); \
+	  test $$n -eq 30 || { echo "psrr-mc: $$n sample logs in $(PSRR_MC_OUT), not 30" >&2; exit 1; }; \
+	  grep -h '^psrr_db = ' $$logs | awk '{ v = $$3; s += v; q += v * v; if (n == 0 || v < w) w = v; n++ } \
+	    END { if (n != 30) { print "psrr-mc: " n " figures in 30 logs" > "/dev/stderr"; exit 1 } \
+	          m = s / n; printf "psrr-mc (ss_cold, 30 samples, schematic): worst %.2f dB, mean %.2f dB, sigma %.2f dB\n", \
+	          w, m, sqrt((q - n * m * m) / (n - 1)) }' > $(PSRR_MC_OUT).summary || exit 1; \
+	  cat $(PSRR_MC_OUT).summary

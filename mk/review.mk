@@ -1,0 +1,56 @@
+# mk/review.mk: review runs outside CI, their results recorded in the design notes and the review
+# table. Included by the Makefile (which sets SIGNOFF and PYTHON). REVIEW_J cores each (default 3).
+#
+#   make offset-vs-ramp  the comparator's offset by the search instrument and by a ramp, on the same
+#                        five mismatch draws at tt (benches/offset_ramp.sp: both thresholds per draw,
+#                        comparator cycles, CPU and wall time of each phase; review/offset_vs_ramp.py
+#                        tabulates them and fails on a draw where the two disagree)
+#   make crossings       each block's shortest bench once at the crossings of the ranges
+#                        (review/crossings.toml: seven corners), without mismatch
+#   make mc-long         the trim bench with 100 mismatch samples at tt and at ss_cold, the offset
+#                        bench with 100 at ff_hot; review/mc_summary.py gives the distributions
+
+REVIEW_J ?= 3
+# the offset_ramp bench from the sign-off configuration once it lists it, else from review/
+OFFSET_RAMP_CONFIG ?= $(if $(shell grep -s '^name = "offset_ramp"' signoff/peltrim.toml),signoff/peltrim.toml,review/offset_ramp.toml)
+CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,ff_cold_lv,ss_rlow_cold,ss_rlow_hot,ff_rhigh_cold,ff_rhigh_hot
+# the blocks' shortest benches: core, amplifier and start-up (startup, start_dc, loop, psrr), trim
+# network (trim_dev), comparator (cmp_dev, whose stand-in bias is valid at tt, ss_cold and ff_hot
+# only, and offset, biased by the core), the whole circuit (trim)
+CROSSING_BENCHES := startup start_dc loop psrr trim_dev cmp_dev offset trim
+MC_SAMPLES ?= 100
+
+.PHONY: offset-vs-ramp crossings mc-long
+
+offset-vs-ramp: build
+	@mkdir -p build/review
+	@t0=$$(date +%s); \
+	$(SIGNOFF) sim $(OFFSET_RAMP_CONFIG) offset_ramp --corner tt --samples 5 -j $(REVIEW_J) \
+	    --out build/signoff/offset_vs_ramp > build/review/offset_vs_ramp.txt 2>&1; rc=$$?; \
+	t1=$$(date +%s); cat build/review/offset_vs_ramp.txt; \
+	test $$rc -eq 0 || { echo "offset-vs-ramp: signoff sim ended with status $$rc" >&2; exit $$rc; }; \
+	$(PYTHON) review/offset_vs_ramp.py build/signoff/offset_vs_ramp $$((t1 - t0)) \
+	    > build/review/offset_vs_ramp_summary.txt; rc=$$?; cat build/review/offset_vs_ramp_summary.txt; \
+	exit $$rc
+
+crossings: build
+	@mkdir -p build/review
+	$(SIGNOFF) sim review/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+	    --samples 0 -j $(REVIEW_J) --out build/signoff/crossings > build/review/crossings.txt 2>&1; \
+	    rc=$$?; cat build/review/crossings.txt; cat build/signoff/crossings/spec/table.md; exit $$rc
+
+mc-long: build
+	@mkdir -p build/review
+	@for c in tt ss_cold; do \
+	  echo "==== trim, $$c, $(MC_SAMPLES) samples (signoff sim status below; a failed sample is listed by the summary)"; \
+	  $(SIGNOFF) sim signoff/peltrim.toml trim --corner $$c --samples $(MC_SAMPLES) -j $(REVIEW_J) \
+	      --out build/signoff/mc_long_trim_$$c > build/review/mc_long_trim_$$c.txt 2>&1; \
+	  echo "signoff sim status $$?"; tail -n 2 build/review/mc_long_trim_$$c.txt; \
+	done; \
+	echo "==== offset, ff_hot, $(MC_SAMPLES) samples"; \
+	$(SIGNOFF) sim signoff/peltrim.toml offset --corner ff_hot --samples $(MC_SAMPLES) -j $(REVIEW_J) \
+	    --out build/signoff/mc_long_offset_ff_hot > build/review/mc_long_offset_ff_hot.txt 2>&1; \
+	echo "signoff sim status $$?"; tail -n 2 build/review/mc_long_offset_ff_hot.txt; \
+	$(PYTHON) review/mc_summary.py build/signoff/mc_long_trim_tt build/signoff/mc_long_trim_ss_cold \
+	    build/signoff/mc_long_offset_ff_hot > build/review/mc_long_summary.txt; rc=$$?; \
+	cat build/review/mc_long_summary.txt; exit $$rc

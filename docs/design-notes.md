@@ -195,3 +195,46 @@ Attempts, each in a scratch copy of the project, `signoff sim ... psrr loop`, sc
     the code at 259 us, before bit 0 was decided (it reported codes 11 and 59, VREF 0.8 to 1.1 mV
     above VTST). Fix: VDD moves from 280 us and VREF is read at 339 us; the R1 bench reads at 299 us
     (codes 10 and 58, 0.38 and 0.73 mV below VTST, `make r1`, tt).
+40. **The comparator ran at half its designed current** (Peltrim design review, R14). pt_cmp's tail
+    was one core mirror unit (W=16 L=4 on VPG); in pt_core a branch is two such units for ~4.1 uA,
+    so the tail carried ~2.05 uA, and in the trim bench the preamplifier's outputs sat at ~0.35 V
+    with a gain of ~6. The dev bench hid it: its stand-in drove 4.1 uA through a single diode unit,
+    which gives a lower VPG than the core, so its one-unit tail carried a whole branch's current.
+    Fix: a tail of two units; the dev benches' stand-in is two diode units at one core branch's
+    current, and benches/dev/cmp_dev.sp runs the core beside it and prints both (stand-in / core VPG
+    1.201 / 1.199, 0.842 / 0.839, 1.604 / 1.604 V and 4.09 / 4.09, 3.72 / 3.71, 4.47 / 4.47 uA at
+    tt / ss_cold / ff_hot, schematic). In the top cell (trim bench, schematic) the preamplifier's
+    common mode is now 0.690 / 0.685 / 0.695 V and its gain 11.5 / 11.6 / 11.4 at the first strobe.
+41. **The offset bench drove INP through 1 kohm** (R15), where the product's INP is VREF behind the
+    trim string (~146 kohm at mid-code) and 5 pF of gate load, so kickback and its settling were
+    not in the figure. Fix: the bench's DAC reaches INP through eight res_high_po_1p41 units of
+    146 kohm in all with the VREF load of benches/include/vref_load.spice, and the search runs at
+    the trim logic's 50 kHz (half a period is ~12 time constants of that source; at the former
+    100 kHz it was ~6, and a 16 mV step of the search would have left ~30 uV, half an LSB). A run
+    now takes ~52 s instead of ~18 s (tt, signoff sim). Without mismatch the offset is -0.03 mV at
+    tt (schematic).
+
+## The drawn comparator core (layout/pt_cmp.py; `signoff run signoff/pt_cmp.toml`, extracted C only)
+
+42. **Rule slips met while drawing, each fixed in the script** (Magic's full rules and the kit's
+    KLayout deck, one thread): li.5 (an li strip as wide as its licon column: li now 0.08 um over
+    each side); licon.2 and ct.1/ct.2 where the pair's and the resistors' tap rings shared a bar
+    with two offset contact arrays (the pair's ring leaves out its bottom bar; arrays stop 0.5 um
+    from bar ends); LU.3, p-diffusion more than 15 um from an n-tap in the 17.5 um pair fingers (an
+    n-tap bar across the well between the pair and tail rows); licon.9/psdm.5a, gate contacts
+    0.23 um from p-diffusion against 0.235 (0.25 um); nsdm.1/psdm.1 between separate implant
+    rectangles in the StrongARM (one implant a type); via.4a/via.5a/m1.6 at the kit cells' pins
+    (the met1 pad spans mcon and via1); m1.2/m2.2/m3.6 notches, risers and small met3 islands.
+43. **LVS: CLKI shorted to OB** (first extraction, 31 nets against 32): the met2 riser from the
+    latch tail's gate landed with a via1 whose met1 pad touched the input pair's OB gate bar, which
+    crosses that track on met1. Fix: the riser stays on met2 into the met2 track.
+44. **The tail drawn as four W=8 fingers moved the preamplifier's common mode** by -10 mV at
+    ss_cold (extracted 0.670 / 0.629 / 0.697 V against the schematic's 0.674 / 0.639 / 0.697 V at
+    tt / ss_cold / ff_hot, benches/cmp_decide.sp): W=8 fingers are not the core's W=16 L=4 mirror
+    unit, and in weak inversion at -40 C a small threshold difference moves the copied current.
+    Fix: two W=16 fingers, each a core unit (extracted equal to the schematic).
+45. **Latch outputs loaded unequally by wiring**: SA 9.59 fF against SB 8.26 fF (extraction) with
+    their inverters far apart in the cell row. Fix: the two inverters side by side and SB's track
+    lengthened to SA's length: 9.27 / 8.79 fF. The offset bench on the extraction without mismatch
+    gives +0.031 / +0.031 / -0.031 mV at tt / ss_cold / ff_hot (codes 512 / 512 / 511, one LSB
+    62.5 uV), as on the schematic.
