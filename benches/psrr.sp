@@ -9,10 +9,10 @@ Peltrim psrr: supply rejection at VREF, whole circuit at code 32, 5 pF gate load
 * only start the operating-point search near the running state.
 *   psrr_db   -20 log10 |v(vref)/v(vdd)| at 1 kHz
 * Figures (signoff sim signoff/peltrim.toml psrr --corner tt / ss_cold / ff_hot --samples 0 (schematic)):
-*   psrr_db 68.7 / 61.4 / 70.3 (rejection at 10 Hz 93.4 / 81.5 / 75.5 dB, at 100 kHz 34.0 / 23.3 /
-*   30.6 dB), with the error amplifier's self-cascoded pair (design notes).
+*   psrr_db 70.5 / 65.1 / 72.7 (rejection at 10 Hz 93.6 / 80.6 / 75.5 dB, at 100 kHz 30.7 / 27.3 /
+*   28.4 dB), with the error amplifier's self-cascoded pair and the extracted comparator.
 * Mismatch: `make psrr-mc` (ss_cold, 30 samples): the row judges the nominal run; the samples'
-* range and sigma are printed beside it.
+* range and sigma are printed beside it: 63.3 to 65.6 dB, mean 64.7 dB, sigma 0.66 dB.
 .param vtst=0.6008
 .include $ROOT/benches/include/held_code32.spice
 

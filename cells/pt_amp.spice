@@ -44,12 +44,14 @@ XMN2h VPG NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=
 * The first cut (four units a side, each two W=50 L=0.9 with the gates common) had equal widths:
 * the lower device sat in triode at VDS = 20 mV, the stack's gm/gds was ~20, the first stage's gain
 * too, and at ss, -40 C, 1.62 V the supply reached the input at 0.47 mV/V (psrr 51.6 dB; design
-* notes). Now 0.017 mV/V there (hand .ac of the psrr deck at 10 Hz); the loop's DC gain is 94.8 /
-* 94.9 / 80.0 dB at tt / ss_cold / ff_hot (from 77.5 / 73.0 / 74.0) and psrr 68.7 / 61.4 / 70.3 dB
-* at 1 kHz (loop and psrr benches, schematic, no mismatch). The narrow stack also runs at a higher
-* current density than the old W=200 L=1.8 side, so its VGS is ~110 mV higher and T lower: 0.29 V
-* across the pair at VBE = 0.81 V, 1.62 V, -40 C, where the first cut kept 0.18 V (R10 asks 0.25 V;
-* benches/amp_cm.sp). Input gate area 540 um^2 a side (360 stack, 180 upper part).
+* notes). Now 0.015 mV/V there (hand .ac of the psrr deck at 10 Hz); the loop's DC gain is 94.9 /
+* 94.9 / 80.1 dB at tt / ss_cold / ff_hot (from 77.5 / 73.0 / 74.0) and psrr 70.5 / 65.1 / 72.7 dB
+* at 1 kHz (loop and psrr benches, no mismatch, schematic with the extracted comparator); over 30
+* mismatch samples at ss_cold 63.3 to 65.6 dB (`make psrr-mc`), where the first cut read 40.1 to
+* 63.8 dB. The narrow stack also runs at a higher current density than the old W=200 L=1.8 side, so
+* its VGS is ~110 mV higher and T lower: 0.29 V across the pair at VBE = 0.81 V, 1.62 V, -40 C, where
+* the first cut kept 0.18 V (R10 asks 0.25 V; benches/amp_cm.sp). Input gate area 540 um^2 a side
+* (360 stack, 180 upper part).
 XMAL1 AL1 INP T VSS sky130_fd_pr__nfet_03v3_nvt W=25 L=0.9 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XMAL2 AL2 INP AL1 VSS sky130_fd_pr__nfet_03v3_nvt W=25 L=0.9 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XMAL3 AL3 INP AL2 VSS sky130_fd_pr__nfet_03v3_nvt W=25 L=0.9 ad=7.25 as=7.25 pd=50.58 ps=50.58
@@ -90,20 +92,25 @@ XMBU1 D INN SB VSS sky130_fd_pr__nfet_03v3_nvt W=50 L=0.9 ad=14.5 as=14.5 pd=100
 XMBU2 D INN SB VSS sky130_fd_pr__nfet_03v3_nvt W=50 L=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XMBU3 D INN SB VSS sky130_fd_pr__nfet_03v3_nvt W=50 L=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XMBU4 D INN SB VSS sky130_fd_pr__nfet_03v3_nvt W=50 L=0.9 ad=14.5 as=14.5 pd=100.58 ps=100.58
-* ---- mirror load, diode on the INN side: pfet_01v8_lvt W=16 L=8 at ~0.19 uA (ss, -40 C) to 0.21 uA
-* (tt, ff, 125 C), moderate inversion (gm/ID 16 to 19 /V, gm/gds > 100, hand .op at the three
-* corners): VSG ~ 0.69 V at -40 C, 1.62 V sets D and X at 0.93 V, which with T at 0.63 V leaves 0.29 V
-* across the pair at VBE = 0.81 V. WL = 128 um^2. (W=2 L=8 in strong inversion left no headroom at
-* all there; W=64 L=8 with the second stage unchanged put X 65 mV below D and the supply reached the
-* input at 5 mV/V: the load and MP2 keep one current density: design notes.)
-XML1 D D VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XML2 X D VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* ---- mirror load, diode on the INN side: pfet_01v8_lvt W=32 L=16 at ~0.19 uA (ss, -40 C) to
+* 0.21 uA (tt, ff, 125 C), moderate inversion (gm/ID 19.4 /V, gm/gds 448 at ss, -40 C; 16 and 13 /V
+* at tt and ff_hot with the same W/L at L=8; hand .op): VSG ~ 0.69 V at -40 C, 1.62 V sets D and X
+* at 0.93 V, which with T at 0.63 V leaves 0.29 V across the pair at VBE = 0.81 V. WL = 512 um^2:
+* the load's mismatch is the larger part of the amplifier's offset with the pair at its higher
+* current density; W=16 L=8 gave 1.07 mV sigma of input offset, W=32 L=16 0.69 mV (benches/amp_cm.sp,
+* ss_cold, 30 samples; the first cut 0.78 mV). Its gate area lowers the mirror pole: phase margin
+* at tt 66.5 -> 62.0 deg (loop bench).
+* (W=2 L=8 in strong inversion left no headroom at all there; W=64 L=8 with the second stage
+* unchanged put X 65 mV below D and the supply reached the input at 5 mV/V: the load and MP2 keep one
+* current density: design notes.)
+XML1 D D VDD VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XML2 X D VDD VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * ---- second stage: pfet_01v8_lvt common source W=64 L=2 at 4 uA (W/L 16 times a load's, as its
 * current is 16 times a load's: little systematic offset), gm/ID ~ 18 /V (gm2 ~ 70 uS): the output
-* pole with ~2 pF of mirror gates on VPG lies well above the loop's unity gain (phase margin 67.1 /
-* 70.9 / 64.8 deg at tt / ss_cold / ff_hot with the comparator off, 66.5 / 70.3 / 64.1 on; gain
-* margin 23.7 / 18.9 / 27.9 dB off; loop bench, schematic).
+* pole with ~2 pF of mirror gates on VPG lies well above the loop's unity gain (phase margin 62.5 /
+* 66.7 / 59.6 deg at tt / ss_cold / ff_hot with the comparator off, 62.0 / 66.3 / 59.1 on; gain
+* margin 22.8 / 18.1 / 26.7 dB off; loop bench, schematic with the extracted comparator).
 XMP2 VPG X VDD VDD sky130_fd_pr__pfet_01v8_lvt W=64 L=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * ---- output release clamp: while VPG sits within ~0.3 V of VDD (the core's mirror off: the zero
@@ -120,7 +127,8 @@ XMCS2 GS NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 
 XMCU X G VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---- Miller compensation: MIM 35 x 35 um (~2.5 pF) in series with RZ = 60 kohm > 1/gm2 (~14 kohm),
-* which puts the zero in the left half plane near 1.4 MHz. Unity gain 319 / 389 / 244 kHz (loop bench).
+* which puts the zero in the left half plane near 1.4 MHz. Unity gain 248 / 299 / 191 kHz at tt /
+* ss_cold / ff_hot (loop bench).
 XCC X CZ sky130_fd_pr__cap_mim_m3_1 W=35 L=35 MF=1
 XRZ1 CZ RZM VSS sky130_fd_pr__res_high_po_1p41 L=128
 XRZ2 RZM VPG VSS sky130_fd_pr__res_high_po_1p41 L=128

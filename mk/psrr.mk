@@ -1,7 +1,7 @@
 # mk/psrr.mk: supply rejection under mismatch (Peltrim design review, R16), a run outside CI whose
 # result is recorded in the project's review table. Included by the Makefile.
 #
-#   make psrr-mc   the psrr bench (benches/psrr.sp, schematic) at ss_cold over 30 mismatch samples,
+#   make psrr-mc   the psrr bench (benches/psrr.sp; the comparator extracted, the rest schematic) at ss_cold over 30 mismatch samples,
 #                  fixed seeds, then worst, mean and sigma of psrr_db over the samples
 #
 # The row psrr_1k has no samples: `signoff sim --samples 30` still runs the bench's 30 mismatch
@@ -23,6 +23,6 @@ psrr-mc:
 	  test $$n -eq 30 || { echo "psrr-mc: $$n sample logs in $(PSRR_MC_OUT), not 30" >&2; exit 1; }; \
 	  grep -h '^psrr_db = ' $$logs | awk '{ v = $$3; s += v; q += v * v; if (n == 0 || v < w) w = v; n++ } \
 	    END { if (n != 30) { print "psrr-mc: " n " figures in 30 logs" > "/dev/stderr"; exit 1 } \
-	          m = s / n; printf "psrr-mc (ss_cold, 30 samples, schematic): worst %.2f dB, mean %.2f dB, sigma %.2f dB\n", \
+	          m = s / n; printf "psrr-mc (ss_cold, 30 samples, comparator extracted): worst %.2f dB, mean %.2f dB, sigma %.2f dB\n", \
 	          w, m, sqrt((q - n * m * m) / (n - 1)) }' > $(PSRR_MC_OUT).summary || exit 1; \
 	  cat $(PSRR_MC_OUT).summary

@@ -1,9 +1,11 @@
 # Peltrim: review table
 
-Each finding of the plan's design review (R1 to R13), with the run or test that shows it, or "not
-yet" with its reason. The cases of the second review of the plan are in "Peltrim: second review of
-the plan". All figures are from
-schematic runs (no block is drawn yet): tt is typical process at 1.80 V, 27 C; ss_cold slow process
+Each finding of the design review (R1 to R13 of the plan, R14 to R21 of the review of the first cut
+and of the plan for stages 2 and 3), with the run or test that shows it, or "not yet" with its
+reason. The cases of the second review of the plan are in "Peltrim: second review of the plan".
+Rows R1 to R13 quote schematic runs of the first cut unless they say otherwise; from R14 on each
+figure says whether it is from the schematic or the extracted comparator (pt_cmp drawn by
+layout/pt_cmp.py, extracted by signoff with capacitance only). Corners: tt is typical process at 1.80 V, 27 C; ss_cold slow process
 at 1.62 V, -40 C, high R and C; ff_hot fast process at 1.98 V, 125 C, low R and C. "signoff sim"
 runs are `signoff sim signoff/peltrim.toml BENCH --corner C --samples 0` unless samples are named;
 "CI" is the sign-off run of `make test`.
@@ -23,3 +25,10 @@ runs are `signoff sim signoff/peltrim.toml BENCH --corner C --samples 0` unless 
 | R11 accuracy budget | Comparator offset: sigma 1.46 / 0.88 / 1.53 mV, mean -0.59 / -0.25 / -0.62 mV over 30 samples a corner (benches/offset.sp, pt_cmp biased by the schematic core, CI): the row's 2 mV holds; the 1.5 mV design target is missed by 0.03 mV at ff_hot and the 0.5 mV mean target at tt and ff_hot. Noise estimate 172 uVrms (10 Hz to 100 kHz, tt, .noise); the budget's line for noise frozen into the code is not yet re-derived from it. Trimmed VREF under mismatch: at most 0.36 / 0.54 / 0.31% over 12 samples a corner (CI), inside the 0.75% stretch. | partly |
 | R12 untrimmed VREF off centre | Trim bench without mismatch: -0.47 / -0.33 / -0.57% at tt / ss_cold / ff_hot. Under mismatch sigma 1.24 / 1.38 / 1.10% over 12 samples a corner (CI), -2.8 to +2.4% in all: 4 sigma is 5.0 / 5.5 / 4.4%, against the budget's 4.5% (an open design target, inside the +-8% range; the trimmed rows hold). Codes found under mismatch: 23 to 43 at tt, 21 to 43 at ss_cold, 25 to 42 at ff_hot. | shown; spread over budget |
 | R13 CI time | Measured, one run each on this machine: trim 38 s, offset 18 s, loop 4 s, psrr 1 s, noise 1 s, iq 4 s, startup 6 s, startup_slow 17 s at tt (signoff sim); the whole of `make test` took 715 s on 8 cores (CI log). | shown |
+| R14 comparator at half its current | pt_cmp's tail is two core mirror units (cells/pt_cmp.spice). The dev benches' stand-in is two diode units at one core branch's current, and benches/dev/cmp_dev.sp runs the core beside it: stand-in / core VPG 1.201 / 1.199, 0.842 / 0.839, 1.604 / 1.604 V, current 4.09 / 4.09, 3.72 / 3.71, 4.47 / 4.47 uA at tt / ss_cold / ff_hot (signoff sim, schematic). Top cell (trim bench, `signoff sim ... trim --samples 0`, schematic; the trim runs at 27 C and 1.80 V at each corner's process and resistors): preamp common mode 0.690 / 0.685 / 0.695 V, gain 11.5 / 11.6 / 11.4 at the first strobe (first cut: ~0.35 V and ~6). Offset sigma at tt 1.05 mV over 30 samples, mean -0.04 mV (offset bench with the R15 source, schematic; first cut 1.46 mV); on the extraction: see comparator_offset in the README. | shown |
+| R15 offset bench source | benches/offset.sp: the DAC reaches INP through eight res_high_po_1p41 units (146 kohm, R_base + 31.5 Ru at tt) with the 5 pF gate load of benches/include/vref_load.spice, at the trim clock (50 kHz). Without mismatch -0.03 mV at tt (schematic), +0.031 / +0.031 / -0.031 mV at tt / ss_cold / ff_hot (extracted). | shown |
+| R17 comparator logic as kit cells | cells/pt_cmp.spice: ENB inv_1, clock gating nand2_1 + inv_2, SA/SB each into one inv_1 (equal loads), SR latch nand2_1 + nand3_1, OUT nand2_1 + inv_2, tapvpwrvgnd_1; placed as the kit's own cells in layout/pt_cmp.py. `signoff run signoff/pt_cmp.toml`: LVS match, zero DRC errors (Magic full rules, KLayout deck), SIGNOFF PASS. Checked again before drawing (benches/dev/cmp_dev.sp, schematic): EN-low current 0.08 / 0.06 / 9.2 nA; decisions at +-0.3 mV and +-1 mV right at all three corners. Extracted (benches/cmp_decide.sp): SA / SB wiring 9.27 / 8.79 fF, EN-low current 0.105 / 0.078 / 9.30 nA. | shown |
+| R18 model constants hold only at tt | The model is built in the third stage (signoff/pending: model, model_agreement). | not yet |
+| R19 trimmed yield gets no mismatch in CI | The model and `make yield` are built in the third stage. | not yet |
+| R20 logic bench reads another bench's output | The logic bench is built in the third stage (signoff/pending: logic-bench). | not yet |
+| R21 one-unit stand-in breaks a two-unit tail | The stand-in of benches/dev/cmp_dev.sp, benches/dev/cmp_os_dev.sp and benches/cmp_decide.sp (signoff/pt_cmp.toml) is two diode units at one core branch's current; cmp_dev prints its VPG and current beside the core's (R14's row), cmp_decide prints its own (1.201 / 0.842 / 1.604 V, 4.09 / 3.72 / 4.47 uA, extracted run of `signoff run signoff/pt_cmp.toml`): preamp common mode there 0.674 / 0.639 / 0.697 V, not ~1.4 V. | shown |
