@@ -14,10 +14,11 @@ REVIEW_J ?= 3
 # the offset_ramp bench from the sign-off configuration once it lists it, else from review/
 OFFSET_RAMP_CONFIG ?= $(if $(shell grep -s '^name = "offset_ramp"' signoff/peltrim.toml),signoff/peltrim.toml,review/offset_ramp.toml)
 CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,ff_cold_lv,ss_rlow_cold,ss_rlow_hot,ff_rhigh_cold,ff_rhigh_hot
-# the blocks' shortest benches: core, amplifier and start-up (startup, start_dc, loop, psrr), trim
+# the blocks' shortest benches: core, amplifier and start-up (startup, start_dc, loop, psrr); trim
 # network (trim_dev, whose stand-in current source is keyed to the three corners' supplies, and
-# tc_ends, the whole circuit with the code fused at 0, 31, 63), comparator (cmp_dev, whose stand-in bias is valid at tt, ss_cold and ff_hot
-# only, and offset, biased by the core), the whole circuit (trim)
+# tc_ends, the whole circuit with the code fused at 0, 31 and 63); comparator (cmp_dev, whose
+# stand-in bias is valid at tt, ss_cold and ff_hot only, and offset, biased by the core); the
+# whole circuit (trim)
 CROSSING_BENCHES := startup start_dc loop psrr trim_dev tc_ends cmp_dev offset trim
 MC_SAMPLES ?= 100
 

@@ -238,3 +238,36 @@ Attempts, each in a scratch copy of the project, `signoff sim ... psrr loop`, sc
     lengthened to SA's length: 9.27 / 8.79 fF. The offset bench on the extraction without mismatch
     gives +0.031 / +0.031 / -0.031 mV at tt / ss_cold / ff_hot (codes 512 / 512 / 511, one LSB
     62.5 uV), as on the schematic.
+
+## Supply rejection at the cold, low-supply corner (Peltrim design review, R16; R10)
+
+Schematic of the analog blocks (the comparator extracted where named), `signoff sim` at the corner
+named, or hand runs of the psrr deck with an .op print and an .ac from VDD to inner nodes.
+
+46. **PSRR at ss_cold was lost in the amplifier's first stage, and failed the row under mismatch.**
+    psrr 58.9 / 51.6 / 60.6 dB at 1 kHz (tt / ss_cold / ff_hot) and, over 30 mismatch samples at
+    ss_cold, 40.1 to 63.8 dB (sigma 7.6 dB): the locked 50 dB row, judged without mismatch, did
+    not see it. Hand run at ss_cold, 10 Hz: VREF moved 2.54 mV/V, of which VB - VA (0.47 mV/V)
+    times R_tap/R1 (~4.9) made 2.3; M3 tracked M1 (27 against 28 mV/V), the start-up was off (its
+    pull-down gate 0.6 mV). Cause: each pair side was stacks of two equal W=50 L=0.9 natives; the
+    lower device sat in triode (VDS 20 mV), the stack's gm/gds was ~20, and the X - D difference
+    that the second stage needs as VPG follows VDD reached the input nearly whole.
+    Tried: (a) the bias follower given headroom: no change (the bias current's supply dependence
+    cancels between tail, load and second stage); (b) a wider load alone: X 65 mV below D and
+    29.5 mV/V at VREF (the load and MP2 must keep one current density). Fix: a self-cascoded pair,
+    a lower stack of sixteen W=25 L=0.9 in series under four W=50 L=0.9 in parallel, all gates on
+    the input; the upper part, ~128 times the stack's W/L, holds the stack saturated without a bias
+    line. 0.015 mV/V at the input; psrr 70.5 / 65.1 / 72.7 dB at 1 kHz; 63.3 to 65.6 dB over 30
+    samples at ss_cold (`make psrr-mc`); the denser stack's higher VGS gives 0.29 V across the pair
+    at VBE = 0.81 V, 1.62 V, -40 C (benches/amp_cm.sp; the first cut 0.18 V).
+47. **The self-cascoded pair raised the amplifier's offset by 35%** (benches/amp_cm.sp, 30 samples:
+    1.07 / 1.08 mV sigma at VCM 0.51 / 0.81 V at ss_cold, against 0.78 / 0.76 before): with less
+    gm in the pair the load's mismatch, referred by gm_load / gm_pair, grew. Fix: load W=16 L=8 ->
+    W=32 L=16 (same W/L, so the same VSG, headroom and MP2 ratio): 0.69 mV. Its gate area lowers
+    the mirror pole: phase margin at tt 66.5 -> 62.0 deg (loop bench, comparator on).
+48. **The comparator's input pair couples VREF to VDD** (hand run of the psrr deck at ss_cold with
+    pt_cmp taken out of a copy of the top cell, schematic comparator): 0.855 mV/V at 1 kHz with it,
+    0.370 mV/V without, ~7 dB of the 1 kHz figure. The PMOS pair's gates (4 x W=35 L=2 on INP, EN
+    low) see their n-well on VDD through ~0.5 pF, and VREF's source is the string's ~146 kohm.
+    Kept: the figure has 15 dB of margin to the row; a well on the tail node instead would cost the
+    pair its saturation at ff_hot (pt_cmp's comments).

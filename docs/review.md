@@ -21,12 +21,13 @@ runs are `signoff sim signoff/peltrim.toml BENCH --corner C --samples 0` unless 
 | R7 fused code reaches the switches with no load event | rtl/pt_trim_ctrl.sv: TRIM = trim_active ? sar_code : otp_code, combinational; tests/test_trim_ctrl.py: rst_n clears trim_active and TRIM then equals otp_code; start held high 40 clocks after done keeps the code. The startup benches run with the logic present and the fused code at 0 and at 63 (settle error <= 0.0005% at all corners). | shown |
 | R8 switch leakage at 125 C | pt_trim dev bench at ff_hot against ideal switches: -0.21 mV at code 0, -0.23 mV at code 63 (budget 0.3 mV). `make tc-ends` at ff_hot and at ff, 1.62 V, 125 C: TC 23.6 / 29.4 and 24.0 / 29.3 ppm/C at codes 0 / 63. | shown |
 | R9 TC budget at the plan's values | R2/R1 = 10 from the kit's VBE(T) (cells/pt_core.spice); cascoded mirror. Trim bench tc_ppm without mismatch 25.1 / 24.9 / 26.2 ppm/C; under mismatch at most 64.4 / 74.1 / 61.7 ppm/C over 12 samples a corner (CI; the 40 ppm/C stretch at tt is missed by 5 of 12). | shown |
-| R10 pMOS pair at a tap of R2 | pt_amp senses at full VBE with stacked nfet_03v3_nvt pairs. `make r10` (benches/amp_cm.sp, input common mode swept 0.45 to 0.90 V): the amplifier regulates over the whole sweep at ss_cold and ff_hot; offset -0.04 / -0.10 mV at 0.51 / 0.81 V at ss_cold, -0.14 / -0.20 mV at ff_hot; across the pair 0.45 / 0.18 V at ss_cold and 1.01 / 0.74 V at ff_hot: the 0.25 V that R10 asks is missed at VBE = 0.81 V, 1.62 V, -40 C (design notes 36). Loop rows met at all corners. | shown; headroom at the cold end short |
+| R10 pMOS pair at a tap of R2 | pt_amp senses at full VBE with stacked nfet_03v3_nvt pairs. `make r10` (benches/amp_cm.sp, input common mode swept 0.45 to 0.90 V): the amplifier regulates over the whole sweep at ss_cold and ff_hot; offset -0.04 / -0.10 mV at 0.51 / 0.81 V at ss_cold, -0.14 / -0.20 mV at ff_hot; across the pair 0.45 / 0.18 V at ss_cold and 1.01 / 0.74 V at ff_hot in the first cut: the 0.25 V that R10 asks was missed at VBE = 0.81 V, 1.62 V, -40 C (design notes 36); with the self-cascoded pair 0.565 / 0.295 V at ss_cold and 1.183 / 0.912 V at ff_hot (R16's row, design notes 46). Loop rows met at all corners. | shown |
 | R11 accuracy budget | Comparator offset: sigma 1.46 / 0.88 / 1.53 mV, mean -0.59 / -0.25 / -0.62 mV over 30 samples a corner (benches/offset.sp, pt_cmp biased by the schematic core, CI): the row's 2 mV holds; the 1.5 mV design target is missed by 0.03 mV at ff_hot and the 0.5 mV mean target at tt and ff_hot. Noise estimate 172 uVrms (10 Hz to 100 kHz, tt, .noise); the budget's line for noise frozen into the code is not yet re-derived from it. Trimmed VREF under mismatch: at most 0.36 / 0.54 / 0.31% over 12 samples a corner (CI), inside the 0.75% stretch. | partly |
 | R12 untrimmed VREF off centre | Trim bench without mismatch: -0.47 / -0.33 / -0.57% at tt / ss_cold / ff_hot. Under mismatch sigma 1.24 / 1.38 / 1.10% over 12 samples a corner (CI), -2.8 to +2.4% in all: 4 sigma is 5.0 / 5.5 / 4.4%, against the budget's 4.5% (an open design target, inside the +-8% range; the trimmed rows hold). Codes found under mismatch: 23 to 43 at tt, 21 to 43 at ss_cold, 25 to 42 at ff_hot. | shown; spread over budget |
 | R13 CI time | Measured, one run each on this machine: trim 38 s, offset 18 s, loop 4 s, psrr 1 s, noise 1 s, iq 4 s, startup 6 s, startup_slow 17 s at tt (signoff sim); the whole of `make test` took 715 s on 8 cores (CI log). | shown |
 | R14 comparator at half its current | pt_cmp's tail is two core mirror units (cells/pt_cmp.spice). The dev benches' stand-in is two diode units at one core branch's current, and benches/dev/cmp_dev.sp runs the core beside it: stand-in / core VPG 1.201 / 1.199, 0.842 / 0.839, 1.604 / 1.604 V, current 4.09 / 4.09, 3.72 / 3.71, 4.47 / 4.47 uA at tt / ss_cold / ff_hot (signoff sim, schematic). Top cell (trim bench, `signoff sim ... trim --samples 0`, schematic; the trim runs at 27 C and 1.80 V at each corner's process and resistors): preamp common mode 0.690 / 0.685 / 0.695 V, gain 11.5 / 11.6 / 11.4 at the first strobe (first cut: ~0.35 V and ~6). Offset sigma at tt 1.05 mV over 30 samples, mean -0.04 mV (offset bench with the R15 source, schematic; first cut 1.46 mV); on the extraction: see comparator_offset in the README. | shown |
 | R15 offset bench source | benches/offset.sp: the DAC reaches INP through eight res_high_po_1p41 units (146 kohm, R_base + 31.5 Ru at tt) with the 5 pF gate load of benches/include/vref_load.spice, at the trim clock (50 kHz). Without mismatch -0.03 mV at tt (schematic), +0.031 / +0.031 / -0.031 mV at tt / ss_cold / ff_hot (extracted). | shown |
+| R16 PSRR at ss_cold lost at DC | pt_amp's pair is a self-cascode (sixteen W=25 L=0.9 natives in series under four W=50 L=0.9 a side; load W=32 L=16): psrr 70.5 / 65.1 / 72.7 dB at 1 kHz, 93.6 / 80.6 / 75.5 dB at 10 Hz at tt / ss_cold / ff_hot (psrr bench, no mismatch, comparator extracted, the rest schematic; first cut 58.9 / 51.6 / 60.6 dB). `make psrr-mc` (30 samples at ss_cold): worst 63.3 dB, mean 64.7 dB, sigma 0.66 dB; the first cut read 40.1 to 63.8 dB there, under the locked 50 dB, which the nominal row did not see: now a row of its own (psrr_1k_mismatch, 30 samples at ss_cold). Across the pair (benches/amp_cm.sp, `make r10`) 0.565 / 0.295 V at VCM 0.51 / 0.81 V at ss_cold, 1.183 / 0.912 V at ff_hot, at least 0.294 V over 30 samples; amplifier offset sigma 0.69 mV (30 samples). Loop PM off / on 62.5 / 62.0, 66.7 / 66.3, 59.6 / 59.1 deg; GM 22.8, 18.1, 26.7 dB off. | shown |
 | R17 comparator logic as kit cells | cells/pt_cmp.spice: ENB inv_1, clock gating nand2_1 + inv_2, SA/SB each into one inv_1 (equal loads), SR latch nand2_1 + nand3_1, OUT nand2_1 + inv_2, tapvpwrvgnd_1; placed as the kit's own cells in layout/pt_cmp.py. `signoff run signoff/pt_cmp.toml`: LVS match, zero DRC errors (Magic full rules, KLayout deck), SIGNOFF PASS. Checked again before drawing (benches/dev/cmp_dev.sp, schematic): EN-low current 0.08 / 0.06 / 9.2 nA; decisions at +-0.3 mV and +-1 mV right at all three corners. Extracted (benches/cmp_decide.sp): SA / SB wiring 9.27 / 8.79 fF, EN-low current 0.105 / 0.078 / 9.30 nA. | shown |
 | R18 model constants hold only at tt | The model is built in the third stage (signoff/pending: model, model_agreement). | not yet |
 | R19 trimmed yield gets no mismatch in CI | The model and `make yield` are built in the third stage. | not yet |
