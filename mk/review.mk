@@ -15,11 +15,13 @@ REVIEW_J ?= 3
 OFFSET_RAMP_CONFIG ?= $(if $(shell grep -s '^name = "offset_ramp"' signoff/peltrim.toml),signoff/peltrim.toml,review/offset_ramp.toml)
 CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,ff_cold_lv,ss_rlow_cold,ss_rlow_hot,ff_rhigh_cold,ff_rhigh_hot
 # the blocks' shortest benches: core, amplifier and start-up (startup, start_dc, loop, psrr); trim
-# network (trim_dev, whose stand-in current source is keyed to the three corners' supplies, and
-# tc_ends, the whole circuit with the code fused at 0, 31 and 63); comparator (cmp_dev, whose
-# stand-in bias is valid at tt, ss_cold and ff_hot only, and offset, biased by the core); the
-# whole circuit (trim)
-CROSSING_BENCHES := startup start_dc loop psrr trim_dev tc_ends cmp_dev offset trim
+# network (tc_ends: the whole circuit with the code fused at 0, 31 and 63); comparator (offset,
+# biased by the core); the whole circuit (trim, which trims at 27 C whatever the corner)
+CROSSING_BENCHES := startup start_dc loop psrr tc_ends offset trim
+# the block dev benches, run for the record: their stand-in sources are keyed to the supplies of
+# tt, ss_cold and ff_hot (design notes 18, R21) and are off by up to ~40% at the crossings, where a
+# failure of theirs is the stand-in's (each prints the stand-in's current beside the core's)
+CROSSING_DEV_BENCHES := trim_dev cmp_dev
 MC_SAMPLES ?= 100
 
 .PHONY: offset-vs-ramp crossings mc-long
@@ -37,6 +39,10 @@ offset-vs-ramp: build
 
 crossings: build
 	@mkdir -p build/review
+	$(SIGNOFF) sim review/crossings.toml $(CROSSING_DEV_BENCHES) --corner $(CROSSING_CORNERS) \
+	    --samples 0 -j $(REVIEW_J) --out build/signoff/crossings_dev > build/review/crossings_dev.txt 2>&1; \
+	    echo "crossings: dev benches (stand-in bias), signoff sim status $$? (for the record)"; \
+	    cat build/review/crossings_dev.txt
 	$(SIGNOFF) sim review/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	    --samples 0 -j $(REVIEW_J) --out build/signoff/crossings > build/review/crossings.txt 2>&1; \
 	    rc=$$?; cat build/review/crossings.txt; cat build/signoff/crossings/spec/table.md; exit $$rc

@@ -13,7 +13,8 @@ import statistics as st
 import sys
 from pathlib import Path
 
-FIGURES = {"trim": ("code", "vref_untrimmed_pct", "vref_err_pct", "tc_ppm"), "offset": ("code", "offset_mv")}
+FIGURES = {"trim": ("code", "vref_untrimmed_pct", "vref_err_pct", "tc_ppm"),
+           "offset": ("code", "offset_mv")}
 
 
 def read(log: Path, names) -> dict:
@@ -40,9 +41,13 @@ def summarise(folder: Path) -> int:
     bench = benches[0].name
     logs = sorted(benches[0].glob("*/run.log"), key=lambda p: [int(t) if t.isdigit() else t
                                                                 for t in re.split(r"(\d+)", p.parent.name)])
-    if len(logs) < 2:
-        raise SystemExit(f"mc_summary: {folder}: fewer than two run logs")
+    if sum("_sample_" in log.parent.name for log in logs) < 2:
+        raise SystemExit(f"mc_summary: {folder}: fewer than two mismatch samples")
     runs = [(log.parent.name, read(log, FIGURES[bench])) for log in logs]
+    # signoff sim runs the corner without mismatch beside the samples: reported, not counted
+    for n, r in [(n, r) for n, r in runs if "_sample_" not in n]:
+        print(f"== {folder}: run without mismatch {n}: " + ", ".join(f"{k} {v}" for k, v in r.items()))
+    runs = [(n, r) for n, r in runs if "_sample_" in n]
     ok = [(n, r) for n, r in runs if "failed" not in r]
     failed = [(n, r["failed"]) for n, r in runs if "failed" in r]
     with open(folder / "mc_samples.csv", "w") as f:
