@@ -29,7 +29,7 @@ trim: build layout
 	$(SIGNOFF) sim signoff/peltrim.toml trim --corner tt --samples 0 | tee build/trim_tt.txt
 	@log=build/signoff/peltrim.sim.trim/spec/trim/tt_temp_27/run.log; \
 	  test -f $$log || { echo "make trim: no run log $$log" >&2; exit 1; }; \
-	  echo "---- Peltrim trim at typical (tt, 27 C, schematic), from $$log"; \
+	  echo "---- Peltrim trim at typical (tt, 27 C, comparator core extracted), from $$log"; \
 	  grep -E '^(code|vref_untrimmed_v|vref_untrimmed_pct|vref_v|vref_err_pct|trim_done|cmp_en_after) = ' $$log; \
 	  grep -qE '^vref_err_pct = ' $$log || { echo "make trim: no trimmed VREF in the log" >&2; exit 1; }
 

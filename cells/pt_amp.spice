@@ -108,9 +108,11 @@ XML2 X D VDD VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=16 ad=9.28 as=9.28 pd=64.58 
 
 * ---- second stage: pfet_01v8_lvt common source W=64 L=2 at 4 uA (W/L 16 times a load's, as its
 * current is 16 times a load's: little systematic offset), gm/ID ~ 18 /V (gm2 ~ 70 uS): the output
-* pole with ~2 pF of mirror gates on VPG lies well above the loop's unity gain (phase margin 62.5 /
-* 66.7 / 59.6 deg at tt / ss_cold / ff_hot with the comparator off, 62.0 / 66.3 / 59.1 on; gain
-* margin 22.8 / 18.1 / 26.7 dB off; loop bench, schematic with the extracted comparator).
+* pole with ~11 pF of mirror gates on VPG (sixteen W=16 L=8 units, twelve in the core and four in
+* the comparator's tail: 2/3 of 2048 um^2 at ~8.4 fF/um^2) lies above the loop's unity gain (phase margin 64.3 / 73.5 / 57.6 deg at tt / ss_cold /
+* ff_hot with the comparator off, 62.3 / 71.7 / 55.6 on; gain margin 19.2 / 14.8 / 23.6 dB off,
+* 20.1 / 15.5 / 24.5 on; loop bench, `signoff sim` without mismatch, comparator extracted, the rest
+* schematic).
 XMP2 VPG X VDD VDD sky130_fd_pr__pfet_01v8_lvt W=64 L=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * ---- output release clamp: while VPG sits within ~0.3 V of VDD (the core's mirror off: the zero
@@ -126,12 +128,16 @@ XMCS1 G NB GS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps
 XMCS2 GS NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMCU X G VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* ---- Miller compensation: MIM 35 x 35 um (~2.5 pF) in series with RZ = 60 kohm > 1/gm2 (~14 kohm),
-* which puts the zero in the left half plane near 1.4 MHz. Unity gain 248 / 299 / 191 kHz at tt /
-* ss_cold / ff_hot (loop bench).
+* ---- Miller compensation: MIM 35 x 35 um (~2.5 pF) in series with RZ ~ 120 kohm > 1/gm2 (~14 kohm;
+* four res_high_po_1p41 L=128 units), which puts the zero in the left half plane near 0.6 MHz,
+* against the output pole that the mirror's gate area on VPG sets. Unity gain 254 / 328 / 188 kHz at
+* tt / ss_cold / ff_hot (loop bench, as above). With two units (60 kohm, zero ~1.4 MHz) the phase
+* margin was 53.2 / 57.7 / 50.6 deg once the mirror units grew to four a branch (design notes).
 XCC X CZ sky130_fd_pr__cap_mim_m3_1 W=35 L=35 MF=1
-XRZ1 CZ RZM VSS sky130_fd_pr__res_high_po_1p41 L=128
-XRZ2 RZM VPG VSS sky130_fd_pr__res_high_po_1p41 L=128
+XRZ1 CZ RZM1 VSS sky130_fd_pr__res_high_po_1p41 L=128
+XRZ2 RZM1 RZM2 VSS sky130_fd_pr__res_high_po_1p41 L=128
+XRZ3 RZM2 RZM3 VSS sky130_fd_pr__res_high_po_1p41 L=128
+XRZ4 RZM3 VPG VSS sky130_fd_pr__res_high_po_1p41 L=128
 
 * ---- estimated wire loads
 CWX X VSS 20f   $ estimated wire load: first-stage output to the second stage and CC

@@ -16,16 +16,16 @@
 * current, at the corners tt / ss_cold / ff_hot (written in that order). The gm/ID table
 * for pfet_01v8_lvt (tools/gmid.py, |VDS| = 0.6 V) agrees: at L=2 and ID/W = 14.6 nA/um
 * (the pair) gm/ID 18.1 / 20.7 / 15.7.
-* Top cell (trim bench, schematic, signoff sim without mismatch; it trims at 27 C and 1.80 V
-* at each corner's process and resistors): preamp output common mode 0.690 / 0.685 /
-* 0.695 V and gain 11.5 / 11.6 / 11.4 at the first strobe.
-* Figures marked "dev bench" are from benches/dev/cmp_dev.sp (signoff sim, schematic) at the
-* corners' own supply and temperature, with a stand-in bias of two diode-connected core units
-* at one core branch's current, which gives the core's VPG and current there (stand-in / core:
-* 1.201 / 1.199 V, 0.842 / 0.839 V, 1.604 / 1.604 V; 4.09 / 4.09, 3.72 / 3.71, 4.47 / 4.47 uA):
-* preamp gain 11.3 / 11.9 / 10.0, output common mode 0.671 / 0.636 / 0.695 V, block current
-* with EN high 3.97 / 3.46 / 4.47 uA, decision at 0.3 mV 3.1 / 5.7 / 2.4 ns, kickback onto INP
-* (150 kohm, 5 pF) 0.004 / 0.002 / 0.009 mV, EN-low current 0.08 / 0.06 / 9.2 nA.
+* Top cell (trim bench, `signoff sim` without mismatch, this block extracted and the rest schematic;
+* it trims at 27 C and 1.80 V at each corner's process and resistors): preamp output common mode
+* 0.682 / 0.677 / 0.687 V and gain 11.4 / 11.5 / 11.3 at the first strobe.
+* Figures marked "dev bench" are from benches/dev/cmp_dev.sp (signoff sim, this block extracted)
+* at the corners' own supply and temperature, with a stand-in bias of four diode-connected core
+* units at one core branch's current, which gives the core's VPG and current there (stand-in / core:
+* 1.189 / 1.188 V, 0.831 / 0.829 V, 1.591 / 1.591 V; 4.09 / 4.09, 3.72 / 3.71, 4.47 / 4.47 uA):
+* preamp gain 11.3 / 12.0 / 10.0, output common mode 0.671 / 0.644 / 0.686 V, block current
+* with EN high 3.96 / 3.50 / 4.42 uA, decision at 0.3 mV 6.4 / 11.9 / 4.9 ns, kickback onto INP
+* (146 kohm, 5 pF) 0.017 / 0.011 / 0.027 mV, EN-low current 0.11 / 0.08 / 9.4 nA.
 * A first cut had a one-unit tail (2.05 uA) and its dev bench a one-unit stand-in at a whole
 * branch's current, which hid it: output common mode ~0.35 V and gain ~6 in the top cell.
 
@@ -46,17 +46,19 @@ XTAP VSS VDD sky130_fd_sc_hd__tapvpwrvgnd_1
 * drops ~2 mV at 4 uA (W=4 dropped 9 mV and cost the tail 9% of its current, tt hand run);
 * off, it leaks pA (ff_hot hand .op with EN low).
 * Switching the tail's source moves TS by ~0.5 V and the tail's gate charge with it:
-* VPG of the stand-in jumps 41 mV at EN rising and 33 mV at EN falling (dev bench, tt;
-* 64 / 41 mV at ff_hot). The core's loop must absorb this two clocks before
+* VPG of the stand-in jumps 43 mV at EN rising and 24 mV at EN falling (dev bench, tt;
+* 68 / 35 mV at ff_hot). The core's loop must absorb this two clocks before
 * the first decision and after the last.
 XMSW TS ENB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* Tail: two of the core's mirror units (W=16 L=4 pfet_01v8_lvt), gates on VPG. In pt_core a
-* branch is two such units for ~4.1 uA, so one unit carries ~2.05 uA and the tail needs two for
-* the 4.1 uA that the loads are sized for (architecture, Budgets: Comparator). A first cut had one
-* unit: 2.05 uA, output common mode ~0.35 V and preamp gain ~6 in the top cell (design notes).
-* Separate instances, drawn side by side, so each matches its core unit.
-XMT1 TAIL VPG TS VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMT2 TAIL VPG TS VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Tail: four of the core's mirror units (W=16 L=8 pfet_01v8_lvt), gates on VPG: one core branch's
+* current, ~4.1 uA, which the loads are sized for (architecture, Budgets: Comparator). A first cut had
+* one W=16 L=4 unit when that was the core's (two a branch): 2.05 uA, output common mode ~0.35 V and
+* preamp gain ~6 in the top cell (design notes). Separate instances, drawn as four fingers side by
+* side, so each matches its core unit.
+XMT1 TAIL VPG TS VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMT2 TAIL VPG TS VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMT3 TAIL VPG TS VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMT4 TAIL VPG TS VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Input pair: four units a side (separate instances for a common-centroid ABBA row),
 * each W=35 L=2, i.e. W=140 L=2 a side: WL = 280 um^2 gives sigma(dVth) =
@@ -82,10 +84,11 @@ XMPB4 OB INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=35 L=2 ad=10.15 as=10.15 pd=
 * I_tail/2 * R_L ~ 0.65 V tracks the resistor corner (the core's current goes as 1/R).
 * R_L ~ 340 kohm a side from four series units W=0.69 L=180 each (~85 kohm, head ~0.5%),
 * sized for 0.65 to 0.7 V at the ~4 uA that the tail gives through the enable switch
-* (measured 0.671 / 0.636 / 0.695 V, dev bench; 0.690 / 0.685 / 0.695 V in the top cell).
+* (measured 0.671 / 0.644 / 0.686 V, dev bench; 0.682 / 0.677 / 0.687 V in the top cell).
 * Body WL = 124 um^2 a unit: sigma(dR/R) of the two sides 2.06% * sqrt(2/(4*124)) = 0.13%,
 * i.e. 0.13% / gm/ID(18) = 0.07 mV at the input.
-* Gain A = gm/ID * V_RL ~ 18 * 0.65 ~ 12 at tt (measured 11.3 / 11.9 / 10.0, dev bench; 11.5 / 11.6 / 11.4 in the top cell).
+* Gain A = gm/ID * V_RL ~ 18 * 0.65 ~ 12 at tt (measured 11.3 / 12.0 / 10.0, dev bench; 11.4 / 11.5 / 11.3 in
+* the top cell).
 XRA1 OA RA1 VSS sky130_fd_pr__res_high_po_0p69 L=180
 XRA2 RA1 RA2 VSS sky130_fd_pr__res_high_po_0p69 L=180
 XRA3 RA2 RA3 VSS sky130_fd_pr__res_high_po_0p69 L=180
@@ -99,7 +102,8 @@ XRB4 RB3 VSS VSS sky130_fd_pr__res_high_po_0p69 L=180
 * StrongARM's input pair dumps charge on OA and OB at each clock edge, and the pair's Cgd
 * carries the jump onto INP through 150 kohm / 5 pF. Kickback onto INP (dev bench, tt):
 * 0.62 mV with a fast latch tail and no capacitors in the first cut; 0.04 mV without these
-* capacitors in the final circuit, 0.004 mV with them (target 0.2 mV). Settling cost:
+* capacitors in the final circuit, 0.004 mV with them (target 0.2 mV; schematic); 0.017 / 0.011 /
+* 0.027 mV at tt / ss_cold / ff_hot with this block extracted (dev bench). Settling cost:
 * R_L * 1 pF ~ 0.34 us against the 10 us half period; they also limit the preamp's noise
 * bandwidth to ~0.7 MHz (pi/2 times their 0.45 MHz pole).
 XCA OA VSS sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
@@ -124,7 +128,7 @@ XCG2 CLKN VSS VSS VDD VDD CLKI sky130_fd_sc_hd__inv_2
 * out at random (tt hand runs).
 XML0 P CLKI VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Input pair nfet_01v8_lvt W=5 L=0.5: sigma(dVth) = 5.456 mV um * sqrt(2/2.5) = 4.9 mV,
-* over the preamp gain (11.4 to 11.6 in the top cell) 0.43 mV, the 0.5 mV line's main share;
+* over the preamp gain (11.3 to 11.5 in the top cell) 0.43 mV, the 0.5 mV line's main share;
 * the cross-coupled pair's enters further divided by the integration gain. lvt, not nfet_01v8: at ss_cold with the gate at 0.65 V a W=4 L=0.5
 * nfet_01v8 carries 0.9 uA and the lvt 10 uA (hand sweep "nfet at VGS = 0.65 V, VDS = 0.9 V"),
 * so the decision stays fast at the low end of the preamp's common mode (CLK to latch

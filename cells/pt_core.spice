@@ -13,23 +13,36 @@
 .subckt pt_core VDD VSS VPG VA VB QE TOP
 
 * ---- cascoded PMOS mirror on VPG (pfet_01v8_lvt)
-* M1, M2, M3: W=16 L=4 each, ~4.1 uA: moderate inversion (gm/ID ~ 11 /V, tables/gmid_pfet_01v8_lvt.csv,
-* L=4, tt) keeps VSD,sat ~0.18 V for the cascode's headroom at 1.62 V, -40 C (VA 0.81 V);
-* WL = 64 um^2 a unit, two units a branch (128 um^2) for M3 against M1 at ~0.4% sigma (architecture,
-* Budgets: Untrimmed spread, M3 line <= 0.5%).
-XM1a N1 VPG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM1b N1 VPG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM2a N2 VPG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM2b N2 VPG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM3a N3 VPG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM3b N3 VPG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* M1, M2, M3: four units of W=16 L=8 a branch (~1.03 uA a unit, ~4.1 uA a branch): moderate inversion
+* (gm/ID ~ 11 /V, tables/gmid_pfet_01v8_lvt.csv, W/L = 8 a branch, tt) keeps VSD,sat ~0.18 V for the cascode's headroom at 1.62 V, -40 C (VA 0.81 V).
+* Area for matching: a threshold mismatch between branches sets a current-ratio error gm/ID dVth that
+* changes with temperature (gm/ID goes as 1/T), so it moves the trimmed slope, which the trim cannot
+* correct: 1 mV between M2 and M1 moved the untrimmed VREF by +1.65% and the trimmed slope by
+* -28 ppm/C, 1 mV between M3 and M1 by -1.06% and +19 ppm/C (trim bench, tt, a 1 mV source in series
+* with the gates, schematic), against ~1% and ~0 ppm/C for 1 mV of amplifier offset, and less for the
+* PNPs and R2. At W=16 L=4 (128 um^2 a branch) these made the untrimmed sigma 1.65% and the tail of
+* trimmed TC: 99.5 ppm/C in 1 of 100 samples at tt (trim bench, 100 samples: design notes). Four
+* W=16 L=8 units (the same W/L a branch, four times the area: 512 um^2 a branch, half the dVth
+* sigma); the comparator's tail is four of the same unit (pt_cmp), so it copies one branch exactly.
+XM1a N1 VPG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM1b N1 VPG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM1c N1 VPG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM1d N1 VPG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM2a N2 VPG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM2b N2 VPG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM2c N2 VPG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM2d N2 VPG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM3a N3 VPG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM3b N3 VPG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM3c N3 VPG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM3d N3 VPG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * Cascodes: W=16 L=1, gm/ID ~ 15 /V (same table, L=1): small VSG so that VA (up to 0.81 V at -40 C)
 * and TOP (<= 0.70 V) stay below VCP + |VTH|; they fix the mirror drains at ~VDD - 0.2 V whatever
 * VA, VB and TOP do (architecture, Budgets: Temperature coefficient, M3 against M1 drain voltage; R9).
 XMC1 VA VCP N1 VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMC2 VB VCP N2 VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMC3 TOP VCP N3 VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* Cascode bias leg on VPG: a quarter unit M4 (W=4 L=4, ~1 uA) into an NMOS diode MN4, copied by MN5
+* Cascode bias leg on VPG: M4 (W=4 L=4, a unit's W/L: ~1 uA) into an NMOS diode MN4, copied by MN5
 * into the PMOS diode MCD, so VCP = VDD - VSG(MCD) follows VDD. MCD (W=0.5 L=4) runs ~30 times the
 * cascodes' current density, so VSG(MCD) exceeds their VSG by ~0.25 V: that is the mirror's VSD.
 * If VPG is pulled low, more current flows in MN5 and VCP falls, turning the cascodes harder on;

@@ -23,8 +23,9 @@ PAIR_W = 17.5       # a pair unit (W=35 L=2) as two fingers of 17.5: LVS merges 
 PAIR_L = 2.0        # pair length, from the schematic
 PAIR_SD = 0.6       # source/drain strip between pair gates: one contact column and its met1
 PAIR_ROW = "ABBAABBA"   # the pair's units left to right: common centroid (architecture, Layout)
-TAIL_W = 16.0       # tail: two fingers, each a core mirror unit (W=16 L=4): keeps the ratio
-TAIL_L = 4.0        # tail length, the core's mirror unit
+TAIL_W = 16.0       # tail: four fingers, each a core mirror unit (W=16 L=8): keeps the ratio
+TAIL_L = 8.0        # tail length, the core's mirror unit
+TAIL_NF = 4         # tail fingers: four core units, one core branch's current
 SW_W = 16.0         # enable switch W=16 L=0.5, one finger beside the tail
 SW_L = 0.5          # enable switch length, from the schematic
 RES_L = 180.0       # load unit body length (poly resistor marker), res_high_po_0p69
@@ -304,11 +305,11 @@ rect(NSDM, NR_IN + RING, Y_WT - 0.125, PX1 - NR_IN - RING, Y_WT + RING + 0.125)
 cuts(LICON, NR_IN + RING + 0.3, Y_WT + 0.12, PX1 - NR_IN - RING - 0.3, Y_WT + RING - 0.12, 0.17, 0.17)
 rect(LI, NR_IN, Y_WT + 0.04, PX1 - NR_IN, Y_WT + RING - 0.04)
 
-# tail (2 fingers sharing TAIL: TS TAIL TS) centred over the pair, enable switch (VDD TS)
+# tail (TAIL_NF fingers, TS TAIL TS ..., alternating) centred over the pair, enable switch (VDD TS)
 # beside it
-TLEN = 2 * TAIL_L + 3 * 0.6
+TLEN = TAIL_NF * TAIL_L + (TAIL_NF + 1) * 0.6
 TX0 = PX0 + PLEN / 2 - TLEN / 2
-t_sds, t_gts, (t_hy, _) = mos(TX0, TY0, 2, TAIL_W, TAIL_L, "p", lvt=True, sd=0.6, heads="tt")
+t_sds, t_gts, (t_hy, _) = mos(TX0, TY0, TAIL_NF, TAIL_W, TAIL_L, "p", lvt=True, sd=0.6, heads="t" * TAIL_NF)
 SX0 = TX0 + TLEN + 1.5
 s_sds, s_gts, (s_hy, _) = mos(SX0, TY0, 1, SW_W, SW_L, "p", sd=0.7, heads="t")
 for i, xs in enumerate(t_sds):

@@ -11,8 +11,6 @@
 #                        bench with 100 at ff_hot; review/mc_summary.py gives the distributions
 
 REVIEW_J ?= 3
-# the offset_ramp bench from the sign-off configuration once it lists it, else from review/
-OFFSET_RAMP_CONFIG ?= $(if $(shell grep -s '^name = "offset_ramp"' signoff/peltrim.toml),signoff/peltrim.toml,review/offset_ramp.toml)
 CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,ff_cold_lv,ss_rlow_cold,ss_rlow_hot,ff_rhigh_cold,ff_rhigh_hot
 # the blocks' shortest benches: core, amplifier and start-up (startup, start_dc, loop, psrr); trim
 # network (tc_ends: the whole circuit with the code fused at 0, 31 and 63); comparator (offset,
@@ -26,10 +24,10 @@ MC_SAMPLES ?= 100
 
 .PHONY: offset-vs-ramp crossings mc-long
 
-offset-vs-ramp: build
+offset-vs-ramp: build layout
 	@mkdir -p build/review
 	@t0=$$(date +%s); \
-	$(SIGNOFF) sim $(OFFSET_RAMP_CONFIG) offset_ramp --corner tt --samples 5 -j $(REVIEW_J) \
+	$(SIGNOFF) sim signoff/peltrim.toml offset_ramp --corner tt --samples 5 -j $(REVIEW_J) \
 	    --out build/signoff/offset_vs_ramp > build/review/offset_vs_ramp.txt 2>&1; rc=$$?; \
 	t1=$$(date +%s); cat build/review/offset_vs_ramp.txt; \
 	test $$rc -eq 0 || { echo "offset-vs-ramp: signoff sim ended with status $$rc" >&2; exit $$rc; }; \
@@ -37,7 +35,7 @@ offset-vs-ramp: build
 	    > build/review/offset_vs_ramp_summary.txt; rc=$$?; cat build/review/offset_vs_ramp_summary.txt; \
 	exit $$rc
 
-crossings: build
+crossings: build layout
 	@mkdir -p build/review
 	$(SIGNOFF) sim review/crossings.toml $(CROSSING_DEV_BENCHES) --corner $(CROSSING_CORNERS) \
 	    --samples 0 -j $(REVIEW_J) --out build/signoff/crossings_dev > build/review/crossings_dev.txt 2>&1; \
@@ -47,7 +45,7 @@ crossings: build
 	    --samples 0 -j $(REVIEW_J) --out build/signoff/crossings > build/review/crossings.txt 2>&1; \
 	    rc=$$?; cat build/review/crossings.txt; cat build/signoff/crossings/spec/table.md; exit $$rc
 
-mc-long: build
+mc-long: build layout
 	@mkdir -p build/review
 	@for c in tt ss_cold; do \
 	  echo "==== trim, $$c, $(MC_SAMPLES) samples (signoff sim status below; a failed sample is listed by the summary)"; \

@@ -1,7 +1,9 @@
 # Peltrim design notes
 
-Each design failure met, with its cause and fix. Figures name the run that showed them; all are
-schematic runs (no layout exists yet) at the corner named, tt = typical process, 1.80 V, 27 C.
+Each design failure met, with its cause and fix. Figures name the run that showed them, at the
+corner named (tt = typical process, 1.80 V, 27 C). Items 1 to 39 are schematic runs, made before
+the comparator was drawn; from item 40 on, a run says whether the comparator was simulated as
+extracted from its layout (capacitance only) or as its schematic; every other block is schematic.
 
 ## Core, amplifier and start-up (hand runs of the core with a 146 kohm stand-in load, then the trim bench)
 
@@ -271,3 +273,38 @@ named, or hand runs of the psrr deck with an .op print and an .ac from VDD to in
     low) see their n-well on VDD through ~0.5 pF, and VREF's source is the string's ~146 kohm.
     Kept: the figure has 15 dB of margin to the row; a well on the tail node instead would cost the
     pair its saturation at ff_hot (pt_cmp's comments).
+
+## Trimmed temperature coefficient under mismatch (long Monte Carlo)
+
+49. **One sample in 100 at tt trimmed to 99.5 ppm/C** (trim bench, 100 mismatch samples at tt,
+    `make mc-long`, comparator extracted, the rest schematic; the CI rows' 12 samples a corner
+    all passed, at most 61 ppm/C). That sample's untrimmed VREF was -5.2%; over the 100 samples
+    the untrimmed sigma was 1.65% (the plan's budget: 4 sigma <= 4.5%), and the end-to-end slope
+    after trim correlated with the untrimmed error (r = -0.85, -14.5 ppm/C per % untrimmed).
+    Cause, by sensitivity runs of the trim bench at tt (schematic, one deliberate error at a time
+    in a scratch copy of the cells): 1 mV of threshold between M2 and M1 (a source in series with
+    M2's gates) moved the untrimmed VREF by +1.65% and the trimmed slope by -28 ppm/C; 1 mV between
+    M3 and M1 by -1.06% and +19 ppm/C. A current-ratio error gm/ID dVth changes with temperature
+    (gm/ID goes as 1/T in moderate inversion), so it is a slope error that a trim at one
+    temperature cannot take out. Against that, 1 mV of amplifier offset moved the untrimmed VREF by
+    -0.97% and the slope by < 1 ppm/C; a 1% W error in M2 -1.53% and < 1 ppm/C; R2b 1% longer -0.85%
+    and +22 ppm/C (its mismatch is ~0.07% for ten 184 um^2 units); one more Q2 unit (3 mV of
+    delta-VBE) +2.59% and +87 ppm/C (the PNP's Is mismatch is ~0.2% a unit in the kit). The mirror's
+    dVth sigma implied by the 100 samples is ~0.77 mV between branches, which gives both the
+    1.5% of untrimmed spread beyond the amplifier's and the 26 ppm/C sigma of slope.
+    Fix: the mirror's unit becomes W=16 L=8, four a branch (four times the area at the same W/L:
+    half the dVth sigma); the comparator's tail becomes four of the same unit, so it still copies one
+    branch. The fourfold gate area on VPG lowered the loop's output pole: phase margin 53.2 / 57.7 /
+    50.6 deg at tt / ss_cold / ff_hot (loop bench, W=32 L=8 units, same area) from 62.0 / 66.3 / 59.1;
+    the compensation resistor RZ is then 120 kohm (four units, from two), which moves the left-half
+    plane zero from ~1.4 MHz to ~0.6 MHz, against the lowered pole: 65.0 / 74.5 / 58.1 deg, gain
+    margin 18.6 / 14.1 / 23.2 dB (same runs). A first try of W=32 L=8 units also raised the
+    comparator's preamplifier common mode from 0.69 to 0.77 V in the top cell, as its W=16 L=4 tail
+    no longer matched the core's unit; with the tail made of the core's own unit it is unchanged.
+    The final circuit (four W=16 L=8 units a branch, RZ of four units; `signoff sim ... trim startup
+    startup_slow psrr iq noise start_dc offset loop --samples 0` at tt / ss_cold / ff_hot, comparator
+    extracted): phase margin 64.3 / 73.5 / 57.6 deg with the comparator off, 62.3 / 71.7 / 55.6 on,
+    gain margin >= 14.8 dB; trim code 33, error 0.020 / 0.101 / 0.103%, TC 23.6 / 23.6 / 25.1 ppm/C;
+    preamplifier common mode 0.682 / 0.677 / 0.687 V, gain 11.4 / 11.5 / 11.3 in the top cell;
+    psrr 70.6 / 65.3 / 73.4 dB; supply current 19.5 / 17.6 / 21.4 uA. The distributions after the fix
+    are in the review record (Long Monte Carlo).

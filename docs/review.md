@@ -25,11 +25,40 @@ runs are `signoff sim signoff/peltrim.toml BENCH --corner C --samples 0` unless 
 | R11 accuracy budget | Comparator offset: sigma 1.46 / 0.88 / 1.53 mV, mean -0.59 / -0.25 / -0.62 mV over 30 samples a corner (benches/offset.sp, pt_cmp biased by the schematic core, CI): the row's 2 mV holds; the 1.5 mV design target is missed by 0.03 mV at ff_hot and the 0.5 mV mean target at tt and ff_hot. Noise estimate 172 uVrms (10 Hz to 100 kHz, tt, .noise); the budget's line for noise frozen into the code is not yet re-derived from it. Trimmed VREF under mismatch: at most 0.36 / 0.54 / 0.31% over 12 samples a corner (CI), inside the 0.75% stretch. | partly |
 | R12 untrimmed VREF off centre | Trim bench without mismatch: -0.47 / -0.33 / -0.57% at tt / ss_cold / ff_hot. Under mismatch sigma 1.24 / 1.38 / 1.10% over 12 samples a corner (CI), -2.8 to +2.4% in all: 4 sigma is 5.0 / 5.5 / 4.4%, against the budget's 4.5% (an open design target, inside the +-8% range; the trimmed rows hold). Codes found under mismatch: 23 to 43 at tt, 21 to 43 at ss_cold, 25 to 42 at ff_hot. | shown; spread over budget |
 | R13 CI time | Measured, one run each on this machine: trim 38 s, offset 18 s, loop 4 s, psrr 1 s, noise 1 s, iq 4 s, startup 6 s, startup_slow 17 s at tt (signoff sim); the whole of `make test` took 715 s on 8 cores (CI log). | shown |
-| R14 comparator at half its current | pt_cmp's tail is two core mirror units (cells/pt_cmp.spice). The dev benches' stand-in is two diode units at one core branch's current, and benches/dev/cmp_dev.sp runs the core beside it: stand-in / core VPG 1.201 / 1.199, 0.842 / 0.839, 1.604 / 1.604 V, current 4.09 / 4.09, 3.72 / 3.71, 4.47 / 4.47 uA at tt / ss_cold / ff_hot (signoff sim, schematic). Top cell (trim bench, `signoff sim ... trim --samples 0`, schematic; the trim runs at 27 C and 1.80 V at each corner's process and resistors): preamp common mode 0.690 / 0.685 / 0.695 V, gain 11.5 / 11.6 / 11.4 at the first strobe (first cut: ~0.35 V and ~6). Offset sigma at tt 1.05 mV over 30 samples, mean -0.04 mV (offset bench with the R15 source, schematic; first cut 1.46 mV); on the extraction: see comparator_offset in the README. | shown |
+| R14 comparator at half its current | pt_cmp's tail is four core mirror units W=16 L=8, one core branch (cells/pt_cmp.spice; the first repair used two W=16 L=4 units when those were the core's, and the tail followed the core's unit when it grew, design notes 49). The dev benches' stand-in is four diode units at one core branch's current, and benches/dev/cmp_dev.sp runs the core beside it: stand-in / core VPG 1.189 / 1.188, 0.831 / 0.829, 1.591 / 1.591 V, current 4.09 / 4.09, 3.72 / 3.71, 4.47 / 4.47 uA at tt / ss_cold / ff_hot (`signoff sim ... cmp_dev --samples 0`, comparator extracted). Top cell (trim bench, `signoff sim ... trim --samples 0`, comparator extracted, the rest schematic; the trim runs at 27 C and 1.80 V at each corner's process and resistors): preamp common mode 0.682 / 0.677 / 0.687 V, gain 11.4 / 11.5 / 11.3 at the first strobe (first cut: ~0.35 V and ~6). Offset under mismatch: comparator_offset in the README (schematic and extracted, 30 samples a corner) and the long Monte Carlo below (100 samples at ff_hot). | shown |
 | R15 offset bench source | benches/offset.sp: the DAC reaches INP through eight res_high_po_1p41 units (146 kohm, R_base + 31.5 Ru at tt) with the 5 pF gate load of benches/include/vref_load.spice, at the trim clock (50 kHz). Without mismatch -0.03 mV at tt (schematic), +0.031 / +0.031 / -0.031 mV at tt / ss_cold / ff_hot (extracted). | shown |
-| R16 PSRR at ss_cold lost at DC | pt_amp's pair is a self-cascode (sixteen W=25 L=0.9 natives in series under four W=50 L=0.9 a side; load W=32 L=16): psrr 70.5 / 65.1 / 72.7 dB at 1 kHz, 93.6 / 80.6 / 75.5 dB at 10 Hz at tt / ss_cold / ff_hot (psrr bench, no mismatch, comparator extracted, the rest schematic; first cut 58.9 / 51.6 / 60.6 dB). `make psrr-mc` (30 samples at ss_cold): worst 63.3 dB, mean 64.7 dB, sigma 0.66 dB; the first cut read 40.1 to 63.8 dB there, under the locked 50 dB, which the nominal row did not see: now a row of its own (psrr_1k_mismatch, 30 samples at ss_cold). Across the pair (benches/amp_cm.sp, `make r10`) 0.565 / 0.295 V at VCM 0.51 / 0.81 V at ss_cold, 1.183 / 0.912 V at ff_hot, at least 0.294 V over 30 samples; amplifier offset sigma 0.69 mV (30 samples). Loop PM off / on 62.5 / 62.0, 66.7 / 66.3, 59.6 / 59.1 deg; GM 22.8, 18.1, 26.7 dB off. | shown |
+| R16 PSRR at ss_cold lost at DC | pt_amp's pair is a self-cascode (sixteen W=25 L=0.9 natives in series under four W=50 L=0.9 a side; load W=32 L=16): psrr 70.5 / 65.1 / 72.7 dB at 1 kHz, 93.6 / 80.6 / 75.5 dB at 10 Hz at tt / ss_cold / ff_hot (psrr bench, no mismatch, comparator extracted, the rest schematic; first cut 58.9 / 51.6 / 60.6 dB); 70.6 / 65.3 / 73.4 dB at 1 kHz in the final circuit (after design notes 49, same run as the loop figures below). `make psrr-mc` (30 samples at ss_cold): worst 63.3 dB, mean 64.7 dB, sigma 0.66 dB; the first cut read 40.1 to 63.8 dB there, under the locked 50 dB, which the nominal row did not see: now a row of its own (psrr_1k_mismatch, 30 samples at ss_cold). Across the pair (benches/amp_cm.sp, `make r10`) 0.565 / 0.295 V at VCM 0.51 / 0.81 V at ss_cold, 1.183 / 0.912 V at ff_hot, at least 0.294 V over 30 samples; amplifier offset sigma 0.69 mV (30 samples). Loop PM off / on 64.3 / 62.3, 73.5 / 71.7, 57.6 / 55.6 deg; GM off 19.2, 14.8, 23.6 dB (final circuit after design notes 49, loop bench, comparator extracted). | shown |
 | R17 comparator logic as kit cells | cells/pt_cmp.spice: ENB inv_1, clock gating nand2_1 + inv_2, SA/SB each into one inv_1 (equal loads), SR latch nand2_1 + nand3_1, OUT nand2_1 + inv_2, tapvpwrvgnd_1; placed as the kit's own cells in layout/pt_cmp.py. `signoff run signoff/pt_cmp.toml`: LVS match, zero DRC errors (Magic full rules, KLayout deck), SIGNOFF PASS. Checked again before drawing (benches/dev/cmp_dev.sp, schematic): EN-low current 0.08 / 0.06 / 9.2 nA; decisions at +-0.3 mV and +-1 mV right at all three corners. Extracted (benches/cmp_decide.sp): SA / SB wiring 9.27 / 8.79 fF, EN-low current 0.105 / 0.078 / 9.30 nA. | shown |
 | R18 model constants hold only at tt | The model is built in the third stage (signoff/pending: model, model_agreement). | not yet |
 | R19 trimmed yield gets no mismatch in CI | The model and `make yield` are built in the third stage. | not yet |
 | R20 logic bench reads another bench's output | The logic bench is built in the third stage (signoff/pending: logic-bench). | not yet |
-| R21 one-unit stand-in breaks a two-unit tail | The stand-in of benches/dev/cmp_dev.sp, benches/dev/cmp_os_dev.sp and benches/cmp_decide.sp (signoff/pt_cmp.toml) is two diode units at one core branch's current; cmp_dev prints its VPG and current beside the core's (R14's row), cmp_decide prints its own (1.201 / 0.842 / 1.604 V, 4.09 / 3.72 / 4.47 uA, extracted run of `signoff run signoff/pt_cmp.toml`): preamp common mode there 0.674 / 0.639 / 0.697 V, not ~1.4 V. | shown |
+| R21 one-unit stand-in breaks a two-unit tail | The stand-in of benches/dev/cmp_dev.sp, benches/dev/cmp_os_dev.sp and benches/cmp_decide.sp (signoff/pt_cmp.toml) is as many diode units as the tail (four W=16 L=8) at one core branch's current; cmp_dev prints its VPG and current beside the core's (R14's row), cmp_decide prints its own (1.189 / 0.831 / 1.591 V, 4.09 / 3.72 / 4.47 uA, `signoff run signoff/pt_cmp.toml`, extracted): preamp common mode there 0.674 / 0.647 / 0.689 V and gain 11.3 / 12.0 / 10.0, not ~1.4 V; decision at 0.5 mV 6.2 / 11.4 / 4.8 ns (row: at most 200 ns). | shown |
+
+## Crossings of the ranges (`make crossings`)
+
+Each block's shortest bench once at seven crossings (review/crossings.toml, which includes the
+sign-off configuration and adds the corners; `signoff sim review/crossings.toml startup start_dc
+loop psrr trim_dev tc_ends cmp_dev offset trim --corner ... --samples 0`, run 16:14 to 16:26 on the
+self-cascoded amplifier with the comparator extracted, the other blocks schematic, no mismatch).
+Corners: ss_cold_hv ss, 1.98 V, -40 C, R and C high; ff_hot_lv ff, 1.62 V, 125 C, low; ff_cold_lv
+ff, 1.62 V, -40 C, R and C low (the start-up's worst, R6); ss_rlow_cold and ss_rlow_hot ss,
+1.62 V, R and C low, at -40 and 125 C; ff_rhigh_cold and ff_rhigh_hot ff, 1.98 V, R and C high,
+at -40 and 125 C. Slow process at the low supply (least headroom), fast at the high supply (most
+leakage), except where the crossing names the other end. The trim bench trims at 27 C at every
+corner (its rows' at) and reads VREF at the corner's supply; it sweeps -40 to 125 C for TC.
+
+| bench | result at the seven crossings | status |
+|---|---|---|
+| trim (main_corners <= 1.5%) | code 33 everywhere; error 0.099 to 0.114% (worst ss_rlow); untrimmed -0.27% (ss) to -0.48% (ff); TC 22.8 to 27.6 ppm/C | met |
+| psrr (>= 50 dB) | 68.7 (ss_cold_hv) to 71.6 dB | met |
+| startup (<= 1%), codes 0 and 63 | worst 0.0020% (ss_rlow_hot); the pull-down's gate <= 18 mV in the final state | met |
+| start_dc (DC from a zero start) | running at all seven: VREF 0.595 to 0.597 V, VB - QE 42.2 mV at -40 C and 72.3 mV at 125 C; at ff_cold_lv (R6) 42.2 mV with the pull-down's gate at 0.7 mV | met |
+| loop (PM >= 45 deg, GM >= 10 dB) | PM 58.8 deg worst (ff_hot_lv, comparator on; 59.3 off) to 67.3; GM 18.3 dB worst (ss_cold_hv) to 27.3 | met |
+| tc_ends (codes 0 / 31 / 63) | worst 30.7 ppm/C at code 63 (ff_rhigh); 24.0 / 24.1 / 27.3 (ss_cold_hv), 24.5 / 26.0 / 29.3 (ff_*_lv), 24.8 / 22.6 / 25.8 (ss_rlow) | recorded |
+| offset (extracted comparator, biased by the core) | code 511 or 512 (-0.03 / +0.03 mV) at all seven: the comparator decides at every crossing on the core's bias | met |
+| trim_dev (stand-in current source) | at ff_rhigh_hot, where its current is within 2% of the core's (3.41 / 3.35 uA), the switch-leakage error at 125 C is -0.27 mV at code 0 and -0.30 mV at code 63: at the R8 budget (0.3 mV), above ff_hot's -0.21 / -0.23 mV, because the same junction leakage flows into a ~30% higher string resistance; its TC effect is small (tc_ends 30.7 ppm/C there). Elsewhere the stand-in is 13 to 60% off the core's current and its figures are the stand-in's (at ff_hot_lv its cascode leaves saturation and the run fails) | recorded; at budget |
+| cmp_dev (stand-in bias, valid at the three corners only) | where the stand-in is within ~2% of the core (ss_rlow_cold, ff_rhigh_hot): gain 11.6 / 10.2, all decisions right, delay 13.7 / 4.3 ns at 1 mV, kickback 0.013 / 0.023 mV, EN-low current 0.08 / 9.3 nA. At ff_hot_lv the stand-in's 41% excess current puts the preamplifier's outputs at 0.96 V and two of four decisions go wrong: the stand-in's failure, not the comparator's (the core-biased offset bench decides there). Slowest decision 52 to 61 ns at ss_cold_hv (stand-in 23% low), inside 200 ns | recorded |
+
+No product block stopped working or missed a row at the crossings, so none became a row of
+signoff/peltrim.toml. `make crossings` gates on the product benches and runs the dev benches
+apart (their stand-ins hold only at the three corners).
