@@ -8,7 +8,11 @@ clocks, against the tester's reference pin VTST, and powers the comparator down.
 offset is measured by the same search, as a Verilator instrument in ngspice's d_cosim.
 
 Every analog block is hand-written SPICE on the kit's devices (cells/), sized from gm/ID and
-delay tables that the project generates (tools/, tables/).
+delay tables that the project generates (tools/, tables/). The trim comparator's core is drawn by
+one gdstk script (layout/pt_cmp.py), clean in Magic's and KLayout's rules and matched by netgen,
+and every whole-circuit figure below is given on the schematic and with the comparator extracted.
+
+![pt_cmp layout](docs/pt_cmp_layout.png)
 
 ```
  VDD ──┬─────────────────┬──────────────────────────────────────────┬───────────────────┐
@@ -28,78 +32,111 @@ delay tables that the project generates (tools/, tables/).
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), from `signoff sim` runs of the bench
-named, without mismatch unless a row says so. tt = typical, 1.80 V, 27 C; ss_cold = slow, 1.62 V,
--40 C, high R and C; ff_hot = fast, 1.98 V, 125 C, low R and C. The trim runs trim at 27 C and
-1.80 V and read VREF at the corner's supply. The full list of what is not met yet is
-signoff/pending; CI prints it.
+**Headline: the trim comparator's offset is measured by the same successive-approximation search
+that trims the part, in 10 decisions; a ramp over the same 64 mV span at the same 62.5 uV
+resolution, source and 50 kHz clock needs 492 to 521. On five mismatch draws of the extracted
+comparator at tt both found the same threshold, and the search took 28.2 times less CPU time**
+(`make offset-vs-ramp`, 2026-12-25: decisions 50.8 times fewer; "Peltrim: review table", The
+search against a ramp).
 
-Without mismatch (`signoff sim signoff/peltrim.toml BENCH --corner tt,ss_cold,ff_hot --samples 0`,
-schematic):
+Two runs make every figure below, both of the final circuit on 2026-12-25. **Extracted**: the
+sign-off run of `make test` in `bash .ci/run` on a fresh clone, where signoff/peltrim.toml
+simulates pt_cmp as extracted from its layout (capacitance only) and every other block as its
+schematic; figures that are no row (untrimmed VREF, unity gain, the preamplifier's operating
+point) are from `signoff sim signoff/peltrim.toml BENCH --corner tt,ss_cold,ff_hot --samples 0`
+on the same views. **Schematic**: `signoff sim signoff/peltrim.toml trim offset startup
+startup_slow psrr iq noise loop --schematic`, every block as its schematic, with the rows' own
+sample counts. Each cell reads schematic / extracted. tt = typical, 1.80 V, 27 C; ss_cold = slow,
+1.62 V, -40 C, high R and C; ff_hot = fast, 1.98 V, 125 C, low R and C. The trim benches trim at
+27 C and 1.80 V at the corner's process and resistors and read VREF at the corner's supply.
+What is not met or not built stands in signoff/pending; CI prints it.
+
+Without mismatch (schematic / extracted):
 
 | row (limit) | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
-| main_tt, main_corners: trimmed VREF error (<= 1.5%) | 0.091% (code 33) | 0.007% (code 33) | 0.091% (code 34) | trim |
-| untrimmed VREF, R12 (no limit) | -0.47% | -0.33% | -0.57% | trim |
-| trimmed_tc (<= 90 ppm/C; stretch 40 at tt) | 25.1 ppm/C | 24.9 ppm/C | 26.2 ppm/C | trim |
-| psrr_1k (>= 50 dB) | 58.9 dB | 51.6 dB | 60.6 dB | psrr |
-| startup (<= 1%), codes 0 and 63 | 0.0002% | 0.0002% | 0.0005% | startup |
-| startup_slow_ramp (<= 1%), codes 0 and 63 | 0.00003% | 0.00003% | 0.000005% | startup_slow |
-| supply_current (<= 30 uA, at tt) | 19.3 uA | 17.4 uA | 21.2 uA | iq |
-| loop_phase_margin (>= 45 deg), comparator off / on | 71.2 / 70.7 deg | 78.4 / 78.0 deg | 67.3 / 66.8 deg | loop |
-| loop_gain_margin (>= 10 dB), comparator off / on | 17.8 / 18.1 dB | 13.0 / 13.3 dB | 22.5 / 22.9 dB | loop |
-| loop unity gain, DC loop gain (no limit) | 435 kHz, 77.5 dB | 571 kHz, 73.0 dB | 309 kHz, 74.0 dB | loop |
-| output_noise, 10 Hz to 100 kHz (estimate from .noise, no limit) | 172 uVrms | 151 uVrms | 216 uVrms | noise |
-| comparator offset, no mismatch | +0.03 mV | +0.03 mV | +0.03 mV | offset |
-| start-up release, share of VT ln 8 (second review, case 1) | 20.2 mV, 38% | 17.2 mV, 41% | 31.6 mV, 44% | start_trip |
-| TC at codes 0 / 31 / 63 (R3, R8) | 22.9 / 25.0 / 28.4 ppm/C | | 23.6 / 25.9 / 29.4 ppm/C (24.0 / 26.0 / 29.3 at 1.62 V) | tc_ends |
+| main_tt, main_corners: trimmed VREF error (<= 1.5%) | 0.020 / 0.020% (code 33) | 0.101 / 0.101% (33) | 0.102 / 0.103% (33) | trim |
+| untrimmed VREF, R12 (no limit) | -0.40 / -0.40% | -0.28 / -0.28% | -0.48 / -0.48% | trim |
+| trimmed TC without mismatch (no row; see trimmed_tc) | 23.6 / 23.6 ppm/C | 23.7 / 23.6 ppm/C | 25.1 / 25.1 ppm/C | trim |
+| preamplifier common mode, gain in the top cell (R14) | 0.682 / 0.682 V, 11.4 / 11.4 | 0.677 / 0.677 V, 11.5 / 11.5 | 0.687 / 0.687 V, 11.3 / 11.3 | trim |
+| psrr_1k (>= 50 dB) | 71.1 / 70.6 dB | 65.7 / 65.3 dB | 73.5 / 73.4 dB | psrr |
+| startup (<= 1%), codes 0 and 63 | 0.0003 / 0.0003% | 0.0003 / 0.0003% | 0.00001 / 0.00009% | startup |
+| startup_slow_ramp (<= 1%), codes 0 and 63 | 0.00004 / 0.00017% | 0.00001 / 0.00003% | 0.00001 / 0.00003% | startup_slow |
+| supply_current (<= 30 uA, at tt) | 19.5 / 19.5 uA | (17.6 uA extracted) | (21.4 uA extracted) | iq |
+| loop_phase_margin (>= 45 deg), comparator off / on | 64.3 / 64.3, 62.3 / 62.3 deg | 73.6 / 73.5, 71.8 / 71.7 deg | 57.6 / 57.6, 55.6 / 55.6 deg | loop |
+| loop_gain_margin (>= 10 dB), comparator off / on | 19.2 / 19.2, 20.1 / 20.1 dB | 14.8 / 14.8, 15.5 / 15.5 dB | 23.6 / 23.6, 24.5 / 24.5 dB | loop |
+| loop unity gain, DC loop gain (no limit) | 254 kHz, 94.9 dB (both) | 328 kHz, 94.9 dB (both) | 188 kHz, 80.2 dB (both) | loop |
+| output_noise, 10 Hz to 100 kHz (estimate from .noise, no limit) | 180.2 / 180.2 uVrms | (158.3 extracted) | (224.4 extracted) | noise |
+| comparator offset, no mismatch (extracted) | -0.03 mV | +0.03 mV | -0.03 mV | offset |
 
-With mismatch (the rows' own sample counts, from the sign-off run of `make test`, schematic):
+With mismatch (the rows' own sample counts; schematic / extracted):
 
 | row (limit) | tt | ss_cold | ff_hot | samples |
 |---|---|---|---|---|
-| trimmed_accuracy (<= 1.5%; stretch 0.75%) | max 0.36% | max 0.54% | max 0.31% | 12 a corner |
-| trimmed_tc (<= 90 ppm/C; stretch 40 at tt) | max 64.4 ppm/C (5 of 12 above 40) | max 74.1 ppm/C | max 61.7 ppm/C | 12 a corner |
-| codes found | 23 to 43 | 21 to 43 | 25 to 42 | 12 a corner |
-| untrimmed VREF (R12, no limit) | sigma 1.24%, -2.7 to +1.9% | sigma 1.38%, -2.8 to +2.4% | sigma 1.10%, -2.6 to +1.5% | 12 a corner |
-| comparator_offset sigma (<= 2 mV) | 1.46 mV (mean -0.59 mV) | 0.88 mV (mean -0.25 mV) | 1.53 mV (mean -0.62 mV) | 30 a corner |
-| startup_mismatch (<= 1%), codes 0 and 63 | | max 0.00025% | | 12 |
+| trimmed_accuracy (<= 1.5%; stretch 0.75%) | max 0.37 / 0.53% | max 0.43 / 0.53% | max 0.36 / 0.34% | 12 a corner |
+| trimmed_tc (<= 90 ppm/C; stretch 40 at tt) | max 49.2 / 49.0 ppm/C (2 / 2 of 12 above 40) | max 52.7 / 52.5 ppm/C | max 45.9 / 45.8 ppm/C | 12 a corner |
+| codes found | 25 to 37 / 26 to 38 | 24 to 37 / 25 to 38 | 26 to 37 / 27 to 38 | 12 a corner |
+| untrimmed VREF (R12, no limit) | sigma 0.86 / 0.86% | sigma 0.93 / 0.93% | sigma 0.78 / 0.78% | 12 a corner |
+| comparator_offset sigma (<= 2 mV; design target 1.5 mV) | 0.72 / 0.91 mV (mean +0.13 / -0.43) | 0.71 / 0.91 mV (mean +0.14 / -0.42) | 0.74 / 0.93 mV (mean +0.14 / -0.45) | 30 a corner |
+| startup_mismatch (<= 1%), codes 0 and 63 | | max 0.00030 / 0.00035% | | 12 |
+| psrr_1k_mismatch (>= 50 dB, the project's row) | | min 64.5 / 64.3 dB | | 30 |
 
-(`make test`'s sign-off run on a fresh clone: SIGNOFF OPEN, 12 of 21 rows met, the other 9 rows are
-the model's, the logic bench's, the reset test's and the flow's, which are not built yet; 715 s in
-all on 8 cores.)
+The schematic and the extracted netlist draw different mismatch samples (the extraction has other
+devices: each pair unit is two W=17.5 fingers), so the two offset columns are two sets of 30
+draws, not one draw twice; each set is the same 30 draws at all three corners. Over 100 extracted
+samples at ff_hot the offset's sigma is 0.95 mV, mean -0.14 mV (`make mc-long`). Long runs outside
+CI, in "Peltrim: review table": `make mc-long` (100 samples at tt and ss_cold: trimmed TC at most
+52.3 / 55.3 ppm/C, trimmed error at most 0.54 / 0.53%, untrimmed sigma 1.08 / 1.15%, extracted
+comparator), `make crossings` (seven crossings of the ranges: every product bench meets its rows).
+
+CI (`bash .ci/run` on a fresh clone, empty HOME, 2026-12-25): pytest 31 passed; signoff/pt_cmp.toml
+SIGNOFF PASS (DRC in Magic and KLayout, LVS, extraction, decision time at 0.5 mV 6.2 / 11.4 /
+4.8 ns against 200 ns, the layout fault caught); signoff/peltrim.toml SIGNOFF OPEN: 13 of 22 rows
+met, the comparator-inputs fault caught, and the other 9 rows are the model's, the logic bench's,
+the reset test's and the flow's, which are not built yet (signoff/pending). make test took 1134 s
+on 8 cores.
 
 The loads: VREF drives 5 pF of MOS gates whose channel is on ground (benches/include/vref_load.spice);
-VTST reaches the comparator through a tester-pin model (benches/include/tester_pin.spice). What
-misses stands in signoff/pending, with its reason.
+VTST reaches the comparator through a tester-pin model (benches/include/tester_pin.spice).
 
 ## Set-up and commands
 
-On a machine with the tools (ngspice 45, Verilator, the SKY130 kit under PDK_ROOT, `signoff`):
+On a machine with the tools (ngspice 45, Verilator, Magic, Netgen, KLayout, the SKY130 kit under
+PDK_ROOT, `signoff`; `make layout`, which `make trim` and `make test` call, installs gdstk by pip
+where it is missing, and `.ci/run` pytest):
 
     make trim     # the main job: the whole circuit trims itself at typical; prints code and VREF
     make test     # the tests: pytest, then `signoff run` on each configuration in signoff/
 
-`make build` makes the d_cosim libraries (build/cosim); `make bench B=name C=corner` runs one bench
-at one corner without mismatch; `make tables` regenerates the gm/ID and StrongARM delay tables.
-Longer or review runs, outside CI, their results recorded in "Peltrim: review table": `make r1` (the search
-with VTST moved, R1), `make r10` (the amplifier across its input common mode), `make start-trip`
-(the start-up's release threshold, with 30 mismatch samples a corner), `make start-dc` (the DC
-solution from a zero start, 30 samples a corner), `make tc-ends` (TC with the code fused at 0, 31
-and 63). `.ci/run` is what CI runs.
+`make build` makes the d_cosim libraries (build/cosim); `make layout` draws the comparator core
+(build/gds/pt_cmp.gds; `make layout-png` the picture above); `make bench B=name C=corner` runs one
+bench at one corner without mismatch; `make tables` regenerates the gm/ID and StrongARM delay
+tables. Longer or review runs, outside CI, their results recorded in "Peltrim: review table"
+(docs/review.md): `make offset-vs-ramp` (the search against a ramp, five draws), `make crossings`
+(each block's shortest bench at seven crossings of the ranges), `make mc-long` (100 mismatch
+samples of the trim bench at tt and ss_cold and of the offset bench at ff_hot), `make psrr-mc`
+(PSRR over 30 samples at ss_cold), `make r1` (the search with VTST moved, R1), `make r10` (the
+amplifier across its input common mode), `make start-trip` (the start-up's release threshold,
+with 30 mismatch samples a corner), `make start-dc` (the DC solution from a zero start, 30
+samples a corner), `make tc-ends` (TC with the code fused at 0, 31 and 63). `.ci/run` is what CI
+runs.
 
 ## Sign-off
 
 The project needs `signoff`, the machine's sign-off tool, and `make test` runs it on each
-configuration in signoff/ (signoff/peltrim.toml includes the locked limits,
-signoff/peltrim.limits.toml). Its last line is the verdict: only SIGNOFF PASS is signed off.
+configuration in signoff/: signoff/peltrim.toml (kind models: every row of the specification, on
+the schematic blocks and the extracted comparator; it includes the locked limits,
+signoff/peltrim.limits.toml) and signoff/pt_cmp.toml (kind analog: the drawn comparator's DRC in
+Magic and KLayout, LVS, extraction, its decision time on a stand-in bias, and the layout fault). Its last line is the verdict: only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands in signoff/pending, with its measured figure
 and reason; that list also names every part of the specification not built yet.
 
 ## Layout of the repository
 
-cells/ (one block a file; peltrim.spice is the top cell's wiring) · rtl/ (trim logic, search
-instrument, d_cosim wrappers) · benches/ (plain ngspice decks; benches/include/ the shared logic,
-load and tester-pin pieces; benches/dev/ block benches used while sizing) · mk/ (the d_cosim
-build) · tools/ and tables/ (generators and their generated tables) · tests/ (pytest; cases/,
-faults/) · signoff/ · docs/ (design notes, review table).
+cells/ (one block a file; peltrim.spice is the top cell's wiring) · layout/ (pt_cmp.py, the
+drawn comparator core) · rtl/ (trim logic, search instrument, d_cosim wrappers) · benches/ (plain
+ngspice decks; benches/include/ the shared logic, load, tester-pin and offset pieces; benches/dev/
+block benches used while sizing) · mk/ (the d_cosim build, the layout, the review runs) · review/
+(configurations and summaries of the runs outside CI) · tools/ and tables/ (generators and their
+generated tables) · tests/ (pytest; cases/, faults/) · signoff/ · docs/ (design notes, review
+table, second review of the plan, layout picture and its script).

@@ -306,5 +306,7 @@ named, or hand runs of the psrr deck with an .op print and an .ac from VDD to in
     extracted): phase margin 64.3 / 73.5 / 57.6 deg with the comparator off, 62.3 / 71.7 / 55.6 on,
     gain margin >= 14.8 dB; trim code 33, error 0.020 / 0.101 / 0.103%, TC 23.6 / 23.6 / 25.1 ppm/C;
     preamplifier common mode 0.682 / 0.677 / 0.687 V, gain 11.4 / 11.5 / 11.3 in the top cell;
-    psrr 70.6 / 65.3 / 73.4 dB; supply current 19.5 / 17.6 / 21.4 uA. The distributions after the fix
-    are in the review record (Long Monte Carlo).
+    psrr 70.6 / 65.3 / 73.4 dB; supply current 19.5 / 17.6 / 21.4 uA. After the fix, `make mc-long`
+    (100 samples, comparator extracted): trimmed TC worst 52.3 / 55.3 ppm/C at tt / ss_cold (none
+    above 90, 15 / 16 above 40), untrimmed sigma 1.08 / 1.15%, TC against untrimmed r = -0.29 /
+    -0.27; the distributions are in the review table (Long Monte Carlo).
