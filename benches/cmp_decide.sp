@@ -4,7 +4,7 @@ Peltrim cmp_decide: the trim comparator's decision time at 0.5 mV overdrive, pt_
 * ss_cold and ff_hot.
 *
 * VPG comes from a stand-in of kit devices that gives VPG as the core does (R21), the one of the
-* dev bench benches/dev/cmp_dev.sp: four diode-connected core mirror units (pfet_01v8_lvt W=16 L=8,
+* dev bench benches/dev/cmp_dev.sp (benches/include/vpg_standin.spice): four diode-connected core mirror units (pfet_01v8_lvt W=16 L=8,
 * a core branch) fed by a res_high_po_0p69 to VSS whose length (vdd - VSGFIT) * 516 um sets one
 * core branch's current at nominal resistance; VSGFIT is the quadratic of that bench. The core
 * runs there beside the stand-in; that bench printed stand-in / core VPG 1.189 / 1.188 V,
@@ -38,15 +38,7 @@ VDD vdd 0 {vdd}
 VIC vdd vddc 0
 
 * ---- VPG stand-in (kit devices; see above)
-XBIAS1 vpg vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XBIAS2 vpg vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XBIAS3 vpg vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XBIAS4 vpg vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-VIB vpgr 0 0
-XRBIAS vpg vpgr 0 sky130_fd_pr__res_high_po_0p69 L={({vdd}-VSGFIT)*516}
-* VSG of the core's units at its branch current, as a quadratic in vdd through the three
-* corners (benches/dev/cmp_dev.sp)
-.param VSGFIT = {0.6062 - 1.0786*(vdd-1.8) - 0.7022*(vdd-1.8)*(vdd-1.8)}
+.include $ROOT/benches/include/vpg_standin.spice
 
 * ---- INP: the bench's level (outside the IP) through the trim string's output resistance
 VSIG sig 0 PWL(0 0.6005 20.5u 0.6005 20.51u 0.6005 40.5u 0.6005 40.51u 0.5995

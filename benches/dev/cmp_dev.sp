@@ -1,12 +1,8 @@
 * pt_cmp dev bench: decisions at +-1 mV and +-0.3 mV, delay, kickback on INP, EN-low current
 *
-* Sizing aid only. VPG comes from a stand-in of kit devices that gives VPG as the core does:
-* four diode-connected core mirror units (pfet_01v8_lvt W=16 L=8, as a core branch) at one core
-* branch's current, fed by res_high_po to VSS (R21: a stand-in of fewer units than the tail, at a
-* branch's current, overdrives the tail: one unit drove the first two-unit tail at 8.2 uA). The core's current goes as 1/R of res_high_po, so the resistor is
-* sized for 4.1 uA at nominal resistance: its length is (vdd - VSG) * 516 um, with VSG of the
-* core's units at its branch current fitted as a quadratic in {vdd}, which names the corner.
-* Valid at the three corners only. The core itself (pt_core, pt_amp, pt_start, pt_trim at
+* Sizing aid only. VPG comes from a stand-in of kit devices that gives VPG as the core does
+* (benches/include/vpg_standin.spice: four diode-connected core mirror units at one core branch's
+* current on res_high_po; valid at the three corners only). The core itself (pt_core, pt_amp, pt_start, pt_trim at
 * code 32 with the 5 pF load) runs beside it, unconnected, so that the bench prints the
 * stand-in's VPG and current next to the core's (vpg_core_v, i_branch_core_ua).
 * INP is VREF: the signal source through 150 kohm (trim string) with 5 pF (gate load).
@@ -22,13 +18,8 @@ VDD vdd 0 {vdd}
 * the comparator's own supply, through an ammeter
 VIC vdd vddc 0
 
-* ---- VPG stand-in (dev bench only)
-XBIAS1 vpg vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XBIAS2 vpg vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XBIAS3 vpg vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XBIAS4 vpg vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-VIB vpgr 0 0
-XRBIAS vpg vpgr 0 sky130_fd_pr__res_high_po_0p69 L={({vdd}-VSGFIT)*516}
+* ---- VPG stand-in (dev bench only; VSGFIT is fitted to this bench's core)
+.include $ROOT/benches/include/vpg_standin.spice
 
 * ---- the core, for comparison only (not connected to the comparator)
 VCS vdd vddk 0
@@ -66,10 +57,6 @@ COUT out 0 10f
 * at random (tt hand runs, trap and gear alike); at 1e-4 they are right to 0.02 mV.
 .option reltol=1e-4
 
-* VSG of the core's units at its branch current, VDD - VPG of the core at tt / ss_cold / ff_hot
-* (0.612 / 0.791 / 0.389 V at 4.09 / 3.71 / 4.47 uA, this bench's core), less the stand-in
-* resistor's offset from nominal, as a quadratic through the three corners
-.param VSGFIT = {0.6062 - 1.0786*(vdd-1.8) - 0.7022*(vdd-1.8)*(vdd-1.8)}
 .control
 set num_threads=1
 save v(vpgk) i(VIT) i(VIB) v(vdd) v(inp) v(inn) v(clk) v(en) v(out) i(VIC) v(xdut.tail) v(xdut.oa) v(xdut.ob) v(vpg)

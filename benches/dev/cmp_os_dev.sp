@@ -1,7 +1,7 @@
 * pt_cmp dev bench: input-referred offset by a slow ramp (sizing aid, one mismatch sample a run)
 *
-* VPG from the same stand-in as cmp_dev (four diode-connected core mirror units at one core
-* branch's current on res_high_po; it gives the core's VPG within 3 mV at the three corners). INN at 0.600 V and INP on a ramp, both through 1 kohm.
+* VPG from the same stand-in as cmp_dev (benches/include/vpg_standin.spice: it gives the core's
+* VPG within 3 mV at the three corners). INN at 0.600 V and INP on a ramp, both through 1 kohm.
 * CLK: 4 us period, high for 0.5 us, first rising edge at 13.5 us; the ramp runs INP - INN
 * from -6 mV at 10 us to +6 mV at 490 us, 0.1 mV a clock period; the preamp (tau ~0.35 us)
 * lags it by < 0.01 mV. The 3.5 us reset phase (10 tau) lets the preamp outputs forget the
@@ -13,12 +13,7 @@
 * reads as out of range, not as a figure.
 
 VDD vdd 0 {vdd}
-.param VSGFIT = {0.6062 - 1.0786*(vdd-1.8) - 0.7022*(vdd-1.8)*(vdd-1.8)}
-XBIAS1 vpg vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XBIAS2 vpg vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XBIAS3 vpg vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XBIAS4 vpg vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XRBIAS vpg 0 0 sky130_fd_pr__res_high_po_0p69 L={(vdd-VSGFIT)*516}
+.include $ROOT/benches/include/vpg_standin.spice
 
 VRAMP ramp 0 PWL(0 0.594 10u 0.594 490u 0.606 500u 0.606)
 RINP ramp inp 1k

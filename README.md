@@ -135,7 +135,7 @@ and reason; that list also names every part of the specification not built yet.
 
 cells/ (one block a file; peltrim.spice is the top cell's wiring) · layout/ (pt_cmp.py, the
 drawn comparator core) · rtl/ (trim logic, search instrument, d_cosim wrappers) · benches/ (plain
-ngspice decks; benches/include/ the shared logic, load, tester-pin and offset pieces; benches/dev/
+ngspice decks; benches/include/ the shared logic, load, tester-pin and offset pieces and the comparator's VPG stand-in; benches/dev/
 block benches used while sizing) · mk/ (the d_cosim build, the layout, the review runs) · review/
 (configurations and summaries of the runs outside CI) · tools/ and tables/ (generators and their
 generated tables) · tests/ (pytest; cases/, faults/) · signoff/ · docs/ (design notes, review
