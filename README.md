@@ -39,7 +39,7 @@ comparator at tt both found the same threshold, and the search took 28.2 times l
 (`make offset-vs-ramp`, 2026-12-25: decisions 50.8 times fewer; "Peltrim: review table", The
 search against a ramp).
 
-Two runs make every figure below, both of the final circuit on 2026-12-25. **Extracted**: the
+The figures below are from runs of the final circuit on 2026-12-25. **Extracted**: the
 sign-off run of `make test` in `bash .ci/run` on a fresh clone, where signoff/peltrim.toml
 simulates pt_cmp as extracted from its layout (capacitance only) and every other block as its
 schematic; figures that are no row (untrimmed VREF, unity gain, the preamplifier's operating
@@ -93,8 +93,8 @@ CI (`bash .ci/run` on a fresh clone, empty HOME, 2026-12-25): pytest 31 passed; 
 SIGNOFF PASS (DRC in Magic and KLayout, LVS, extraction, decision time at 0.5 mV 6.2 / 11.4 /
 4.8 ns against 200 ns, the layout fault caught); signoff/peltrim.toml SIGNOFF OPEN: 13 of 22 rows
 met, the comparator-inputs fault caught, and the other 9 rows are the model's, the logic bench's,
-the reset test's and the flow's, which are not built yet (signoff/pending). make test took 1134 s
-on 8 cores.
+the reset test's and the flow's, which are not built yet (signoff/pending). make test took 1113 s
+on 8 cores (1134 s in a run one commit earlier, with the same figures).
 
 The loads: VREF drives 5 pF of MOS gates whose channel is on ground (benches/include/vref_load.spice);
 VTST reaches the comparator through a tester-pin model (benches/include/tester_pin.spice).

@@ -24,7 +24,7 @@ runs are `signoff sim signoff/peltrim.toml BENCH --corner C --samples 0` unless 
 | R10 pMOS pair at a tap of R2 | pt_amp senses at full VBE with stacked nfet_03v3_nvt pairs. `make r10` (benches/amp_cm.sp, input common mode swept 0.45 to 0.90 V): the amplifier regulates over the whole sweep at ss_cold and ff_hot; offset -0.04 / -0.10 mV at 0.51 / 0.81 V at ss_cold, -0.14 / -0.20 mV at ff_hot; across the pair 0.45 / 0.18 V at ss_cold and 1.01 / 0.74 V at ff_hot in the first cut: the 0.25 V that R10 asks was missed at VBE = 0.81 V, 1.62 V, -40 C (design notes 36); with the self-cascoded pair 0.565 / 0.295 V at ss_cold and 1.183 / 0.912 V at ff_hot (R16's row, design notes 46). Loop rows met at all corners. | shown |
 | R11 accuracy budget | Comparator offset, offset bench (benches/offset.sp: the search instrument, pt_cmp biased by the core, INP through the trim string's mid-code resistance and 5 pF): first cut (schematic, 1 kohm source) sigma 1.46 / 0.88 / 1.53 mV; final circuit with pt_cmp extracted (CI run of 2026-12-25) sigma 0.91 / 0.91 / 0.93 mV, mean -0.43 / -0.42 / -0.45 mV over 30 samples a corner, and sigma 0.95 mV, mean -0.14 mV over 100 samples at ff_hot (long Monte Carlo): inside the 1.5 mV design target and the row's 2 mV; the 30-sample mean sits within 0.5 mV. Noise estimate 180 uVrms (10 Hz to 100 kHz, tt, .noise, final circuit); the budget's line for noise frozen into the code is re-derived with the model (third stage). Trimmed VREF under mismatch: at most 0.53 / 0.53 / 0.34% over 12 samples a corner (CI) and 0.535 / 0.530% over 100 at tt / ss_cold, inside the 0.75% stretch. | shown; noise line with the model |
 | R12 untrimmed VREF off centre | First cut: trim bench without mismatch -0.47 / -0.33 / -0.57%, under mismatch sigma 1.24 / 1.38 / 1.10% over 12 samples a corner (CI). Final circuit (comparator extracted): -0.40 / -0.28 / -0.48% without mismatch; sigma 0.86 / 0.93 / 0.78% over 12 samples a corner (CI), codes 26 to 38, 25 to 38, 27 to 38; over 100 samples (long Monte Carlo) sigma 1.08% at tt and 1.15% at ss_cold, -2.71 to +3.36%: 4 sigma 4.33 / 4.60% against the budget's 4.5% (met at tt, 0.1% over at ss_cold: an open design target, well inside the +-8% range; the trimmed rows hold). | shown; spread at budget |
-| R13 CI time | First cut, one run each: trim 38 s, offset 18 s, loop 4 s, psrr 1 s, noise 1 s, iq 4 s, startup 6 s, startup_slow 17 s at tt (signoff sim); `make test` 715 s. Final circuit with the comparator extracted, `bash .ci/run` on a fresh clone with an empty HOME (2026-12-25): pytest 1.6 s, signoff/peltrim.toml's spec check 1024 s and fault 66 s, signoff/pt_cmp.toml about 12 s; make test 1134 s on 8 cores, inside the 30 minutes. | shown |
+| R13 CI time | First cut, one run each: trim 38 s, offset 18 s, loop 4 s, psrr 1 s, noise 1 s, iq 4 s, startup 6 s, startup_slow 17 s at tt (signoff sim); `make test` 715 s. Final circuit with the comparator extracted, `bash .ci/run` on a fresh clone with an empty HOME (2026-12-25): pytest 1.6 s, signoff/peltrim.toml's spec check 1008 s and fault 64 s, signoff/pt_cmp.toml about 12 s; make test 1113 s on 8 cores (1134 s one commit earlier), inside the 30 minutes. | shown |
 | R14 comparator at half its current | pt_cmp's tail is four core mirror units W=16 L=8, one core branch (cells/pt_cmp.spice; the first repair used two W=16 L=4 units when those were the core's, and the tail followed the core's unit when it grew, design notes 49). The dev benches' stand-in is four diode units at one core branch's current, and benches/dev/cmp_dev.sp runs the core beside it: stand-in / core VPG 1.189 / 1.188, 0.831 / 0.829, 1.591 / 1.591 V, current 4.09 / 4.09, 3.72 / 3.71, 4.47 / 4.47 uA at tt / ss_cold / ff_hot (`signoff sim ... cmp_dev --samples 0`, comparator extracted). Top cell (trim bench, `signoff sim ... trim --samples 0`, comparator extracted, the rest schematic; the trim runs at 27 C and 1.80 V at each corner's process and resistors): preamp common mode 0.682 / 0.677 / 0.687 V, gain 11.4 / 11.5 / 11.3 at the first strobe (first cut: ~0.35 V and ~6). Offset under mismatch: comparator_offset in the README (schematic and extracted, 30 samples a corner) and the long Monte Carlo below (100 samples at ff_hot). | shown |
 | R15 offset bench source | benches/offset.sp: the DAC reaches INP through eight res_high_po_1p41 units (146 kohm, R_base + 31.5 Ru at tt) with the 5 pF gate load of benches/include/vref_load.spice, at the trim clock (50 kHz). Without mismatch -0.03 mV at tt (schematic), +0.031 / +0.031 / -0.031 mV at tt / ss_cold / ff_hot (extracted). | shown |
 | R16 PSRR at ss_cold lost at DC | pt_amp's pair is a self-cascode (sixteen W=25 L=0.9 natives in series under four W=50 L=0.9 a side; load W=32 L=16): psrr 70.5 / 65.1 / 72.7 dB at 1 kHz, 93.6 / 80.6 / 75.5 dB at 10 Hz at tt / ss_cold / ff_hot (psrr bench, no mismatch, comparator extracted, the rest schematic; first cut 58.9 / 51.6 / 60.6 dB); 70.6 / 65.3 / 73.4 dB at 1 kHz in the final circuit (after design notes 49, same run as the loop figures below). `make psrr-mc` (30 samples at ss_cold): worst 63.3 dB, mean 64.7 dB, sigma 0.66 dB; the first cut read 40.1 to 63.8 dB there, under the locked 50 dB, which the nominal row did not see: now a row of its own (psrr_1k_mismatch, 30 samples at ss_cold). Across the pair (benches/amp_cm.sp, `make r10`) 0.565 / 0.295 V at VCM 0.51 / 0.81 V at ss_cold, 1.183 / 0.912 V at ff_hot, at least 0.294 V over 30 samples; amplifier offset sigma 0.69 mV (30 samples). Loop PM off / on 64.3 / 62.3, 73.5 / 71.7, 57.6 / 55.6 deg; GM off 19.2, 14.8, 23.6 dB (final circuit after design notes 49, loop bench, comparator extracted). | shown |
