@@ -4,9 +4,9 @@ Peltrim cmp_decide: the trim comparator's decision time at 0.5 mV overdrive, pt_
 * ss_cold and ff_hot.
 *
 * VPG comes from a stand-in of kit devices that gives VPG as the core does (R21), the one of the
-* dev bench benches/dev/cmp_dev.sp (benches/include/vpg_standin.spice): four diode-connected core mirror units (pfet_01v8_lvt W=16 L=8,
-* a core branch) fed by a res_high_po_0p69 to VSS whose length (vdd - VSGFIT) * 516 um sets one
-* core branch's current at nominal resistance; VSGFIT is the quadratic of that bench. The core
+* dev bench benches/dev/cmp_dev.sp (benches/include/vpg_standin.spice): four diode-connected
+* core mirror units (pfet_01v8_lvt W=16 L=8, a core branch) fed by a res_high_po_0p69 to VSS whose
+* length (vdd - VSGFIT) * 516 um sets one core branch's current at nominal resistance; VSGFIT is the quadratic of that bench. The core
 * runs there beside the stand-in; that bench printed stand-in / core VPG 1.189 / 1.188 V,
 * 0.831 / 0.829 V, 1.591 / 1.591 V and branch current 4.09 / 4.09, 3.72 / 3.71, 4.47 / 4.47 uA at
 * tt / ss_cold / ff_hot (signoff sim signoff/peltrim.toml cmp_dev, pt_cmp extracted, no mismatch).

@@ -2,9 +2,9 @@ Peltrim offset_ramp: the trim comparator's offset by the search instrument, then
 * Hand-written deck. The circuit is benches/offset.sp's (both include benches/include/
 * offset_setup.spice and add their buffers and DAC in the same order), so that a run draws the
 * same mismatch as the offset bench's run of the same sample: pt_cmp biased by the core (pt_core,
-* pt_amp, pt_start, pt_trim at code 32 as the core's load), INP driven from the bench's DAC (outside the IP) through the trim string's output resistance at
-* mid-code (eight res_high_po_1p41 units, ~146 kohm at tt) with VREF's 5 pF gate load, INN at
-* 0.600 V through the tester-pin model, clock 50 kHz, strobe high in the second half of a period.
+* pt_amp, pt_start, pt_trim at code 32 as the core's load), INP driven from the bench's DAC
+* (outside the IP) through the trim string's output resistance at mid-code (eight res_high_po_1p41
+* units, ~146 kohm at tt) with VREF's 5 pF gate load, INN at 0.600 V through the tester-pin model, clock 50 kHz, strobe high in the second half of a period.
 * Both phases use the same span (64 mV about l_ideal = 0.600 V), resolution (LSB = span / 2^10 =
 * 62.5 uV), source and clock. Only the code's origin and the strobe's driver change between them:
 *   phase 1, search: offset.sp's run (the search instrument pt_search, N = 10, in d_cosim drives

@@ -109,9 +109,9 @@ XML2 X D VDD VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=16 ad=9.28 as=9.28 pd=64.58 
 * ---- second stage: pfet_01v8_lvt common source W=64 L=2 at 4 uA (W/L 16 times a load's, as its
 * current is 16 times a load's: little systematic offset), gm/ID ~ 18 /V (gm2 ~ 70 uS): the output
 * pole with ~11 pF of mirror gates on VPG (sixteen W=16 L=8 units, twelve in the core and four in
-* the comparator's tail: 2/3 of 2048 um^2 at ~8.4 fF/um^2) lies above the loop's unity gain (phase margin 64.3 / 73.5 / 57.6 deg at tt / ss_cold /
-* ff_hot with the comparator off, 62.3 / 71.7 / 55.6 on; gain margin 19.2 / 14.8 / 23.6 dB off,
-* 20.1 / 15.5 / 24.5 on; loop bench, `signoff sim` without mismatch, comparator extracted, the rest
+* the comparator's tail: 2/3 of 2048 um^2 at ~8.4 fF/um^2) lies above the loop's unity gain
+* (phase margin 64.3 / 73.5 / 57.6 deg at tt / ss_cold / ff_hot with the comparator off, 62.3 /
+* 71.7 / 55.6 on; gain margin 19.2 / 14.8 / 23.6 dB off, 20.1 / 15.5 / 24.5 on; loop bench, `signoff sim` without mismatch, comparator extracted, the rest
 * schematic).
 XMP2 VPG X VDD VDD sky130_fd_pr__pfet_01v8_lvt W=64 L=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
 

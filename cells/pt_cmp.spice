@@ -87,8 +87,8 @@ XMPB4 OB INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=35 L=2 ad=10.15 as=10.15 pd=
 * (measured 0.671 / 0.644 / 0.686 V, dev bench; 0.682 / 0.677 / 0.687 V in the top cell).
 * Body WL = 124 um^2 a unit: sigma(dR/R) of the two sides 2.06% * sqrt(2/(4*124)) = 0.13%,
 * i.e. 0.13% / gm/ID(18) = 0.07 mV at the input.
-* Gain A = gm/ID * V_RL ~ 18 * 0.65 ~ 12 at tt (measured 11.3 / 12.0 / 10.0, dev bench; 11.4 / 11.5 / 11.3 in
-* the top cell).
+* Gain A = gm/ID * V_RL ~ 18 * 0.65 ~ 12 at tt (measured 11.3 / 12.0 / 10.0, dev bench;
+* 11.4 / 11.5 / 11.3 in the top cell).
 XRA1 OA RA1 VSS sky130_fd_pr__res_high_po_0p69 L=180
 XRA2 RA1 RA2 VSS sky130_fd_pr__res_high_po_0p69 L=180
 XRA3 RA2 RA3 VSS sky130_fd_pr__res_high_po_0p69 L=180

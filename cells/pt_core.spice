@@ -14,7 +14,8 @@
 
 * ---- cascoded PMOS mirror on VPG (pfet_01v8_lvt)
 * M1, M2, M3: four units of W=16 L=8 a branch (~1.03 uA a unit, ~4.1 uA a branch): moderate inversion
-* (gm/ID ~ 11 /V, tables/gmid_pfet_01v8_lvt.csv, W/L = 8 a branch, tt) keeps VSD,sat ~0.18 V for the cascode's headroom at 1.62 V, -40 C (VA 0.81 V).
+* (gm/ID ~ 11 /V, tables/gmid_pfet_01v8_lvt.csv, W/L = 8 a branch, tt) keeps VSD,sat ~0.18 V for
+* the cascode's headroom at 1.62 V, -40 C (VA 0.81 V).
 * Area for matching: a threshold mismatch between branches sets a current-ratio error gm/ID dVth that
 * changes with temperature (gm/ID goes as 1/T), so it moves the trimmed slope, which the trim cannot
 * correct: 1 mV between M2 and M1 moved the untrimmed VREF by +1.65% and the trimmed slope by

@@ -1,6 +1,6 @@
 # mk/layout.mk: the drawn comparator core. Included by the Makefile.
-#   make layout       build/gds/pt_cmp.gds from layout/pt_cmp.py (gdstk, installed by pip if missing); the script reads the
-#                     kit's sky130_fd_sc_hd GDS under PDK_ROOT at run time. Always redrawn (about
+#   make layout       build/gds/pt_cmp.gds from layout/pt_cmp.py (gdstk, installed by pip if
+#                     missing); the script reads the kit's sky130_fd_sc_hd GDS under PDK_ROOT at run time. Always redrawn (about
 #                     a second), so that a changed script or a planted fault is never missed.
 #   make layout-png   docs/pt_cmp_layout.png from that GDS (KLayout's Python module, $PYTHON_EXE)
 # GDS is never committed; signoff/pt_cmp.toml reads build/gds/pt_cmp.gds.

@@ -2,9 +2,9 @@
 *
 * Sizing aid only. VPG comes from a stand-in of kit devices that gives VPG as the core does
 * (benches/include/vpg_standin.spice: four diode-connected core mirror units at one core branch's
-* current on res_high_po; valid at the three corners only). The core itself (pt_core, pt_amp, pt_start, pt_trim at
-* code 32 with the 5 pF load) runs beside it, unconnected, so that the bench prints the
-* stand-in's VPG and current next to the core's (vpg_core_v, i_branch_core_ua).
+* current on res_high_po; valid at the three corners only). The core itself (pt_core, pt_amp,
+* pt_start, pt_trim at code 32 with the 5 pF load) runs beside it, unconnected, so that the bench
+* prints the stand-in's VPG and current next to the core's (vpg_core_v, i_branch_core_ua).
 * INP is VREF: the signal source through 150 kohm (trim string) with 5 pF (gate load).
 * INN is VTST: 0.600 V through a 1 kohm / 10 pF tester-pin model.
 * CLK and EN come through kit buffers, as from the trim logic. Trim timing: 20 us period,
