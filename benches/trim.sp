@@ -19,6 +19,8 @@ Peltrim trim: power up, trim at 27 C through the comparator and trim logic, then
 * Phase 2, same mismatch draw (alterparam, reset): the code is fused (otp = code, no start), VDD
 * ramps straight to {vdd}, and VREF is read after 80 us at eight temperatures, -40 to 125 C:
 *   tc_ppm              box method, (max - min) / (VREF(27 C) * 165 K)
+*   vref_tc, core_op    VREF, and the core's VA and VPG, at each temperature (lines "vref_tc = V at T C"
+*                       and "core_op = VA VPG at T C"; the model's bench reads them, model/model_bench.py)
 .param otp5=0 otp4=0 otp3=0 otp2=0 otp1=0 otp0=0
 .param start_on=1 t_sw=280u vtst=0.6008
 .include $ROOT/benches/include/trim_setup.spice
@@ -81,12 +83,15 @@ foreach tk -40 -15 10 27 50 75 100 125
   option temp = $tk
   tran 50n 80u uic
   meas tran vk find v(vref) at=79u
+  meas tran vak find v(xdut.va) at=79u
+  meas tran vpgk find v(xdut.vpg) at=79u
   let const.vmx = 0.5*(const.vmx + vk + abs(const.vmx - vk))
   let const.vmn = 0.5*(const.vmn + vk - abs(const.vmn - vk))
   if $tk = 27
     let const.v27 = vk
   end
   echo "vref_tc = $&vk at $tk C"
+  echo "core_op = $&vak $&vpgk at $tk C"
 end
 setplot const
 let tc_ppm = 1e6*(vmx - vmn)/(v27*165)

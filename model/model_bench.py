@@ -1,0 +1,332 @@
+"""Peltrim model bench: the model's block runs at the corner, the whole circuit, and their agreement.
+
+Hand-written. The command of bench `model` (signoff/peltrim.toml), row model_agreement. At one corner
+and without mismatch, in $SIGNOFF_DIR, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
+  1. the whole circuit (benches/trim.sp, run again here in this bench's own folder) trims itself at
+     27 C, then holds its code and is read at the corner's supply at eight temperatures, -40 to
+     125 C: the transistors' code, untrimmed VREF, VREF(T) and TC, and the core's VA and VPG;
+  2. block runs (blocks.sp, written here) at the same eight temperatures: one unit of each resistor
+     geometry of the circuit, and the 5p73 unit at twice its length, so that each width's head and
+     body separate; Q1 (one pnp_05v5 unit) and the Q2 bank (N_Q2 separate units), each fed
+     V_T ln 8 / R1(T) through an R1 unit; the error amplifier (pt_amp) held by a servo at the VA and
+     VPG that the whole circuit showed, for its offset VB - VA;
+  3. the .noise estimate (benches/noise.sp, run again here): VREF's noise, 10 Hz to 100 kHz, at code 32;
+  4. the model's parameter set fitted to 2 and 3 (params.toml here), and the model evaluated at the
+     transistors' code against their VREF at the corner's temperature.
+Prints (bench model):
+  vref_err_pct       |VREF_model(T, k_tr) - VREF_tr(T)| / VREF_tr(T) in %, T the corner's temperature
+  vref_diff_pct      the same, signed
+  code_diff          the model's own search result (no offset, no noise) minus the transistors' code
+  model_code, model_trim_err_pct   that result, and the model's trimmed error at 27 C there
+  untrimmed_err_pct  (VREF_model(27 C, 31.5) - the transistors' untrimmed VREF) / the latter, in %
+  tc_err_ppm         the model's TC at k_tr minus the transistors', box method, same temperatures
+and the fitted values (base_over_ru, vbe0_v, eta, n_dvbe, vos_mv, noise_uvrms).
+Exits non-zero when a simulation fails or a line it needs is missing.
+The comparator's offset is 0 here: the bench runs without mismatch and the comparator is symmetric
+(the offset bench reads +-0.03 mV on the extracted core); its sigma enters `make yield`.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import curve_fit
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import peltrim_model as pm  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+TEMPS = pm.TC_TEMPS
+NGSPICE_TIMEOUT_S = 1800
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+# in-circuit currents for the resistor units (architecture, Budgets: Core): R1 and R2 units ~2 uA,
+# R_base and Ru carry the output current ~4.1 uA
+RES_RUNS = [  # (name, kit device, width key, L, current)
+    ("r12", "sky130_fd_pr__res_high_po_1p41", "w1p41", pm.R12_L, 2e-6),
+    ("rbase", "sky130_fd_pr__res_high_po_1p41", "w1p41", pm.BASE_L, 4.1e-6),
+    ("ru", "sky130_fd_pr__res_high_po_5p73", "w5p73", pm.RU_L, 4.1e-6),
+    ("ru2", "sky130_fd_pr__res_high_po_5p73", "w5p73", 2 * pm.RU_L, 4.1e-6),
+]
+PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def inline(path, seen=()):
+    """A deck of the project's with its .include $ROOT/... lines inlined and $ROOT replaced."""
+    out = []
+    for line in Path(path).read_text().splitlines():
+        m = re.match(r"\s*\.include\s+\$ROOT/(\S+)", line, re.I)
+        if m:
+            sub = ROOT / m.group(1)
+            if sub in seen:
+                raise BenchError(f"{path}: include loop at {sub}")
+            out.append(inline(sub, seen + (sub,)))
+        else:
+            out.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join(out)
+
+
+def header_at(header, temp_c):
+    """The corner's header with its .temp replaced by temp_c (the trim runs at 27 C)."""
+    lines = [ln for ln in header.splitlines() if not ln.strip().lower().startswith(".temp")]
+    if len(lines) == len(header.splitlines()):
+        raise BenchError("no .temp line in $SIGNOFF_HEADER")
+    return "\n".join(lines + [f".temp {temp_c}"])
+
+
+def run_deck(workdir, name, title, header, netlist, body):
+    """Write and run one deck (title, header, cells, body) in workdir; return its log's text."""
+    deck = workdir / f"{name}.sp"
+    deck.write_text(f"{title}\n{header}\n{netlist}\n{body}\n.end\n")
+    log = workdir / f"{name}.log"
+    try:
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True,
+                              text=True, timeout=NGSPICE_TIMEOUT_S)
+    except subprocess.TimeoutExpired as err:
+        raise BenchError(f"{name}: ngspice timed out after {NGSPICE_TIMEOUT_S} s") from err
+    log.write_text(proc.stdout + proc.stderr)
+    text = proc.stdout + proc.stderr
+    if proc.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|no such vector",
+                                         text, re.I | re.M):
+        raise BenchError(f"{name}: ngspice failed (exit {proc.returncode}); see {log}")
+    return text
+
+
+def figure(text, name, where):
+    m = re.findall(rf"^{name} = (\S+)\s*$", text, re.M)
+    if not m:
+        raise BenchError(f"{where}: no line '{name} = ...'")
+    return float(m[-1])
+
+
+def per_temp(text, name, where, count):
+    """Lines 'name = v1 [v2 ...] at T C' -> {T: [v...]}, one for each temperature of TEMPS."""
+    got = {}
+    for m in re.finditer(rf"^{name} = (.+?) at (\S+) C\s*$", text, re.M):
+        got[float(m.group(2))] = [float(v) for v in m.group(1).split()]
+    missing = [t for t in TEMPS if t not in got or len(got[t]) != count]
+    if missing:
+        raise BenchError(f"{where}: '{name}' missing or short at {missing} C")
+    return got
+
+
+# ---- 1. the whole circuit
+def whole_circuit(workdir, header, netlist):
+    text = run_deck(workdir, "whole", "Peltrim model bench: the whole circuit trims at 27 C "
+                    "(benches/trim.sp)", header_at(header, 27), netlist,
+                    inline(ROOT / "benches" / "trim.sp").split("\n", 1)[1].rsplit(".end", 1)[0])
+    res = {"code": int(figure(text, "code", "whole")),
+           "untrimmed": figure(text, "vref_untrimmed_v", "whole"),
+           "tc": figure(text, "tc_ppm", "whole"),
+           "vref": {t: v[0] for t, v in per_temp(text, "vref_tc", "whole", 1).items()},
+           "op": per_temp(text, "core_op", "whole", 2)}
+    if figure(text, "trim_done", "whole") != 1:
+        raise BenchError("whole: the search did not finish (trim_done = 0)")
+    return res
+
+
+# ---- 2. block runs
+def res_lines():
+    lines = ["* resistor units of each geometry, each fed its in-circuit current"]
+    for name, dev, _, length, cur in RES_RUNS:
+        lines.append(f"i{name} 0 n{name} dc {cur}")
+        lines.append(f"x{name} n{name} 0 0 {dev} L={length}")
+    return lines
+
+
+def pnp_lines():
+    lines = [
+        "* Q1 and the Q2 bank at V_T ln 8 / R1(T), R1 a kit unit of its geometry",
+        "bptat np 0 v = 8.617333262e-5*(temper+273.15)*ln(8)",
+        "vsns np np2 dc 0",
+        f"xr1u np2 0 0 sky130_fd_pr__res_high_po_1p41 L={pm.R12_L}",
+        "fq1 0 eq1 vsns 1",
+        f"xq1 0 0 eq1 {PNP}",
+        "fq2 0 eq2 vsns 1",
+    ]
+    return lines + [f"xq2_{i} 0 0 eq2 {PNP}" for i in range(pm.N_Q2)]
+
+
+def amp_lines():
+    return [
+        "* the error amplifier: INN at the core's VA, INP servoed until VPG is the core's",
+        "vsup vdd 0 dc {vdd}",
+        "vinn inn 0 dc 0.65",
+        "vtgt tgt 0 dc {vdd-0.6}",
+        "einp inp inn tgt out 1000",
+        "xamp vdd 0 inp inn out pt_amp",
+        ".nodeset v(out)={vdd-0.6}",
+    ]
+
+
+def control(op=None):
+    """One operating point at each temperature of TEMPS; op = {T: [VA, VPG]} sets the amplifier's."""
+    lines = [".control", "set num_threads=1"]
+    for t in TEMPS:
+        lines.append(f"option temp = {t}")
+        if op is not None:
+            va, vpg = op[t]
+            lines += [f"alter vinn dc = {va:.6f}", f"alter vtgt dc = {vpg:.6f}"]
+        lines.append("op")
+        res = " ".join(f"$&v(n{name})" for name, *_ in RES_RUNS)
+        lines.append(f'echo "res_v = {res} at {t} C"')
+        if op is not None:
+            lines.append(f'echo "pnp_v = $&v(eq1) $&v(eq2) $&i(vsns) at {t} C"')
+            lines.append(f'echo "amp_v = $&v(inp) $&v(inn) $&v(out) at {t} C"')
+    return lines + [".endc"]
+
+
+def blocks_body(op):
+    """Deck body of the block runs; op = {T: [VA, VPG]} from the whole circuit."""
+    return "\n".join(res_lines() + pnp_lines() + amp_lines() + control(op))
+
+
+def resistors(workdir, header):
+    """The resistor units alone (no cells): {T: [V of each RES_RUNS unit]}; used by the tests."""
+    text = run_deck(workdir, "resistors", "Peltrim model: resistor units", header, "",
+                    "\n".join(res_lines() + control()))
+    return per_temp(text, "res_v", "resistors", len(RES_RUNS))
+
+
+def blocks(workdir, header, netlist, op):
+    text = run_deck(workdir, "blocks", "Peltrim model bench: block runs at the corner", header,
+                    netlist, blocks_body(op))
+    res = per_temp(text, "res_v", "blocks", len(RES_RUNS))
+    pnp = per_temp(text, "pnp_v", "blocks", 3)
+    amp = per_temp(text, "amp_v", "blocks", 3)
+    for t in TEMPS:
+        va, vpg = op[t]
+        if abs(amp[t][2] - vpg) > 1e-3:
+            raise BenchError(f"blocks: the amplifier's servo missed VPG at {t} C "
+                             f"({amp[t][2]:.4f} V against {vpg:.4f} V)")
+    return res, pnp, amp
+
+
+# ---- 3. the noise estimate
+def noise(workdir, header, netlist):
+    text = run_deck(workdir, "noise", "Peltrim model bench: the .noise estimate (benches/noise.sp)",
+                    header_at(header, 27), netlist,
+                    inline(ROOT / "benches" / "noise.sp").split("\n", 1)[1].rsplit(".end", 1)[0])
+    return figure(text, "vref_uvrms", "noise") * 1e-6
+
+
+# ---- 4. the fits
+def fit_resistor(temps, r_a, l_a, r_b, l_b):
+    """Head and body (per um) of one width from units of two lengths, each a quadratic in dT."""
+    head = (l_b * r_a - l_a * r_b) / (l_b - l_a)
+    body = (r_b - r_a) / (l_b - l_a)
+    dt = np.asarray(temps, dtype=float) - pm.T0_C
+
+    def quad(y):
+        c2, c1, c0 = np.polyfit(dt, y, 2)
+        return float(c0), float(c1 / c0), float(c2 / c0)
+    h0, h1, h2 = quad(head)
+    b0, b1, b2 = quad(body)
+    return pm.Resistor(h0, h1, h2, b0, b1, b2)
+
+
+def fit_resistors(res):
+    """Both widths' heads and bodies from the unit runs {T: [V ...]} at TEMPS."""
+    temps = list(TEMPS)
+    col = {name: np.array([res[t][i] / cur for t in temps])
+           for i, (name, _, _, _, cur) in enumerate(RES_RUNS)}
+    return (fit_resistor(temps, col["r12"], pm.R12_L, col["rbase"], pm.BASE_L),
+            fit_resistor(temps, col["ru"], pm.RU_L, col["ru2"], 2 * pm.RU_L))
+
+
+def fit_vbe(temps, vbe):
+    """V_G0 and eta of VBE(T) = V_G0 - (V_G0 - V_BE0) T/T0 - (eta - 1) V_T ln(T/T0), V_BE0 at 27 C."""
+    temps = np.asarray(temps, dtype=float)
+    vbe0 = float(np.interp(pm.T0_C, temps, vbe))
+
+    def f(t, vg0, eta):
+        return pm.Params("fit", vbe0, vg0, eta, 1.0, None, None).vbe(t)
+    (vg0, eta), _ = curve_fit(f, temps, vbe, p0=(1.2, 3.5))
+    resid = float(np.max(np.abs(f(temps, vg0, eta) - vbe)))
+    return vbe0, float(vg0), float(eta), resid
+
+
+def fit_params(corner, res, pnp, amp, noise_vrms):
+    temps = list(TEMPS)
+    w1, w5 = fit_resistors(res)
+    vbe = np.array([pnp[t][0] for t in temps])
+    dvbe = np.array([pnp[t][0] - pnp[t][1] for t in temps])
+    vbe0, vg0, eta, resid = fit_vbe(temps, vbe)
+    n_dvbe = float(np.mean(dvbe / (pm.vt(temps) * np.log(pm.N_Q2))))
+    vos = np.array([amp[t][0] - amp[t][1] for t in temps])
+    slope, vos0 = np.polyfit(np.asarray(temps, float) - pm.T0_C, vos, 1)
+    p = pm.Params(f"{corner}", vbe0, vg0, eta, n_dvbe, w1, w5, float(vos0), float(slope),
+                  0.0, noise_vrms,
+                  source=f"model bench (model/model_bench.py) block runs at {corner}, no mismatch")
+    fit = {"vbe_fit_resid_mv": 1e3 * resid,
+           "dvbe_spread": float(np.ptp(dvbe / (pm.vt(temps) * np.log(pm.N_Q2)))),
+           "vos_fit_resid_mv": 1e3 * float(np.max(np.abs(vos0 + slope * (np.asarray(temps) - pm.T0_C) - vos)))}
+    return p, fit
+
+
+def main():
+    for var in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_CORNER"):
+        if not os.environ.get(var):
+            raise BenchError(f"${var} is not set: run this bench through signoff")
+    workdir = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    corner = os.environ["SIGNOFF_CORNER"]
+    t_corner = float(os.environ["SIGNOFF_TEMP"])
+    if t_corner not in TEMPS:
+        raise BenchError(f"the corner's temperature {t_corner} C is not one of {TEMPS}")
+    (workdir / ".spiceinit").write_text(SPICEINIT)
+
+    tr = whole_circuit(workdir, header, netlist)
+    res, pnp, amp = blocks(workdir, header, netlist, tr["op"])
+    p, fit = fit_params(corner, res, pnp, amp, noise(workdir, header, netlist))
+    (workdir / "params.toml").write_text(p.dumps(
+        f"Peltrim model parameter set at {corner}: generated by model/model_bench.py from its block\n"
+        "runs (no mismatch); `make model-cases` copies it to tests/cases/model/. Not hand-written."))
+
+    k = tr["code"]
+    v_model = float(p.vref(t_corner, k))
+    v_tr = tr["vref"][t_corner]
+    diff = 100 * (v_model - v_tr) / v_tr
+    print(f"model_bench: corner {corner}, VREF read at {t_corner:g} C and {os.environ.get('SIGNOFF_VDD')} V;"
+          f" transistors' code {k}, VREF {v_tr:.6f} V; model {v_model:.6f} V")
+    print(f"vref_err_pct = {abs(diff):.4f}")
+    print(f"vref_diff_pct = {diff:.4f}")
+    k_model = pm.trim(p)
+    print(f"code_diff = {k_model - k}")
+    print(f"model_code = {k_model}")
+    print(f"model_trim_err_pct = {100 * abs(float(p.vref(pm.T0_C, k_model)) - pm.VREF_TARGET) / pm.VREF_TARGET:.4f}")
+    print(f"untrimmed_err_pct = {100 * (pm.untrimmed(p) - tr['untrimmed']) / tr['untrimmed']:.4f}")
+    print(f"tc_err_ppm = {pm.tc_box(p, k) - tr['tc']:.3f}")
+    print(f"tc_model_ppm = {pm.tc_box(p, k):.3f}")
+    print(f"base_over_ru = {p.base_over_ru():.3f}")
+    print(f"vbe0_v = {p.vbe0:.5f}")
+    print(f"vg0_v = {p.vg0:.5f}")
+    print(f"eta = {p.eta:.4f}")
+    print(f"n_dvbe = {p.n_dvbe:.5f}")
+    print(f"vos_mv = {1e3 * p.vos0:.4f}")
+    print(f"noise_uvrms = {1e6 * p.noise_vrms:.2f}")
+    for key, val in fit.items():
+        print(f"{key} = {val:.5f}")
+    for t in TEMPS:
+        print(f"model_bench: {t:4d} C  transistors {tr['vref'][t]:.6f} V  model {float(p.vref(t, k)):.6f} V")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BenchError as err:
+        print(f"model_bench: ERROR {err}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,34 @@
+# Peltrim logic bench parameter set: fast process with low resistors, at 27 C. Typed in, not
+# generated: this folder's tt set with
+#   - every resistor head x 0.875 and every body x 277/325 (the kit's low resistor corner for
+#     res_high_po: head factor 1 - 0.125, body sheet 325 - 48 ohm/sq against 325);
+#   - vbe0 3.84 mV higher: Q1 carries 1/0.852 of tt's current (R1 is 14.8% lower), and one
+#     pnp_05v5 unit at 27 C in an ngspice operating point at the kit's ff section read 0.69852 V
+#     at 2.09 uA against 0.69468 V at 1.78 uA at tt.
+# Everything else as tt. The logic bench (benches/logic/run_logic.py) takes VREF(k) at 27 C from it.
+name = "ff_lr"
+vbe0 = 0.698441
+vg0 = 1.10058
+eta = 6.1197
+n_dvbe = 1.01260
+vos0 = -1.227e-05
+vos_tc = -8.49e-08
+vcos = 0.0
+noise_vrms = 1.80e-04
+source = "typed in for the logic bench: tt with low resistors and ff VBE"
+
+[w1p41]
+head = 243.170
+head_tc1 = 1.0336e-04
+head_tc2 = 2.410e-07
+body_per_um = 196.292
+body_tc1 = 5.0746e-04
+body_tc2 = 1.2220e-06
+
+[w5p73]
+head = 63.6630
+head_tc1 = 9.7309e-05
+head_tc2 = 2.3857e-07
+body_per_um = 48.2765
+body_tc1 = 5.0751e-04
+body_tc2 = 1.2212e-06

@@ -1,0 +1,32 @@
+# Peltrim logic bench parameter set: untrimmed VREF 8% high, VREF(31.5) = 0.648 V at 27 C.
+# Typed in, not generated: this folder's tt set with the amplifier offset vos0 set to
+# 8.75151e-03 V, the value at which the model (model/peltrim_model.py) gives
+# VREF(31.5) = 0.648 V at 27 C (found by bisection on the model's VREF(31.5) against vos0,
+# then rounded to six digits). Everything else as tt. The logic bench
+# (benches/logic/run_logic.py) takes VREF(k) at 27 C from it.
+name = "untrim_hi"
+vbe0 = 0.694601
+vg0 = 1.10058
+eta = 6.1197
+n_dvbe = 1.01260
+vos0 = 8.75151e-03
+vos_tc = -8.49e-08
+vcos = 0.0
+noise_vrms = 1.80e-04
+source = "typed in for the logic bench: tt with vos0 for an untrimmed VREF 8% high"
+
+[w1p41]
+head = 277.909
+head_tc1 = 1.0336e-04
+head_tc2 = 2.410e-07
+body_per_um = 230.307
+body_tc1 = 5.0746e-04
+body_tc2 = 1.2220e-06
+
+[w5p73]
+head = 72.7577
+head_tc1 = 9.7309e-05
+head_tc2 = 2.3857e-07
+body_per_um = 56.6421
+body_tc1 = 5.0751e-04
+body_tc2 = 1.2212e-06
