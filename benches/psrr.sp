@@ -43,6 +43,8 @@ else
   let p100k = rej[40]
   echo "psrr: rejection at 10 Hz $&p10 dB, at 100 kHz $&p100k dB"
   echo "psrr_db = $&psrr_db"
+  * the curve for the datasheet's plot (docs/plots.py), in this run's folder
+  wrdata psrr_curve.txt rej
 end
 .endc
 .end

@@ -25,7 +25,7 @@ Peltrim startup: VREF 50 us after a 10 us supply ramp, against the started opera
 
 .control
 set num_threads=1
-save v(vref) v(xdut.xstart.s) v(xdut.va) v(xdut.vb) v(xdut.qe) v(ptrim0) v(cmp_en)
+save v(vref) v(vdd) v(xdut.xstart.s) v(xdut.va) v(xdut.vb) v(xdut.qe) v(ptrim0) v(cmp_en)
 foreach f 0 1
   if $f = 0
     echo "startup: fused code 0"
@@ -54,6 +54,12 @@ foreach f 0 1
     tran 50n $&t_stop uic
     let m_vend = 0
     let m_pd = 0
+    * the curve for the datasheet's plot (docs/plots.py), in this run's folder
+    if $f = 0
+      wrdata startup_curve_0.txt v(vref) v(vdd)
+    else
+      wrdata startup_curve_63.txt v(vref) v(vdd)
+    end
     meas tran m_vend find v(vref) at=$&t_meas
     meas tran m_pd find v(xdut.xstart.s) at=$&t_meas
     let vref_final_v = {$pop}.v(vref)
