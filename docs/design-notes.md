@@ -310,3 +310,26 @@ named, or hand runs of the psrr deck with an .op print and an .ac from VDD to in
     (100 samples, comparator extracted): trimmed TC worst 52.3 / 55.3 ppm/C at tt / ss_cold (none
     above 90, 15 / 16 above 40), untrimmed sigma 1.08 / 1.15%, TC against untrimmed r = -0.29 /
     -0.27; the distributions are in the review table (Long Monte Carlo).
+
+## The model, its benches and the trim logic's benches (model/, benches/model_blocks.sp, benches/logic/, flow/)
+
+50. **The model's first branch equation left out the current that the amplifier's offset moves
+    between Q1 and the bank.** I = (dVBE + Vos)/R1 + (VBE + Vos)/R2 takes Q1 and the bank at equal
+    currents, and Q1 at the current that the block run forces (V_T ln 8 / R1). The hand-set pytest
+    of 1 mV of offset (tests/test_model.py, both branch equations solved by scipy's fsolve) read
+    1.012% against the simple form's 0.926%: Q1 carries Vos/R2 more than the bank, which adds
+    Vos/(10 ln 8) to dVBE, and the in-circuit PTAT current is n_dvbe = 1.0126 times the forced one,
+    which raises VA by 0.32 mV. Fix: the two branch equations solved by fixed-point iteration
+    (model/peltrim_model.py), which is also what mismatch between the branches needs. The model
+    bench's untrimmed agreement at tt moved from -0.009% to +0.016% (signoff sim ... model
+    --corner tt); the trimmed agreement stayed within 0.02%.
+51. **A parameter set written by the model bench could not be read back.** Its resistor values
+    were written as np.float64(...) from numpy's repr. Fix: plain floats; a pytest writes a set
+    and reads it again.
+52. **The startup bench's curve file, named startup_curve_$f.txt, voided the run**: ngspice took
+    "f.txt" as the variable's name. Fix: two literal file names.
+53. **The logic bench's sample at E + 3T/4 fell on the falling clock edge** (two T/4 delays), where
+    cmp_clk had not risen yet in zero-delay order, and every search failed 12 cmp_clk checks. Fix:
+    samples at E + T/4 and E + T/4 + T/2. The logic bench and the reset test found no failure of
+    pt_trim_ctrl itself.
+
