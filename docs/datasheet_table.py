@@ -75,10 +75,11 @@ def model_lines():
 def yield_lines():
     text = need(YIELD).read_text()
     out = {}
-    for m in re.finditer(r"trimmed at 27 C: \|err\| max (\S+)%.*?TC mean (\S+), sigma (\S+), max (\S+) ppm/C",
-                         text):
+    for m in re.finditer(r"trimmed at 27 C: \|err\| max (\S+)%.*?TC mean (\S+), sigma (\S+), max (\S+) "
+                         r"ppm/C, (\S+) above 40", text):
         out.setdefault("err_max", []).append(float(m.group(1)))
         out.setdefault("tc_max", []).append(float(m.group(4)))
+        out.setdefault("tc_above_40", []).append(float(m.group(5)))
     for lim in ("1.5", "0.75"):
         m = re.search(rf"yield at {lim}% \(27 C\), worst corner (\S+): (\S+)%", text)
         if not m:
@@ -100,8 +101,12 @@ def model_cell(name, mdl, yld):
         return (f"max {max(yld['err_max']):.3f} over 3 x 10^5 parts; yield at 1.5%: "
                 f"{yld['yield_1.5'][1]:.3f}%, at 0.75%: {yld['yield_0.75'][1]:.3f}% "
                 f"(worst corner {yld['yield_0.75'][0]})")
-    if name in ("trimmed_tc", "trimmed_tc_stretch"):
+    if name == "trimmed_tc":
         return f"max {max(yld['tc_max']):.1f} over 3 x 10^5 parts"
+    if name == "trimmed_tc_stretch":
+        i = CORNERS.index("tt")
+        return (f"tt: {100 * yld['tc_above_40'][i]:.1f}% of 10^5 parts above 40, "
+                f"max {yld['tc_max'][i]:.1f}")
     if name == "output_noise":
         return " / ".join(f"{mdl[c]['noise_uvrms']:.0f}" for c in CORNERS) + " (its .noise input)"
     return ""

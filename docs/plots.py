@@ -15,6 +15,7 @@ A missing run or file stops it with a message.
 
 import re
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -60,8 +61,9 @@ def small(w=4.6, h=3.0):
 
 
 def save(fig, name, note):
-    fig.text(0.01, 0.01, note, fontsize=5.5, color="0.35")
-    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    lines = textwrap.wrap(note, 105)
+    fig.text(0.01, 0.01, "\n".join(lines), fontsize=5.5, color="0.35", va="bottom")
+    fig.tight_layout(rect=(0, 0.02 + 0.03 * len(lines), 1, 1))
     fig.savefig(DOCS / name)
     plt.close(fig)
     print(f"plots: docs/{name}")
@@ -116,14 +118,15 @@ def offset_hist():
            sample_logs(SCH / "offset", "*_sample_*/run.log")]
     bins = np.linspace(-3.5, 3.5, 29)
     ax.hist(sch, bins=bins, alpha=0.5, label=f"schematic: sigma {np.std(sch, ddof=1):.2f} mV "
-            f"({len(sch)})")
+            f"({len(sch)} runs)")
     ax.hist(ext, bins=bins, histtype="step", color="k", lw=1.2,
-            label=f"extracted: sigma {np.std(ext, ddof=1):.2f} mV ({len(ext)})")
+            label=f"extracted: sigma {np.std(ext, ddof=1):.2f} mV ({len(ext)} runs)")
     ax.set_xlabel("comparator input offset (mV)")
     ax.set_ylabel("samples")
     ax.legend(fontsize=7)
-    save(fig, "offset_hist.png", "bench offset, 30 samples at each of tt, ss_cold, ff_hot; "
-         "extracted: signoff run; schematic: signoff sim --schematic (other draws)")
+    save(fig, "offset_hist.png", "bench offset, the same 30 mismatch draws at each of tt, ss_cold "
+         "and ff_hot; extracted: signoff run (CI); schematic: make datasheet-runs (other draws, as "
+         "the extraction has other devices)")
 
 
 def columns(path):
@@ -153,7 +156,7 @@ def startup():
         ax.plot(1e6 * d[:, 2], d[:, 3], color=STYLE[c], lw=0.6, ls=":")
     ax.set_xlabel("time (us)")
     ax.set_ylabel("V")
-    ax.set_xlim(0, 80)
+    ax.set_xlim(0, 1e6 * d[-1, 0])
     ax.legend(fontsize=7, title="VDD dotted", title_fontsize=6.5)
     save(fig, "startup.png", "signoff run, bench startup: 10 us supply ramp, fused code 0")
 

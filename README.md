@@ -11,6 +11,10 @@ Every analog block is hand-written SPICE on the kit's devices (cells/), sized fr
 delay tables that the project generates (tools/, tables/). The trim comparator's core is drawn by
 one gdstk script (layout/pt_cmp.py), clean in Magic's and KLayout's rules and matched by netgen,
 and every whole-circuit figure below is given on the schematic and with the comparator extracted.
+A Python model (model/peltrim_model.py, numpy and scipy) is fitted at each corner to block runs of
+the same sign-off run and agrees with the transistors' trimmed VREF within 0.07%; the trim logic
+(rtl/pt_trim_ctrl.sv) is checked in Icarus against that model, passes a reset test, and goes
+through the stock OpenROAD flow on sky130_fd_sc_hd. The datasheet is docs/datasheet.md.
 
 ![pt_cmp layout](docs/pt_cmp_layout.png)
 
@@ -46,7 +50,7 @@ schematic; figures that are no row (untrimmed VREF, unity gain, the preamplifier
 point) are from `signoff sim signoff/peltrim.toml BENCH --corner tt,ss_cold,ff_hot --samples 0`
 on the same views. **Schematic**: `signoff sim signoff/peltrim.toml trim offset startup
 startup_slow psrr iq noise loop --schematic`, every block as its schematic, with the rows' own
-sample counts. Each cell reads schematic / extracted. tt = typical, 1.80 V, 27 C; ss_cold = slow,
+sample counts (the model's row: `make datasheet-runs`, the same with the model, logic and flow benches). Each cell reads schematic / extracted. tt = typical, 1.80 V, 27 C; ss_cold = slow,
 1.62 V, -40 C, high R and C; ff_hot = fast, 1.98 V, 125 C, low R and C. The trim benches trim at
 27 C and 1.80 V at the corner's process and resistors and read VREF at the corner's supply.
 What is not met or not built stands in signoff/pending; CI prints it.
@@ -68,6 +72,8 @@ Without mismatch (schematic / extracted):
 | loop unity gain, DC loop gain (no limit) | 254 kHz, 94.9 dB (both) | 328 kHz, 94.9 dB (both) | 188 kHz, 80.2 dB (both) | loop |
 | output_noise, 10 Hz to 100 kHz (estimate from .noise, no limit) | 180.2 / 180.2 uVrms | (158.3 extracted) | (224.4 extracted) | noise |
 | comparator offset, no mismatch (extracted) | -0.03 mV | +0.03 mV | -0.03 mV | offset |
+| model_agreement (<= 0.5%): the model at the transistors' code against their VREF at the corner's supply and temperature | 0.016% / 0.016% | 0.015% / 0.015% | 0.068% / 0.068% | model |
+| the model's own search, untrimmed and TC against the transistors (no limit) | code_diff 0, untrimmed +0.016%, TC +4.0 ppm/C | 0, +0.014%, +2.7 ppm/C | 0, +0.015%, +4.4 ppm/C | model |
 
 With mismatch (the rows' own sample counts; schematic / extracted):
 
@@ -81,6 +87,22 @@ With mismatch (the rows' own sample counts; schematic / extracted):
 | startup_mismatch (<= 1%), codes 0 and 63 | | max 0.00030 / 0.00035% | | 12 |
 | psrr_1k_mismatch (>= 50 dB, the project's row) | | min 64.5 / 64.3 dB | | 30 |
 
+Trimmed yield, the model's (`make yield`: sigmas from 30 mismatch samples a corner of the blocks
+and of the extracted comparator's offset, 10^5 parts a corner trimmed by the emulated search with
+noise frozen into its decisions): 100.000% within 1.5% at 27 C at every corner; 100.000 / 99.997 /
+99.997% within 0.75% at tt / ss_cold / ff_hot ("Peltrim: review table", Trimmed yield).
+
+The trim logic (one run, no analog corner bears on it):
+
+| row (limit) | figure | bench |
+|---|---|---|
+| logic_bench (0 failures) | 0 failures of 237,935 checks in 1,115 cases: five parameter sets of the model (tt, slow with high resistors, fast with low, untrimmed at -8% and +8%), every code's threshold and both ends, start held high after done, start during a search, reset during a search, the fused-code path | logic (Icarus) |
+| logic_reset (0 unknown outputs) | 0 unknown output bits in 262 samples, from all-unknown inputs through reset and a search | reset (Icarus) |
+| flow_violations (0) | 0 detailed-routing violations (stock ORFS flow, sky130hd, 60 x 60 um die) | flow |
+| flow_derate (>= 5%) | 5.00% early and late, cells and nets (the flow's final SDC) | flow |
+| flow_setup_slow / fast (>= 0 ns) | 96.15 / 98.67 ns (ss 1.60 V -40 C / ff 1.95 V -40 C; 100 ns budget for outputs after the rising edge at the 50 kHz clock) | flow |
+| flow_hold_slow / fast (>= 0 ns) | 0.59 / 0.12 ns (the start synchroniser) | flow |
+
 The schematic and the extracted netlist draw different mismatch samples (the extraction has other
 devices: each pair unit is two W=17.5 fingers), so the two offset columns are two sets of 30
 draws, not one draw twice; each set is the same 30 draws at all three corners. Over 100 extracted
@@ -89,21 +111,24 @@ CI, in "Peltrim: review table": `make mc-long` (100 samples at tt and ss_cold: t
 52.3 / 55.3 ppm/C, trimmed error at most 0.54 / 0.53%, untrimmed sigma 1.08 / 1.15%, extracted
 comparator), `make crossings` (seven crossings of the ranges: every product bench meets its rows).
 
-CI (`bash .ci/run` on a fresh clone, empty HOME, 2026-12-25): pytest 31 passed; signoff/pt_cmp.toml
-SIGNOFF PASS (DRC in Magic and KLayout, LVS, extraction, decision time at 0.5 mV 6.2 / 11.4 /
-4.8 ns against 200 ns, the layout fault caught); signoff/peltrim.toml SIGNOFF OPEN: 13 of 22 rows
-met, the comparator-inputs fault caught, and the other 9 rows are the model's, the logic bench's,
-the reset test's and the flow's, which are not built yet (signoff/pending). make test took 1113 s
-on 8 cores (1134 s in a run one commit earlier, with the same figures).
+CI (`bash .ci/run` on a fresh clone, empty HOME, 2026-12-25, commit f36791e; the commits after it
+change only documents and signoff/pending): pytest 45 passed; signoff/peltrim.toml SIGNOFF PASS:
+22 of 22 rows met and the three faults caught (cmp_inputs_swapped: main_tt 8.37%;
+q2_seven_units: model_agreement 3.07 / 2.38 / 4.05% at tt / ss_cold / ff_hot;
+logic_decision_inverted: 28,893 failed checks of the logic bench); signoff/pt_cmp.toml SIGNOFF
+PASS (DRC in Magic and KLayout, LVS, extraction, decision time at 0.5 mV 6.2 / 11.4 / 4.8 ns
+against 200 ns, the layout fault caught). make test took 1252 s on 8 cores. The stretch row
+trimmed_tc_stretch (40 ppm/C at tt) is missed and printed as such (signoff/pending lists it).
 
 The loads: VREF drives 5 pF of MOS gates whose channel is on ground (benches/include/vref_load.spice);
 VTST reaches the comparator through a tester-pin model (benches/include/tester_pin.spice).
 
 ## Set-up and commands
 
-On a machine with the tools (ngspice 45, Verilator, Magic, Netgen, KLayout, the SKY130 kit under
-PDK_ROOT, `signoff`; `make layout`, which `make trim` and `make test` call, installs gdstk by pip
-where it is missing, and `.ci/run` pytest):
+On a machine with the tools (ngspice 45, Verilator, Icarus Verilog, Magic, Netgen, KLayout,
+Yosys and OpenROAD with the OpenROAD flow scripts in FLOW_HOME, the SKY130 kit under PDK_ROOT,
+`signoff`; `make layout`, which `make trim` and `make test` call, installs gdstk by pip where it is
+missing, `.ci/run` pytest, numpy and scipy, and `make plots` matplotlib):
 
     make trim     # the main job: the whole circuit trims itself at typical; prints code and VREF
     make test     # the tests: pytest, then `signoff run` on each configuration in signoff/
@@ -118,16 +143,24 @@ samples of the trim bench at tt and ss_cold and of the offset bench at ff_hot), 
 (PSRR over 30 samples at ss_cold), `make r1` (the search with VTST moved, R1), `make r10` (the
 amplifier across its input common mode), `make start-trip` (the start-up's release threshold,
 with 30 mismatch samples a corner), `make start-dc` (the DC solution from a zero start, 30
-samples a corner), `make tc-ends` (TC with the code fused at 0, 31 and 63). `.ci/run` is what CI
-runs.
+samples a corner), `make tc-ends` (TC with the code fused at 0, 31 and 63). The model, the logic and the datasheet:
+`make model` (the model's bench at the three corners), `make model-cases` (its parameter sets
+copied to tests/cases/model/), `make yield` (the trimmed yield, R19), `make logic` (the logic's
+bench and reset test), `make flow` (the stock OpenROAD flow on the trim logic, build/flow/),
+`make datasheet-runs` (the row benches with every block as its schematic), `make datasheet` (the
+datasheet's table from the last `make test`, those runs and `make yield`), `make plots` (its
+curves). `.ci/run` is what CI runs.
 
 ## Sign-off
 
 The project needs `signoff`, the machine's sign-off tool, and `make test` runs it on each
 configuration in signoff/: signoff/peltrim.toml (kind models: every row of the specification, on
 the schematic blocks and the extracted comparator; it includes the locked limits,
-signoff/peltrim.limits.toml) and signoff/pt_cmp.toml (kind analog: the drawn comparator's DRC in
-Magic and KLayout, LVS, extraction, its decision time on a stand-in bias, and the layout fault). Its last line is the verdict: only SIGNOFF PASS is signed off.
+signoff/peltrim.limits.toml; the faults cmp_inputs_swapped, q2_seven_units and
+logic_decision_inverted) and signoff/pt_cmp.toml (kind analog: the drawn comparator's DRC in
+Magic and KLayout, LVS, extraction, its decision time on a stand-in bias, and the layout fault
+layout_pair_gate_swapped). Each fault is a patch in tests/faults/ that signoff applies to a copy.
+Its last line is the verdict: only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands in signoff/pending, with its measured figure
 and reason; that list also names every part of the specification not built yet.
 
@@ -135,8 +168,12 @@ and reason; that list also names every part of the specification not built yet.
 
 cells/ (one block a file; peltrim.spice is the top cell's wiring) · layout/ (pt_cmp.py, the
 drawn comparator core) · rtl/ (trim logic, search instrument, d_cosim wrappers) · benches/ (plain
-ngspice decks; benches/include/ the shared logic, load, tester-pin and offset pieces and the comparator's VPG stand-in; benches/dev/
-block benches used while sizing) · mk/ (the d_cosim build, the layout, the review runs) · review/
-(configurations and summaries of the runs outside CI) · tools/ and tables/ (generators and their
-generated tables) · tests/ (pytest; cases/, faults/) · signoff/ · docs/ (design notes, review
-table, second review of the plan, layout picture and its script).
+ngspice decks; benches/include/ the shared logic, load, tester-pin and offset pieces and the
+comparator's VPG stand-in; benches/dev/ block benches used while sizing; benches/logic/ the trim
+logic's Icarus bench and reset test) · model/ (the model, its command bench and the yield) ·
+flow/ (the stock OpenROAD flow script, configuration and SDC) · mk/ (the d_cosim build, the
+layout, the model, the logic, the flow, the datasheet, the review runs) · review/ (configurations
+and summaries of the runs outside CI) · tools/ and tables/ (generators and their generated
+tables) · tests/ (pytest; cases/, faults/) · signoff/ · docs/ (datasheet, its table's generator
+and its curves' script, design notes, review table, second review of the plan, layout picture and
+its script).

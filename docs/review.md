@@ -15,7 +15,7 @@ runs are `signoff sim signoff/peltrim.toml BENCH --corner C --samples 0` unless 
 | R1 comparator strobe races the logic | Logic: tests/test_trim_ctrl.py checks six strobes, each rising at a falling clock edge and falling at the next rising edge, and finds codes 0, 1, 15, 31, 32, 48, 62, 63 exactly against a behavioural comparator. Transistors: `make r1` (benches/trim_r1.sp, tt) with VTST at VREF(8.5) and VREF(56.5) of the nominal design found codes 10 and 58, VREF at the code 0.38 and 0.73 mV below VTST (the largest code with VREF <= VTST, within one LSB; the untrimmed VREF sits 0.47% low, hence 10 and 58 rather than 8 and 56). | shown |
 | R2 pt_cmp has a bias port | pt_cmp's tail gate is on VPG and EN switches a series PMOS in the tail's source (cells/pt_cmp.spice); the trim bench runs the comparator on the core's own VPG; the offset bench biases pt_cmp from pt_core, pt_amp and pt_start; the loop bench prints phase and gain margin with the comparator off and on (71.2 / 70.7 deg at tt, 78.4 / 78.0 at ss_cold, 67.3 / 66.8 at ff_hot in the first cut; 64.3 / 62.3, 73.5 / 71.7, 57.6 / 55.6 deg in the final circuit, comparator extracted, CI run of 2026-12-25). Enabling the comparator moves VPG by tens of mV (design notes 34); the trim searches are correct at all three corners. | shown |
 | R3 resistor TC across codes | String alone (hand run at tt): R_tap's TC +500.8 / +495.0 / +489.9 ppm/K at codes 0 / 31 / 63. Whole circuit, `make tc-ends` (benches/tc_ends.sp): TC 22.9 / 25.0 / 28.4 ppm/C at codes 0 / 31 / 63 at tt, 23.6 / 25.9 / 29.4 at ff_hot (first cut); final circuit (comparator extracted, 2026-12-25) 25.5 / 23.4 / 26.4 at tt, 26.1 / 24.9 / 27.9 at ff_hot, 25.9 / 25.2 / 28.2 at ff, 1.62 V. | shown |
-| R4 model agreement row could not fail | The model is not built (signoff/pending: model, model_agreement). | not yet |
+| R4 model agreement row could not fail | The model's bench (model/model_bench.py, bench model) trims the whole circuit at 27 C and evaluates the model at the code the transistors found, against their VREF at the corner's supply and temperature (vref_err_pct), and also prints code_diff (the model's own search result minus the transistors' code), untrimmed_err_pct and tc_err_ppm. CI (fresh clone, 2026-12-25, comparator extracted): model_agreement 0.016 / 0.015 / 0.068% at tt / ss_cold / ff_hot, code_diff 0 at all three, untrimmed_err_pct +0.016 / +0.014 / +0.015%, tc_err_ppm +4.0 / +2.7 / +4.4. The planted fault q2_seven_units (tests/faults/q2_seven_units.patch: the Q2 bank wired as seven units, aimed at the untrimmed VREF; the model keeps its own N = 8) moves the transistors' code from 33 to 45 and fails model_agreement: 3.04% against the 0.5% limit at tt (signoff sim in a patched copy, with the model's first branch equation: code_diff -12, untrimmed_err_pct +3.04%, tc_err_ppm -75.9); in CI the fault is caught at all three corners: 3.07 / 2.38 / 4.05% at tt / ss_cold / ff_hot, code_diff -12 / -12 / -13, untrimmed_err_pct +3.07%, tc_err_ppm -76 to -78. | shown |
 | R5 search tests catch a factor of 2 | tests/test_search.py: the N = 12 instrument in d_cosim finds codes 1012, 2275, 3025 for thresholds -505.7, 111.2, 477.3 mV (errors +0.085, -0.116, -0.005 mV, within LSB/2 = 0.244 mV); the N = 11 build misses LSB/2 on all three (0.329, 0.360, 0.249 mV); a missing comparator input and a garbled setting each fail with an error. | shown |
 | R6 false start-up state at -40 C | Release on the PTAT voltage across R1 (cells/pt_start.spice), with a sink on VB while engaged and the amplifier's release clamp. Found and fixed: the half-current state at -40 C (trim bench TC sweep, design notes 10), a zero state in one mismatch sample (design notes 35) and a zero-current DC state (design notes 38). `make start-dc` (benches/start_dc.sp, DC from a zero start): running in 90 of 90 samples (30 a corner). startup and startup_slow at every corner and startup_mismatch (12 samples at ss_cold): settle error <= 0.0005% at all three corners without mismatch, and at most 0.00025% over 12 samples (24 values, codes 0 and 63) at ss_cold (CI, first cut); final circuit with the comparator extracted (CI run of 2026-12-25): <= 0.00034% without mismatch, at most 0.00035% over the 12 samples. `make start-dc` again on the final circuit (2026-12-25, comparator extracted): running in 90 of 90 samples, VB - QE 52.2 to 55.5 / 39.9 to 43.4 / 70.2 to 73.4 mV at tt / ss_cold / ff_hot, the pull-down's gate at most 21 mV. The crossing ff, 1.62 V, low R and C, -40 C (ff_cold_lv, `make crossings`): start_dc running (VB - QE 42.2 mV, the pull-down's gate 0.7 mV), startup 0.0002%. | shown |
 | R7 fused code reaches the switches with no load event | rtl/pt_trim_ctrl.sv: TRIM = trim_active ? sar_code : otp_code, combinational; tests/test_trim_ctrl.py: rst_n clears trim_active and TRIM then equals otp_code; start held high 40 clocks after done keeps the code. The startup benches run with the logic present and the fused code at 0 and at 63 (settle error <= 0.0005% at all corners). | shown |
@@ -29,9 +29,9 @@ runs are `signoff sim signoff/peltrim.toml BENCH --corner C --samples 0` unless 
 | R15 offset bench source | benches/offset.sp: the DAC reaches INP through eight res_high_po_1p41 units (146 kohm, R_base + 31.5 Ru at tt) with the 5 pF gate load of benches/include/vref_load.spice, at the trim clock (50 kHz). Without mismatch -0.03 mV at tt (schematic), +0.031 / +0.031 / -0.031 mV at tt / ss_cold / ff_hot (extracted). | shown |
 | R16 PSRR at ss_cold lost at DC | pt_amp's pair is a self-cascode (sixteen W=25 L=0.9 natives in series under four W=50 L=0.9 a side; load W=32 L=16): psrr 70.5 / 65.1 / 72.7 dB at 1 kHz, 93.6 / 80.6 / 75.5 dB at 10 Hz at tt / ss_cold / ff_hot (psrr bench, no mismatch, comparator extracted, the rest schematic; first cut 58.9 / 51.6 / 60.6 dB); 70.6 / 65.3 / 73.4 dB at 1 kHz in the final circuit (after design notes 49, same run as the loop figures below). `make psrr-mc` (30 samples at ss_cold): worst 63.3 dB, mean 64.7 dB, sigma 0.66 dB; the first cut read 40.1 to 63.8 dB there, under the locked 50 dB, which the nominal row did not see: now a row of its own (psrr_1k_mismatch, 30 samples at ss_cold). Across the pair (benches/amp_cm.sp, `make r10`) 0.565 / 0.295 V at VCM 0.51 / 0.81 V at ss_cold, 1.183 / 0.912 V at ff_hot, at least 0.294 V over 30 samples; amplifier offset sigma 0.69 mV (30 samples). Loop PM off / on 64.3 / 62.3, 73.5 / 71.7, 57.6 / 55.6 deg; GM off 19.2, 14.8, 23.6 dB (final circuit after design notes 49, loop bench, comparator extracted). | shown |
 | R17 comparator logic as kit cells | cells/pt_cmp.spice: ENB inv_1, clock gating nand2_1 + inv_2, SA/SB each into one inv_1 (equal loads), SR latch nand2_1 + nand3_1, OUT nand2_1 + inv_2, tapvpwrvgnd_1; placed as the kit's own cells in layout/pt_cmp.py. `signoff run signoff/pt_cmp.toml`: LVS match, zero DRC errors (Magic full rules, KLayout deck), SIGNOFF PASS. Checked again before drawing (benches/dev/cmp_dev.sp, schematic): EN-low current 0.08 / 0.06 / 9.2 nA; decisions at +-0.3 mV and +-1 mV right at all three corners. Extracted (benches/cmp_decide.sp): SA / SB wiring 9.27 / 8.79 fF, EN-low current 0.105 / 0.078 / 9.30 nA. | shown |
-| R18 model constants hold only at tt | The model is built in the third stage (signoff/pending: model, model_agreement). | not yet |
-| R19 trimmed yield gets no mismatch in CI | The model and `make yield` are built in the third stage. | not yet |
-| R20 logic bench reads another bench's output | The logic bench is built in the third stage (signoff/pending: logic-bench). | not yet |
+| R18 model constants hold only at tt | model/peltrim_model.py's constants are counts and geometries (N = 8; one R1 and ten R2 units of res_high_po_1p41 L=130.4; eight R_base units L=71.78; Ru one res_high_po_5p73 L=5.27; four mirror units a branch). At each corner the model bench runs one unit of each resistor geometry and the 5p73 unit at twice its length, so that each width's head and body separate, each a quadratic in temperature (tt: 1p41 head tc1 +103 ppm/K, body +507 ppm/K); Q1 and the eight-unit bank at V_T ln 8 / R1(T) through a kit R1 unit (tt: V_BE0 0.6946 V, V_G0 1.1006 V, eta 6.12, fit residual 0.03 mV; dVBE 1.0126 V_T ln 8); the amplifier held at the core's VA and VPG for its offset (-0.012 mV at tt); the .noise estimate. R_base / Ru from those units: 362.21 / 360.71 / 362.96 at tt / ss_cold / ff_hot (-0.41% and +0.21% against tt). tests/test_model.py::test_base_over_ru_is_362_2_at_tt_27c runs the kit's units at tt, 27 C (ngspice) and asserts 362.2 +- 0.2, and that the ratio moves over temperature. In CI model_agreement is met at all three corners (R4). | shown |
+| R19 trimmed yield gets no mismatch in CI | model_agreement runs without mismatch. `make yield` (outside CI, run 2026-12-25): the model bench at each corner for the parameter sets, benches/model_blocks.sp under `signoff sim --samples 30` at each corner (resistors, Q1 and the bank, the mirror's three branches at -40, 27 and 125 C, the amplifier's offset), the offset bench under 30 samples (extracted comparator); model/trim_yield.py draws 10^5 fixed-seed parts a corner with the .noise estimate frozen into the decisions. Yield at 1.5%: 100.000% at every corner; at 0.75%: 100.000 / 99.997 / 99.997% at tt / ss_cold / ff_hot (the model's); the section Trimmed yield below has the sigmas and the distributions. | shown |
+| R20 logic bench reads another bench's output | benches/logic/run_logic.py calls the model itself (model/peltrim_model.py) for VREF(k) of five parameter sets typed into tests/cases/logic/ (tt; slow with high resistors; fast with low resistors; untrimmed at -8% and +8% by the amplifier's offset), draws comparator offsets (sigma 2 mV) and noise with fixed seeds, and takes each expected code from the model's own search with the same offset and noise; it writes its tables into its own run folder. On the fresh clone of CI (2026-12-25) logic_bench reads 0 failures in 237,935 checks over 1,115 cases; the logic fault logic_decision_inverted (tests/faults/logic_decision_inverted.patch, the decision's sense inverted) is caught with 28,893 failed checks. The reset test (benches/logic/run_reset.py, tb_reset.sv) reads 0 unknown output bits in 262 samples. | shown |
 | R21 one-unit stand-in breaks a two-unit tail | The stand-in of benches/dev/cmp_dev.sp, benches/dev/cmp_os_dev.sp and benches/cmp_decide.sp (signoff/pt_cmp.toml) is as many diode units as the tail (four W=16 L=8) at one core branch's current; cmp_dev prints its VPG and current beside the core's (R14's row), cmp_decide prints its own (1.189 / 0.831 / 1.591 V, 4.09 / 3.72 / 4.47 uA, `signoff run signoff/pt_cmp.toml`, extracted): preamp common mode there 0.674 / 0.647 / 0.689 V and gain 11.3 / 12.0 / 10.0, not ~1.4 V; decision at 0.5 mV 6.2 / 11.4 / 4.8 ns (row: at most 200 ns). | shown |
 
 ## Crossings of the ranges (`make crossings`)
@@ -127,3 +127,31 @@ ratio of times is below that of decisions because both phases share the settling
 the two bias clocks. A first run of the same make target on the schematic comparator and the
 first-cut amplifier (five draws at tt) also agreed in all five draws, with ratios 50.5 (decisions)
 and 25.6 (CPU).
+
+## Trimmed yield (`make yield`)
+
+The model's figures (R19), from `make yield` on 2026-12-25 (final circuit; the offset samples on
+the extracted comparator, the other blocks' samples on their schematics): the model bench's
+parameter set at each corner (no mismatch), the blocks' sigmas from 30 samples a corner of
+benches/model_blocks.sp and of the offset bench, and 10^5 parts a corner drawn by
+model/trim_yield.py (numpy default_rng, seeds 7, 8, 9), each trimmed at 27 C by the emulated
+search with its comparator offset and the .noise estimate (171 to 187 uVrms) frozen into its six
+decisions. Printed to build/yield.txt.
+
+| corner | untrimmed VREF | codes | trimmed error at 27 C, max (99.9th pct) | TC mean / sigma / max | TC above 40 / 90 ppm/C | yield 1.5% / 0.75% at 27 C | yield 0.75% over -40 to 125 C |
+|---|---|---|---|---|---|---|---|
+| tt | mean -0.39%, sigma 1.05% | 15 to 52 | 0.746% (0.589%) | 32.4 / 6.1 / 91.0 ppm/C | 11.6% / 1 in 10^5 | 100.000% / 100.000% | 80.7% |
+| ss_cold | mean -0.27%, sigma 1.08% | 15 to 51 | 0.804% (0.585%) | 33.0 / 7.0 / 87.3 ppm/C | 15.3% / 0 | 100.000% / 99.997% | 79.6% |
+| ff_hot | mean -0.47%, sigma 1.01% | 16 to 53 | 0.770% (0.605%) | 32.3 / 5.5 / 64.7 ppm/C | 9.7% / 0 | 100.000% / 99.997% | 79.6% |
+
+Sigmas from the 30 samples at tt (relative unless a voltage): R1 0.168%, R2b 0.046%, R2a 0.042%,
+R_base 0.078%, Ru 0.50% a unit (0.089% for a code's mean over about 32 units), Q1's and the bank's
+saturation currents 0.32% and 0.16% (from VBE), M2 / M1 0.76%, M3 / M2 0.53% (at -40 and 125 C
+they scale as (T0 / T)^0.78), amplifier offset 0.82 mV, comparator offset 0.91 mV with a mean of
+-0.43 mV. Against the transistors' long Monte Carlo at tt (`make mc-long`, 100 samples, section
+above), the model's untrimmed sigma is 1.05% against 1.08%, its TC mean and sigma 32.4 and 6.1
+against 31.2 and 7.0 ppm/C, and 11.6% of parts above 40 ppm/C against 15 of 100. The model's 10^5
+parts put one at tt above the 90 ppm/C of row 3 (91.0 ppm/C); the transistors' worst over 100 is
+52.3 ppm/C. A trimmed error above 0.75% at 27 C needs a comparator offset beyond about 3.7 sigma
+(the search leaves VREF within one LSB below VTST less the offset); over -40 to 125 C one part in
+five leaves the 0.75% band somewhere in the range (the stretch accuracy is judged at 27 C only).
