@@ -162,7 +162,6 @@ def startup():
 
 
 def main():
-    sys.path.insert(0, str(ROOT / "model"))
     for plot in (vref_temp, trim_codes, offset_hist, psrr, startup):
         plot()
     return 0
