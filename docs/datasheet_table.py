@@ -18,6 +18,9 @@ import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import peltrim_model as pm  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 EXT = ROOT / "build/signoff/peltrim/spec"
 SCH = ROOT / "build/signoff/datasheet_schematic/spec"
@@ -73,20 +76,15 @@ def model_lines():
 
 
 def yield_lines():
-    text = need(YIELD).read_text()
+    """The figure lines 'name = value' that model/trim_yield.py prints for each corner."""
+    got = {m.group(1): float(m.group(2)) for m in
+           re.finditer(r"^(\S+) = (\S+)\s*$", need(YIELD).read_text(), re.M)}
     out = {}
-    for m in re.finditer(r"trimmed at 27 C: \|err\| max (\S+)%.*?TC mean (\S+), sigma (\S+), max (\S+) "
-                         r"ppm/C, (\S+) above 40", text):
-        out.setdefault("err_max", []).append(float(m.group(1)))
-        out.setdefault("tc_max", []).append(float(m.group(4)))
-        out.setdefault("tc_above_40", []).append(float(m.group(5)))
-    for lim in ("1.5", "0.75"):
-        m = re.search(rf"yield at {lim}% \(27 C\), worst corner (\S+): (\S+)%", text)
-        if not m:
-            sys.exit(f"datasheet_table: no yield at {lim}% in {YIELD}")
-        out[f"yield_{lim}"] = (m.group(1), float(m.group(2)))
-    if len(out.get("err_max", [])) != len(CORNERS):
-        sys.exit(f"datasheet_table: {YIELD} lacks a corner's summary")
+    for key in ("err_max_pct", "tc_max_ppm", "tc_above_40", "yield_1.5_pct", "yield_0.75_pct"):
+        missing = [c for c in CORNERS if f"{key}_{c}" not in got]
+        if missing:
+            sys.exit(f"datasheet_table: {YIELD} has no {key} at {missing}: run make yield")
+        out[key] = [got[f"{key}_{c}"] for c in CORNERS]
     return out
 
 
@@ -98,15 +96,16 @@ def model_cell(name, mdl, yld):
     if name == "main_corners":
         return " / ".join(f"{mdl[c]['model_trim_err_pct']:.3f}" for c in CORNERS)
     if name in ("trimmed_accuracy", "trimmed_accuracy_stretch"):
-        return (f"max {max(yld['err_max']):.3f} over 3 x 10^5 parts; yield at 1.5%: "
-                f"{yld['yield_1.5'][1]:.3f}%, at 0.75%: {yld['yield_0.75'][1]:.3f}% "
-                f"(worst corner {yld['yield_0.75'][0]})")
+        y15 = pm.worst(dict(zip(CORNERS, yld["yield_1.5_pct"])))
+        y075 = pm.worst(dict(zip(CORNERS, yld["yield_0.75_pct"])))
+        return (f"max {max(yld['err_max_pct']):.3f} over 3 x 10^5 parts; yield at 1.5%: "
+                f"{y15[1]:.3f}%, at 0.75%: {y075[1]:.3f}% (worst corner {y075[0]})")
     if name == "trimmed_tc":
-        return f"max {max(yld['tc_max']):.1f} over 3 x 10^5 parts"
+        return f"max {max(yld['tc_max_ppm']):.1f} over 3 x 10^5 parts"
     if name == "trimmed_tc_stretch":
         i = CORNERS.index("tt")
         return (f"tt: {100 * yld['tc_above_40'][i]:.1f}% of 10^5 parts above 40, "
-                f"max {yld['tc_max'][i]:.1f}")
+                f"max {yld['tc_max_ppm'][i]:.1f}")
     if name == "output_noise":
         return " / ".join(f"{mdl[c]['noise_uvrms']:.0f}" for c in CORNERS) + " (its .noise input)"
     return ""

@@ -121,11 +121,16 @@ def per_temp(text, name, where, count):
     return got
 
 
+def rerun(workdir, name, deck, header, netlist):
+    """One of the project's decks run again here at 27 C (its title line and .end dropped)."""
+    body = inline(ROOT / "benches" / deck).split("\n", 1)[1].rsplit(".end", 1)[0]
+    return run_deck(workdir, name, f"Peltrim model bench: benches/{deck} at 27 C",
+                    header_at(header, 27), netlist, body)
+
+
 # ---- 1. the whole circuit
 def whole_circuit(workdir, header, netlist):
-    text = run_deck(workdir, "whole", "Peltrim model bench: the whole circuit trims at 27 C "
-                    "(benches/trim.sp)", header_at(header, 27), netlist,
-                    inline(ROOT / "benches" / "trim.sp").split("\n", 1)[1].rsplit(".end", 1)[0])
+    text = rerun(workdir, "whole", "trim.sp", header, netlist)
     res = {"code": int(figure(text, "code", "whole")),
            "untrimmed": figure(text, "vref_untrimmed_v", "whole"),
            "tc": figure(text, "tc_ppm", "whole"),
@@ -215,9 +220,7 @@ def blocks(workdir, header, netlist, op):
 
 # ---- 3. the noise estimate
 def noise(workdir, header, netlist):
-    text = run_deck(workdir, "noise", "Peltrim model bench: the .noise estimate (benches/noise.sp)",
-                    header_at(header, 27), netlist,
-                    inline(ROOT / "benches" / "noise.sp").split("\n", 1)[1].rsplit(".end", 1)[0])
+    text = rerun(workdir, "noise", "noise.sp", header, netlist)
     return figure(text, "vref_uvrms", "noise") * 1e-6
 
 

@@ -112,8 +112,11 @@ def main():
               f"{np.std(tc):.1f}, max {np.max(tc):.1f} ppm/C, {np.mean(tc > 40):.3f} above 40, "
               f"{np.mean(tc > 90):.2e} above 90")
         for lim in (1.5, 0.75):
-            print(f"  yield_{lim}_pct_{corner} = {100 * y[f'yield_{lim}']:.3f}")
-            print(f"  yield_over_t_{lim}_pct_{corner} = {100 * y[f'yield_over_t_{lim}']:.3f}")
+            print(f"yield_{lim}_pct_{corner} = {100 * y[f'yield_{lim}']:.3f}")
+            print(f"yield_over_t_{lim}_pct_{corner} = {100 * y[f'yield_over_t_{lim}']:.3f}")
+        print(f"err_max_pct_{corner} = {np.max(np.abs(err)):.4f}")
+        print(f"tc_max_ppm_{corner} = {np.max(tc):.2f}")
+        print(f"tc_above_40_{corner} = {np.mean(tc > 40):.4f}")
     for lim in (1.5, 0.75):
         name, val = pm.worst({c: results[c][f"yield_{lim}"] for c in CORNERS})
         print(f"yield at {lim}% (27 C), worst corner {name}: {100 * val:.3f}% of {PARTS} parts (model)")
