@@ -111,13 +111,13 @@ CI, in "Peltrim: review table": `make mc-long` (100 samples at tt and ss_cold: t
 52.3 / 55.3 ppm/C, trimmed error at most 0.54 / 0.53%, untrimmed sigma 1.08 / 1.15%, extracted
 comparator), `make crossings` (seven crossings of the ranges: every product bench meets its rows).
 
-CI (`bash .ci/run` on a fresh clone, empty HOME, 2026-12-25, commit f36791e; the commits after it
-change only documents and signoff/pending): pytest 45 passed; signoff/peltrim.toml SIGNOFF PASS:
+CI (`bash .ci/run` on a fresh clone, empty HOME, 2026-12-25, commit 5ae890a; a first run on
+f36791e gave the same figures): pytest 45 passed; signoff/peltrim.toml SIGNOFF PASS:
 22 of 22 rows met and the three faults caught (cmp_inputs_swapped: main_tt 8.37%;
 q2_seven_units: model_agreement 3.07 / 2.38 / 4.05% at tt / ss_cold / ff_hot;
 logic_decision_inverted: 28,893 failed checks of the logic bench); signoff/pt_cmp.toml SIGNOFF
 PASS (DRC in Magic and KLayout, LVS, extraction, decision time at 0.5 mV 6.2 / 11.4 / 4.8 ns
-against 200 ns, the layout fault caught). make test took 1252 s on 8 cores. The stretch row
+against 200 ns, the layout fault caught). make test took 1245 s on 8 cores (1252 s on f36791e). The stretch row
 trimmed_tc_stretch (40 ppm/C at tt) is missed and printed as such (signoff/pending lists it).
 
 The loads: VREF drives 5 pF of MOS gates whose channel is on ground (benches/include/vref_load.spice);

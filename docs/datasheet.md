@@ -54,9 +54,9 @@ from the block runs of that target). The status column is signoff's, from the ex
 "met on the schematic" there means the run had blocks without a layout.
 
 Runs: **extracted** column and status from `bash .ci/run` on a fresh clone with an empty HOME,
-2026-12-25, commit f36791e (signoff/peltrim.toml SIGNOFF PASS, 22 of 22 rows, three faults
-caught; make test 1252 s). **Schematic** column from `make datasheet-runs` on 2026-12-25 on the
-same circuit (the work tree of f36791e). **Model** column from the model bench's lines in the CI
+2026-12-25, commit 5ae890a (signoff/peltrim.toml SIGNOFF PASS, 22 of 22 rows, three faults
+caught; make test 1245 s; a first run on f36791e gave the same values). **Schematic** column from `make datasheet-runs` on 2026-12-25 on the
+same circuit (the work tree of f36791e, whose circuit and benches 5ae890a keeps). **Model** column from the model bench's lines in the CI
 run, and from `make yield` of 2026-12-25 for the rows under mismatch. The logic's and the flow's
 rows do not depend on the analog view: both runs give the same figures, which signoff labels tt
 though no analog corner bears on them.
