@@ -6,7 +6,7 @@ Peltrim amp_cm: the error amplifier across its input common mode (R10)
 * so the amplifier settles where the core would, and the DC sweep reads at each VCM:
 *   the input offset (VB - VA), the first stage's headroom across the pair (X - T, D - T), and VPG.
 * Printed figures (schematic; run by `make r10` at ss_cold and ff_hot, recorded in the project's
-* review table; no row of the limits file uses them):
+* review runs; no row of the limits file uses them):
 *   os_mv_lo, os_mv_hi        input offset at VCM = 0.51 and 0.81 V, mV
 *   vds_pair_lo, vds_pair_hi  min(X, D) - T at VCM = 0.51 and 0.81 V, V (R10 asks >= 0.25 V)
 *   vcm_max_ok                highest VCM (of the sweep, 10 mV steps) with |offset| < 5 mV

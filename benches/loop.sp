@@ -34,7 +34,7 @@ Peltrim loop: loop gain of the core's loop broken at VPG (Middlebrook), comparat
 vsup vdd 0 dc {vdd}
 xcore  vdd 0 vpgl va vb qe top pt_core
 xamp   vdd 0 vb va vpga pt_amp
-xstart vdd 0 vpgl vb qe pt_start
+xstart vdd 0 vpgl va vb qe pt_start
 xtrim  vdd 0 top vref trim5 trim4 trim3 trim2 trim1 trim0 pt_trim
 xcmp   vdd 0 vpgl vref vtst cmp_clk cmp_en cmp_out pt_cmp
 * the break: series voltage probe and shunt current probe at VPG

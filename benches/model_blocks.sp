@@ -4,7 +4,7 @@ Peltrim model blocks: the mismatch of each block that the model's trimmed yield 
 * cells have them:
 *   R1 (one res_high_po_1p41 L=130.4 unit), R2a and R2b (ten such units each), R_base (eight
 *   L=71.78 units), Ru (one res_high_po_5p73 L=5.27 unit), each fed its in-circuit current;
-*   Q1 (one pnp_05v5 unit) and the Q2 bank (eight separate units), each fed V_T ln 8 / R1(T);
+*   Q1 (two pnp_05v5 units) and the Q2 bank (sixteen separate units), each fed V_T ln 8 / R1(T);
 *   M1, M2, M3 of the core's mirror (four pfet_01v8_lvt W=16 L=8 units each, separate instances),
 *   gates on the comparator benches' VPG stand-in (benches/include/vpg_standin.spice: four diode
 *   units at one core branch's current, VPG as the top cell's at each corner), drains held at
@@ -63,7 +63,8 @@ bptat np 0 v = 8.617333262e-5*(temper+273.15)*ln(8)
 vsns np np2 dc 0
 xr1u np2 0 0 sky130_fd_pr__res_high_po_1p41 L=130.4
 fq1 0 eq1 vsns 1
-xq1 0 0 eq1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq1a 0 0 eq1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq1b 0 0 eq1 sky130_fd_pr__pnp_05v5_W3p40L3p40
 fq2 0 eq2 vsns 1
 xq2a 0 0 eq2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2b 0 0 eq2 sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -73,6 +74,14 @@ xq2e 0 0 eq2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2f 0 0 eq2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2g 0 0 eq2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2h 0 0 eq2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2i 0 0 eq2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2j 0 0 eq2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2k 0 0 eq2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2l 0 0 eq2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2m 0 0 eq2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2n 0 0 eq2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2o 0 0 eq2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2p 0 0 eq2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * ---- the mirror's three branches, four units each, drains held by ammeters at VDD - 0.25 V
 vm1 dn d1 0

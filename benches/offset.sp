@@ -21,6 +21,9 @@ Peltrim offset: the trim comparator's input offset, found by the successive-appr
 * at 310 us.
 *   offset_mv   threshold - INN, in mV (the input offset referred to INP)
 *   code        the final code
+*   preamp_cm_v   common mode of OA and OB at the first decision (INP = INN)
+*   preamp_gain   change of OB - OA over the change of INP between decisions 4 and 5 (INP 4 and
+*                 2 mV from INN), so the comparator's own offset drops out
 .param tclk = 20u
 .param n_bits = 10 span = 0.064 l_ideal = 0.6 vtst = 0.6
 .param lsb = {span / 2**n_bits}
@@ -38,7 +41,7 @@ bdac vdac 0 v = l_ideal - span/2 + v(vcode) * lsb
 
 .control
 set num_threads=1
-save vref vrefc vcode vdone vfail cmp_clk
+save vref vrefc vcode vdone vfail cmp_clk vtst xcmp.oa xcmp.ob
 tran 20n 330u uic
 meas tran m_code find v(vcode) at=328u
 meas tran m_done find v(vdone) at=328u
@@ -56,9 +59,22 @@ if m_vref lt 0.5
   echo "offset: ERROR: the core is not running (VREF at code 32 = $&m_vref V)"
   quit 2
 end
+* preamplifier at the corner's own supply and temperature
+meas tran oa1 find v(xcmp.oa) when v(cmp_clk)=0.8 rise=1
+meas tran ob1 find v(xcmp.ob) when v(cmp_clk)=0.8 rise=1
+meas tran oa4 find v(xcmp.oa) when v(cmp_clk)=0.8 rise=4
+meas tran ob4 find v(xcmp.ob) when v(cmp_clk)=0.8 rise=4
+meas tran oa5 find v(xcmp.oa) when v(cmp_clk)=0.8 rise=5
+meas tran ob5 find v(xcmp.ob) when v(cmp_clk)=0.8 rise=5
+meas tran in4 find v(vref) when v(cmp_clk)=0.8 rise=4
+meas tran in5 find v(vref) when v(cmp_clk)=0.8 rise=5
+let preamp_cm_v = (oa1 + ob1)/2
+let preamp_gain = ((ob5 - oa5) - (ob4 - oa4))/(in5 - in4)
 let code = m_code
 let offset_mv = 1000 * (l_ideal - span/2 + m_code * lsb + lsb/2 - l_ideal)
 echo "code = $&code"
 echo "offset_mv = $&offset_mv"
+echo "preamp_cm_v = $&preamp_cm_v"
+echo "preamp_gain = $&preamp_gain"
 .endc
 .end

@@ -7,13 +7,14 @@ Peltrim start_trip: the start-up's release threshold on the PTAT voltage across 
 *   zero_s_v    S with VB = QE = 30 mV (the zero state: must be near VDD, pulling)
 *   run_s_v     S with dV = VT ln 8 (the running state: must be near 0 V, released)
 * Run by `make start-trip` at each corner, with and without mismatch (recorded in the project's
-* review table; no row of the limits file uses it).
+* review runs; no row of the limits file uses it).
 .param qe_run = {vdd > 1.9 ? 0.44 : (vdd < 1.7 ? 0.77 : 0.64)}
 vsup vdd 0 dc {vdd}
 vqe qe 0 dc {qe_run}
 vdv vb qe dc 0
 vvpg vpg 0 dc 1.0
-xs vdd 0 vpg vb qe pt_start
+vva va vb dc 0
+xs vdd 0 vpg va vb qe pt_start
 * VT ln 8 at the simulated temperature, as a node for the control section
 bvt vtln8 0 v = 8.617e-5*(temper + 273.15)*ln(8)
 .control

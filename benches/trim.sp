@@ -21,6 +21,8 @@ Peltrim trim: power up, trim at 27 C through the comparator and trim logic, then
 *   tc_ppm              box method, (max - min) / (VREF(27 C) * 165 K)
 *   vref_tc, core_op    VREF, and the core's VA and VPG, at each temperature (lines "vref_tc = V at T C"
 *                       and "core_op = VA VPG at T C"; the model's bench reads them, model/model_bench.py)
+*   q3_op               Q3's current (uA) and VBE1 - VBE3 (mV) at -40, 27 and 125 C ("q3_op = I dV at T C")
+*   q3_ua, dvbe13_abs_mv   the same at 27 C; |VBE1 - VBE3| is Q3 off Q1's density
 .param otp5=0 otp4=0 otp3=0 otp2=0 otp1=0 otp0=0
 .param start_on=1 t_sw=280u vtst=0.6008
 .include $ROOT/benches/include/trim_setup.spice
@@ -75,10 +77,13 @@ alterparam otp0 = $&c0
 alterparam start_on = 0
 alterparam t_sw = 12u
 reset
+save vref xdut.va xdut.vpg xdut.xcore.e3 @q.xdut.xcore.xq3a.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie] @q.xdut.xcore.xq3b.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie] @q.xdut.xcore.xq3c.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie] @q.xdut.xcore.xq3d.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie] @q.xdut.xcore.xq3e.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie] @q.xdut.xcore.xq3f.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie] @q.xdut.xcore.xq3g.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
 setplot const
 let vmx = -10
 let vmn = 10
 let v27 = 0
+let q3_ua_27 = 0
+let dvbe13_mv_27 = 0
 foreach tk -40 -15 10 27 50 75 100 125
   option temp = $tk
   tran 50n 80u uic
@@ -92,9 +97,29 @@ foreach tk -40 -15 10 27 50 75 100 125
   end
   echo "vref_tc = $&vk at $tk C"
   echo "core_op = $&vak $&vpgk at $tk C"
+  if ($tk = -40) | ($tk = 27) | ($tk = 125)
+    meas tran e3k find v(xdut.xcore.e3) at=79u
+    meas tran q3a find @q.xdut.xcore.xq3a.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie] at=79u
+    meas tran q3b find @q.xdut.xcore.xq3b.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie] at=79u
+    meas tran q3c find @q.xdut.xcore.xq3c.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie] at=79u
+    meas tran q3d find @q.xdut.xcore.xq3d.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie] at=79u
+    meas tran q3e find @q.xdut.xcore.xq3e.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie] at=79u
+    meas tran q3f find @q.xdut.xcore.xq3f.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie] at=79u
+    meas tran q3g find @q.xdut.xcore.xq3g.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie] at=79u
+    let q3_ua = 1e6*(q3a + q3b + q3c + q3d + q3e + q3f + q3g)
+    let dvbe13_mv = 1000*(vak - e3k)
+    echo "q3_op = $&q3_ua $&dvbe13_mv at $tk C"
+    if $tk = 27
+      let const.q3_ua_27 = q3_ua
+      let const.dvbe13_mv_27 = dvbe13_mv
+    end
+  end
 end
 setplot const
 let tc_ppm = 1e6*(vmx - vmn)/(v27*165)
 echo "tc_ppm = $&tc_ppm"
+let dvbe13_abs_mv = abs(dvbe13_mv_27)
+echo "q3_ua = $&q3_ua_27"
+echo "dvbe13_abs_mv = $&dvbe13_abs_mv"
 .endc
 .end

@@ -55,10 +55,16 @@ XMSW TS ENB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 
 * one W=16 L=4 unit when that was the core's (two a branch): 2.05 uA, output common mode ~0.35 V and
 * preamp gain ~6 in the top cell (design notes). Separate instances, drawn as four fingers side by
 * side, so each matches its core unit.
-XMT1 TAIL VPG TS VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMT2 TAIL VPG TS VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMT3 TAIL VPG TS VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMT4 TAIL VPG TS VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMT1 TAIL VPG TSD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMT2 TAIL VPG TSD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMT3 TAIL VPG TSD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMT4 TAIL VPG TSD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* tail source resistors
+* They match the resistors of one core branch's units, so the tail stays a copy of one branch.
+XRT1 TS TSD VSS sky130_fd_pr__res_high_po_0p69 L=180
+XRT2 TS TSD VSS sky130_fd_pr__res_high_po_0p69 L=180
+XRT3 TS TSD VSS sky130_fd_pr__res_high_po_0p69 L=180
+XRT4 TS TSD VSS sky130_fd_pr__res_high_po_0p69 L=180
 
 * Input pair: four units a side (separate instances for a common-centroid ABBA row),
 * each W=35 L=2, i.e. W=140 L=2 a side: WL = 280 um^2 gives sigma(dVth) =

@@ -10,7 +10,7 @@
 * (17.2 + 14.8 = 32 mV < 42 mV) and stays 4 sigma above the half-current state (~0.4 mV).
 * Its tail and load are always-on long PMOS, so it works from zero current; running, it draws
 * 0.45 uA at 27 C (0.23 at ss_cold, 0.69 at ff_hot; hand run) and its pull-down is off.
-.subckt pt_start VDD VSS VPG VB QE
+.subckt pt_start VDD VSS VPG VA VB QE
 
 * ---- tail: two pfet_01v8 W=0.42 L=20 in series (the model's longest L), gates at VSS: ~0.2 uA at
 * 1.8 V, always on, so the detector works from zero core current. Three in series starved the
@@ -62,6 +62,12 @@ XMPD VPG S VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps
 * more current (design notes). It also gives the release some hysteresis: VB - QE must pass the
 * threshold with the sink still on.
 * (A single L=20 device stopped every transient at ss, -40 C at its first time point.)
+* ---- VA source: two nfet_01v8 W=0.42 L=10 in series, ~1 uA into VA while S is high. With the
+* core off the amplifier has no bias (its follower hangs from VA) and the degenerated mirror passes
+* ~0.14 uA a branch where the release clamp parks VPG: lifting VA biases the amplifier and makes
+* VA > VB, so the amplifier pulls VPG down itself (design notes).
+XMSA1 VDD S SA1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSA2 SA1 S VA VSS sky130_fd_pr__nfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMSB1 VB S SB1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMSB2 SB1 S VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

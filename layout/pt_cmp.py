@@ -7,7 +7,8 @@ Explicit placement and wires; the devices are drawn here at the sizes of cells/p
 The logic is the kit's own sky130_fd_sc_hd cells, placed by reference from the kit's GDS, read
 at run time. Floorplan (x to the right, y up):
   bottom  load resistor array, eight res_high_po_0p69 L=180 units interleaved A B A B .. with
-          a dummy strip at each end, in a substrate-tap ring
+          a dummy strip at each end, then the tail's four source resistors and a dummy above
+          them, in one substrate-tap ring
   above   n-well with the input pair row (A B B A A B B A, a dummy at each end) and the
           tail / enable-switch row, n-tap ring, substrate-tap ring
           | the two kickback MIM capacitors side by side
@@ -191,18 +192,20 @@ def tap_ring(x0, y0, x1, y1, pol, wd=0.41, bottom=True):
     tap_bar(x1 - wd, y0, x1, y1, pol, (0.5, 0.5))
 
 
-# ================================================================ load resistor array (bottom)
-# Strips along x; index 0 and 9 are dummies (both heads on VSS). Units from the top:
-# 8 A1 (OA | RA1), 7 B1 (OB | RB1), 6 A2 (RA2 | RA1), 5 B2 (RB2 | RB1), 4 A3 (RA2 | RA3),
-# 3 B3 (RB2 | RB3), 2 A4 (VSS | RA3), 1 B4 (VSS | RB3)   (left head | right head)
+# ================================================================ load and tail resistors (bottom)
+# Strips along x; index 0, 9 and 14 are dummies (both heads on VSS). Units from the top:
+# 13 to 10 RT1 to RT4 (TSD | TS), 8 A1 (OA | RA1), 7 B1 (OB | RB1), 6 A2 (RA2 | RA1),
+# 5 B2 (RB2 | RB1), 4 A3 (RA2 | RA3), 3 B3 (RB2 | RB3), 2 A4 (VSS | RA3), 1 B4 (VSS | RB3)
+# (left head | right head)
 RING = 0.41                              # tap ring width
 RES_CLR = 1.2                            # tap ring to resistor poly
 RES_LEN = RES_L + 2 * RES_HEAD           # poly length of one strip
 RES_P = RES_W + RES_SP                   # strip pitch
+NRES = 15                                # strips, dummies included
 RS_X0 = RING + RES_CLR
 RS_Y0 = RING + RES_CLR
 RX1 = RS_X0 + RES_LEN + RES_CLR + RING
-RY1 = RS_Y0 + 9 * RES_P + RES_W + RES_CLR + RING
+RY1 = RS_Y0 + (NRES - 1) * RES_P + RES_W + RES_CLR + RING
 
 
 def res_strip(x0, y0):
@@ -219,9 +222,9 @@ def res_strip(x0, y0):
 
 
 tap_ring(0, 0, RX1, RY1, "p")
-for j in range(10):
+for j in range(NRES):
     res_strip(RS_X0, RS_Y0 + j * RES_P)
-ry_top = RS_Y0 + 9 * RES_P + RES_W
+ry_top = RS_Y0 + (NRES - 1) * RES_P + RES_W
 rect(RPM, RS_X0 - 0.2, RS_Y0 - 0.29, RS_X0 + RES_LEN + 0.2, ry_top + 0.29)
 rect(PSDM, RS_X0 - 0.11, RS_Y0 - 0.11, RS_X0 + RES_LEN + 0.11, ry_top + 0.11)
 rect(NPC, RS_X0 - 0.095, RS_Y0 - 0.095, RS_X0 + RES_LEN + 0.095, ry_top + 0.095)
@@ -233,9 +236,9 @@ def ry(j):                                  # centre line of strip j
 
 XL = [RS_X0 + 0.4, RS_X0 + 1.1, RS_X0 + 1.8]            # via columns in a left head
 XR = [RS_X0 + RES_LEN - 2.16 + c for c in (0.4, 1.1, 1.8)]
-for j in (0, 9, 1, 2):                      # dummies and the chains' ends to the ring
+for j in (0, 9, 14, 1, 2):                  # dummies and the chains' ends to the ring
     hwire(M1, RING / 2, RS_X0 + 0.1, ry(j), 0.59)
-for j in (0, 9):
+for j in (0, 9, 14):
     hwire(M1, RS_X0 + RES_LEN - 0.1, RX1 - RING / 2, ry(j), 0.59)
 
 
@@ -246,11 +249,14 @@ def jumper(x, j0, j1):                      # met2 between the heads of strips j
 jumper(XR[0], 8, 6); jumper(XR[1], 7, 5)    # RA1, RB1
 jumper(XL[0], 6, 4); jumper(XL[1], 5, 3)    # RA2, RB2
 jumper(XR[0], 4, 2); jumper(XR[1], 3, 1)    # RA3, RB3
+for j in (11, 12):                          # TSD and TS across the tail's four resistors
+    via1(XL[2], ry(j)); via1(XR[2], ry(j))
+jumper(XL[2], 10, 13); jumper(XR[2], 10, 13)
 
 # ================================================================ preamplifier block
 # p-tap ring (its bottom bar is the resistor ring's top bar), n-well, n-tap ring; inside,
 # from the bottom: OB and OA buses, INN rail, B gate heads, the pair row, A gate heads, INP
-# rail, TAIL and TS buses, the tail / switch row, VPG and ENB rails.
+# rail, TAIL bus, TSD bus and TS stub, the tail / switch row, VPG and ENB rails.
 PB = RY1 - RING
 NW_IN = 0.91                                 # p-ring outer edge to n-well
 NR_IN = NW_IN + 0.18                         # n-ring outer edge (n-well encloses the tap 0.18)
@@ -258,7 +264,7 @@ IN0 = NR_IN + RING + 0.6                     # first content inside the n-ring
 Y_OB, Y_OA, Y_INN = PB + IN0 + 0.4, PB + IN0 + 1.1, PB + IN0 + 1.8
 PY0 = Y_INN + 0.8                            # pair diffusion bottom
 PY1 = PY0 + PAIR_W
-Y_INP, Y_TAIL, Y_TS = PY1 + 0.9, PY1 + 1.6, PY1 + 2.3
+Y_INP, Y_TAIL, Y_TS = PY1 + 0.9, PY1 + 1.6, PY1 + 2.3   # TSD and TS share the last track
 Y_WT = Y_TS + 0.7                            # n-tap bar between the rows (latch-up: pair within 15 um)
 TY0 = Y_WT + 1.0                             # tail row diffusion bottom
 TY1 = TY0 + TAIL_W
@@ -305,13 +311,14 @@ rect(NSDM, NR_IN + RING, Y_WT - 0.125, PX1 - NR_IN - RING, Y_WT + RING + 0.125)
 cuts(LICON, NR_IN + RING + 0.3, Y_WT + 0.12, PX1 - NR_IN - RING - 0.3, Y_WT + RING - 0.12, 0.17, 0.17)
 rect(LI, NR_IN, Y_WT + 0.04, PX1 - NR_IN, Y_WT + RING - 0.04)
 
-# tail (TAIL_NF fingers, TS TAIL TS ..., alternating) centred over the pair, enable switch (VDD TS)
+# tail (TAIL_NF fingers, TSD TAIL TSD ..., alternating) centred over the pair, enable switch (VDD TS)
 # beside it
 TLEN = TAIL_NF * TAIL_L + (TAIL_NF + 1) * 0.6
 TX0 = PX0 + PLEN / 2 - TLEN / 2
 t_sds, t_gts, (t_hy, _) = mos(TX0, TY0, TAIL_NF, TAIL_W, TAIL_L, "p", lvt=True, sd=0.6, heads="t" * TAIL_NF)
 SX0 = TX0 + TLEN + 1.5
 s_sds, s_gts, (s_hy, _) = mos(SX0, TY0, 1, SW_W, SW_L, "p", sd=0.7, heads="t")
+X_TS = PX1 - 0.6                             # TS down the right margin to the resistors
 for i, xs in enumerate(t_sds):
     yb = Y_TS if i % 2 == 0 else Y_TAIL
     vwire(M1, xs, yb - 0.16, TY0, 0.29); via1(xs, yb)
@@ -322,7 +329,8 @@ vwire(M1, s_sds[0], TY1, PT - NR_IN - RING / 2, 0.29)     # switch source up to 
 for xg in s_gts:
     vwire(M1, xg, s_hy - 0.145, Y_ENB, 0.32); via1(xg, Y_ENB)
 hwire(M2, min(sds[0], t_sds[0]) - 0.16, max(sds[-1], t_sds[-1]) + 0.16, Y_TAIL, 0.32)
-hwire(M2, t_sds[0] - 0.16, s_sds[1] + 0.16, Y_TS, 0.32)
+hwire(M2, XL[2] - 0.16, t_sds[-1] + 0.16, Y_TS, 0.32)        # TSD
+hwire(M2, s_sds[1] - 0.16, X_TS + 0.16, Y_TS, 0.32)            # TS
 hwire(M2, 0, t_gts[-1] + 0.16, Y_VPG, 0.32)
 
 # ================================================================ outputs to the resistors
@@ -330,6 +338,15 @@ hwire(M2, 0, t_gts[-1] + 0.16, Y_VPG, 0.32)
 # (the buses run on to the StrongARM: see x_a, x_b there)
 vwire(M2, XL[0], ry(8), Y_OA, 0.32); via1(XL[0], ry(8))
 vwire(M2, XL[1], ry(7), Y_OB, 0.32); via1(XL[1], ry(7))
+
+# tail sources: met3 over the buses, TSD straight down column XL[2] to the left heads, TS down
+# the right margin and along the top dummy to the right heads
+via2(XL[2], ry(13)); via2(XL[2], Y_TS)
+vwire(M3, XL[2], ry(13), Y_TS, 0.3)
+via2(XR[2], ry(13)); via2(X_TS, Y_TS)
+vwire(M3, X_TS, ry(14) - 0.15, Y_TS, 0.3)
+hwire(M3, X_TS - 0.15, XR[2], ry(14), 0.3)
+vwire(M3, XR[2], ry(13), ry(14) + 0.15, 0.3)
 
 label(M2, 0.2, Y_INP, "INP")
 label(M2, 0.2, Y_INN, "INN")

@@ -1,5 +1,5 @@
 # mk/review.mk: review runs outside CI, their results recorded in the design notes and the review
-# table. Included by the Makefile (which sets SIGNOFF and PYTHON). REVIEW_J cores each (default 3).
+# runs. Included by the Makefile (which sets SIGNOFF and PYTHON). REVIEW_J cores each (default 3).
 #
 #   make offset-vs-ramp  the comparator's offset by the search instrument and by a ramp, on the same
 #                        five mismatch draws at tt (benches/offset_ramp.sp: both thresholds per draw,

@@ -5,11 +5,12 @@ and without mismatch, in $SIGNOFF_DIR, through $SIGNOFF_HEADER and $SIGNOFF_NETL
   1. the whole circuit (benches/trim.sp, run again here in this bench's own folder) trims itself at
      27 C, then holds its code and is read at the corner's supply at eight temperatures, -40 to
      125 C: the transistors' code, untrimmed VREF, VREF(T) and TC, and the core's VA and VPG;
-  2. block runs (blocks.sp, written here) at the same eight temperatures: one unit of each resistor
-     geometry of the circuit, and the 5p73 unit at twice its length, so that each width's head and
-     body separate; Q1 (one pnp_05v5 unit) and the Q2 bank (N_Q2 separate units), each fed
-     V_T ln 8 / R1(T) through an R1 unit; the error amplifier (pt_amp) held by a servo at the VA and
-     VPG that the whole circuit showed, for its offset VB - VA;
+  2. block runs (blocks.sp, written here) at the same eight temperatures: a 1p41 unit at R1's and at
+     R_base's length and the 5p73 unit at one and two lengths, so that each width's head and body
+     separate; Q1 (two pnp_05v5 units) and the Q2 bank (sixteen), each fed IQ0 = V_T ln 8 / R1(T)
+     through an R1 unit; Q3 (seven units) fed 3.5 IQ0 from the same unit, which is Q1's current
+     density, for its own VBE(T) at the model's reference current; the error amplifier (pt_amp) held
+     by a servo at the VA and VPG that the whole circuit showed, for its offset VB - VA;
   3. the .noise estimate (benches/noise.sp, run again here): VREF's noise, 10 Hz to 100 kHz, at code 32;
   4. the model's parameter set fitted to 2 and 3 (params.toml here), and the model evaluated at the
      transistors' code against their VREF at the corner's temperature.
@@ -20,7 +21,8 @@ Prints (bench model):
   model_code, model_trim_err_pct   that result, and the model's trimmed error at 27 C there
   untrimmed_err_pct  (VREF_model(27 C, 31.5) - the transistors' untrimmed VREF) / the latter, in %
   tc_err_ppm         the model's TC at k_tr minus the transistors', box method, same temperatures
-and the fitted values (base_over_ru, vbe0_v, eta, n_dvbe, vos_mv, noise_uvrms).
+and the fitted values (base_over_ru, vbe0_v, eta, q3_vbe0_v, q3_eta, n_dvbe, vos_mv, noise_uvrms),
+and the model's leg currents (R3a, R3b) at -40, 27 and 125 C.
 Exits non-zero when a simulation fails or a line it needs is missing.
 The comparator's offset is 0 here: the bench runs without mismatch and the comparator is symmetric
 (the offset bench reads +-0.03 mV on the extracted core); its sigma enters `make yield`.
@@ -47,10 +49,10 @@ set norefvalue
 set numdgt=10
 set ngbehavior=hsa
 """
-# in-circuit currents for the resistor units (architecture, Budgets: Core): R1 and R2 units ~2 uA,
-# R_base and Ru carry the output current ~4.1 uA
+# in-circuit currents for the resistor units: R1 carries IQ0 ~1.5 uA, R_base and Ru the output
+# current ~4.1 uA. R2 and R3 are units of the same width, so their lengths need no run of their own.
 RES_RUNS = [  # (name, kit device, width key, L, current)
-    ("r12", "sky130_fd_pr__res_high_po_1p41", "w1p41", pm.R12_L, 2e-6),
+    ("r1", "sky130_fd_pr__res_high_po_1p41", "w1p41", pm.R1_L, 1.5e-6),
     ("rbase", "sky130_fd_pr__res_high_po_1p41", "w1p41", pm.BASE_L, 4.1e-6),
     ("ru", "sky130_fd_pr__res_high_po_5p73", "w5p73", pm.RU_L, 4.1e-6),
     ("ru2", "sky130_fd_pr__res_high_po_5p73", "w5p73", 2 * pm.RU_L, 4.1e-6),
@@ -152,15 +154,18 @@ def res_lines():
 
 def pnp_lines():
     lines = [
-        "* Q1 and the Q2 bank at V_T ln 8 / R1(T), R1 a kit unit of its geometry",
+        "* Q1 and the Q2 bank at IQ0 = V_T ln 8 / R1(T), R1 a kit unit of its geometry, and Q3 at",
+        "* N_Q3 IQ0, which is Q1's current density",
         "bptat np 0 v = 8.617333262e-5*(temper+273.15)*ln(8)",
         "vsns np np2 dc 0",
-        f"xr1u np2 0 0 sky130_fd_pr__res_high_po_1p41 L={pm.R12_L}",
+        f"xr1u np2 0 0 sky130_fd_pr__res_high_po_1p41 L={pm.R1_L}",
         "fq1 0 eq1 vsns 1",
-        f"xq1 0 0 eq1 {PNP}",
         "fq2 0 eq2 vsns 1",
+        f"fq3 0 eq3 vsns {pm.N_Q3}",
     ]
-    return lines + [f"xq2_{i} 0 0 eq2 {PNP}" for i in range(pm.N_Q2)]
+    for node, units in (("eq1", pm.Q1_UNITS), ("eq2", pm.Q2_UNITS), ("eq3", pm.Q3_UNITS)):
+        lines += [f"x{node}_{i} 0 0 {node} {PNP}" for i in range(units)]
+    return lines
 
 
 def amp_lines():
@@ -187,7 +192,7 @@ def control(op=None):
         res = " ".join(f"$&v(n{name})" for name, *_ in RES_RUNS)
         lines.append(f'echo "res_v = {res} at {t} C"')
         if op is not None:
-            lines.append(f'echo "pnp_v = $&v(eq1) $&v(eq2) $&i(vsns) at {t} C"')
+            lines.append(f'echo "pnp_v = $&v(eq1) $&v(eq2) $&v(eq3) $&i(vsns) at {t} C"')
             lines.append(f'echo "amp_v = $&v(inp) $&v(inn) $&v(out) at {t} C"')
     return lines + [".endc"]
 
@@ -208,7 +213,7 @@ def blocks(workdir, header, netlist, op):
     text = run_deck(workdir, "blocks", "Peltrim model bench: block runs at the corner", header,
                     netlist, blocks_body(op))
     res = per_temp(text, "res_v", "blocks", len(RES_RUNS))
-    pnp = per_temp(text, "pnp_v", "blocks", 3)
+    pnp = per_temp(text, "pnp_v", "blocks", 4)
     amp = per_temp(text, "amp_v", "blocks", 3)
     for t in TEMPS:
         va, vpg = op[t]
@@ -244,7 +249,7 @@ def fit_resistors(res):
     temps = list(TEMPS)
     col = {name: np.array([res[t][i] / cur for t in temps])
            for i, (name, _, _, _, cur) in enumerate(RES_RUNS)}
-    return (fit_resistor(temps, col["r12"], pm.R12_L, col["rbase"], pm.BASE_L),
+    return (fit_resistor(temps, col["r1"], pm.R1_L, col["rbase"], pm.BASE_L),
             fit_resistor(temps, col["ru"], pm.RU_L, col["ru2"], 2 * pm.RU_L))
 
 
@@ -254,7 +259,7 @@ def fit_vbe(temps, vbe):
     vbe0 = float(np.interp(pm.T0_C, temps, vbe))
 
     def f(t, vg0, eta):
-        return pm.Params("fit", vbe0, vg0, eta, 1.0, None, None).vbe(t)
+        return pm.vbe_fit(t, vbe0, vg0, eta)
     (vg0, eta), _ = curve_fit(f, temps, vbe, p0=(1.2, 3.5))
     resid = float(np.max(np.abs(f(temps, vg0, eta) - vbe)))
     return vbe0, float(vg0), float(eta), resid
@@ -264,15 +269,20 @@ def fit_params(corner, res, pnp, amp, noise_vrms):
     temps = list(TEMPS)
     w1, w5 = fit_resistors(res)
     vbe = np.array([pnp[t][0] for t in temps])
+    vbe3 = np.array([pnp[t][2] for t in temps])
     dvbe = np.array([pnp[t][0] - pnp[t][1] for t in temps])
     vbe0, vg0, eta, resid = fit_vbe(temps, vbe)
+    q3_vbe0, q3_vg0, q3_eta, q3_resid = fit_vbe(temps, vbe3)
     n_dvbe = float(np.mean(dvbe / (pm.vt(temps) * np.log(pm.N_Q2))))
     vos = np.array([amp[t][0] - amp[t][1] for t in temps])
     slope, vos0 = np.polyfit(np.asarray(temps, float) - pm.T0_C, vos, 1)
-    p = pm.Params(f"{corner}", vbe0, vg0, eta, n_dvbe, w1, w5, float(vos0), float(slope),
-                  0.0, noise_vrms,
+    p = pm.Params(f"{corner}", vbe0, vg0, eta, n_dvbe, w1, w5, vos0=float(vos0),
+                  vos_tc=float(slope), noise_vrms=noise_vrms,
+                  q3_vbe0=q3_vbe0, q3_vg0=q3_vg0, q3_eta=q3_eta,
                   source=f"model bench (model/model_bench.py) block runs at {corner}, no mismatch")
     fit = {"vbe_fit_resid_mv": 1e3 * resid,
+           "q3_vbe_fit_resid_mv": 1e3 * q3_resid,
+           "vbe1_minus_vbe3_mv": 1e3 * float(np.max(np.abs(vbe - vbe3))),
            "dvbe_spread": float(np.ptp(dvbe / (pm.vt(temps) * np.log(pm.N_Q2)))),
            "vos_fit_resid_mv": 1e3 * float(np.max(np.abs(vos0 + slope * (np.asarray(temps) - pm.T0_C) - vos)))}
     return p, fit
@@ -317,11 +327,18 @@ def main():
     print(f"vbe0_v = {p.vbe0:.5f}")
     print(f"vg0_v = {p.vg0:.5f}")
     print(f"eta = {p.eta:.4f}")
+    print(f"q3_vbe0_v = {p.q3_vbe0:.5f}")
+    print(f"q3_vg0_v = {p.q3_vg0:.5f}")
+    print(f"q3_eta = {p.q3_eta:.4f}")
     print(f"n_dvbe = {p.n_dvbe:.5f}")
     print(f"vos_mv = {1e3 * p.vos0:.4f}")
     print(f"noise_uvrms = {1e6 * p.noise_vrms:.2f}")
     for key, val in fit.items():
         print(f"{key} = {val:.5f}")
+    for t, label in ((-40, "m40"), (27, "27"), (125, "125")):
+        core = p.solve(t)
+        print(f"leg_a_na_{label} = {1e9 * float(core.leg_a):.3f}")
+        print(f"leg_b_na_{label} = {1e9 * float(core.leg_b):.3f}")
     for t in TEMPS:
         print(f"model_bench: {t:4d} C  transistors {tr['vref'][t]:.6f} V  model {float(p.vref(t, k)):.6f} V")
     return 0

@@ -1,28 +1,30 @@
 """Peltrim's model: VREF against temperature, trim code, comparator offset and noise.
 
-Hand-written. Equations (Peltrim architecture, Model):
+Hand-written. Equations (Peltrim architecture, Model), one line for each node of the core:
 
-    VREF(T, k) = m3 * I(T) * (R_base(T) + k Ru(T))
-    I(T)       = (dVBE(T) + Vos(T)) / R1(T) + (VBE(T) + Vos(T)) / R2(T)
-    dVBE(T)    = n_dvbe V_T ln N + V_T ln((1 + eps_q) / (1 + eps_q1))
-    VBE(T)     = V_G0 - (V_G0 - V_BE0) T/T0 - (eta - 1) V_T ln(T/T0)
+    VREF(T, k)  = m3 I (R_base(T) + k Ru(T))                                   output, M3
+    I / (1 + eps_m2) = IQ1 + VA / R2a + (VA - VE3) / R3a                       branch A, M1 into VA
+    I           = IQ2 + VB / R2b + (VB - VE3) / R3b,   VB = VA + Vos           branch B, M2 into VB
+    IQ3         = m4q I + (VA - VE3) / R3a + (VB - VE3) / R3b                  E3, M4Q into Q3
+    VA          = VBE(T) + V_T ln(IQ1 / IQ0) - V_T ln(1 + eps_q1),   IQ0 = V_T ln N / R1(T)
+    IQ2 R1      = dVBE(T) + V_T ln(IQ1 / IQ2) + Vos                            R1 into the bank
+    VE3         = VBE3(T) + V_T ln(IQ3 / (n3 IQ0)),   n3 = Q3 units / Q1 units
+    dVBE(T)     = n_dvbe V_T ln N + V_T ln((1 + eps_q) / (1 + eps_q1))
+    VBE(T)      = V_G0 - (V_G0 - V_BE0) T/T0 - (eta - 1) V_T ln(T/T0)
 
-I is the core's branch current (M2 into R1 and R2b, with Vos = VB - VA the amplifier's offset), m3
-the output mirror's ratio (M3 over M2: units over units, times 1 + eps_m3), VBE Q1's base-emitter
-voltage at its in-circuit current V_T ln 8 / R1(T), dVBE the difference between Q1 and the bank of
-N units at the same current. Under mismatch the two branches differ (M2 over M1 by 1 + eps_m2, R2a
-against R2b, the bank's saturation current by 1 + eps_q), Q1 and the bank then carry unequal
-currents IQ1 and IQ2, and the same two branch equations are solved by fixed-point iteration:
+I is one mirror branch's current, m3 the output mirror's ratio (times 1 + eps_m3), m4q the ratio of
+Q3's copy to a branch, Vos = VB - VA the amplifier's offset. VBE is Q1's fit at its in-circuit
+current IQ0 and dVBE the difference between Q1 and the bank of N times its area at the same
+current. VBE3 is Q3's own fit (its own V_BE0, V_G0 and eta) at n3 IQ0, which is Q1's current
+density. The copy puts Q3 at that density at 27 C, so the legs carry no current there and
+elsewhere about V_T ln(n3 IQ1 / IQ3) / R3 each, the curvature term. The nodes are solved together
+by fixed-point iteration from the solution without legs and mismatch.
 
-    VA = VBE(T) + V_T ln(IQ1 / IQ0) - V_T ln(1 + eps_q1),   IQ0 = V_T ln N / R1(T),   VB = VA + Vos
-    IQ2 = (dVBE(T) + V_T ln(IQ1 / IQ2) + Vos) / R1                          (branch B, Q2 and R1)
-    I = IQ2 + VB / R2b,   IQ1 = I / (1 + eps_m2) - VA / R2a                  (branch A, Q1 and R2a)
-
-With no mismatch IQ1 = IQ2 + Vos / R2 and the first equation for I holds to within Vos^2 terms.
 A threshold mismatch between mirror units gives a current error gm/ID dVth, and gm/ID falls as the
 temperature rises, so the mirrors' errors scale as eps(T) = eps (T0 / T)^m_tc (T in kelvin;
-m_tc = 1 in weak inversion, fitted by `make yield` from its block runs). Each resistor is made of units of its geometry, and each unit of a
-head (contacts and ends, their own temperature coefficient) and a body per um of length:
+m_tc = 1 in weak inversion, fitted by `make yield` from its block runs). Every resistor is made of
+units of its geometry, and each unit of a head (contacts and ends, with their own temperature
+coefficient) and a body per um of length:
 
     R_unit(T) = H0 (1 + h1 dT + h2 dT^2) + L B0 (1 + b1 dT + b2 dT^2),   dT = T - 27 C
 
@@ -51,15 +53,21 @@ T0_C = 27.0             # the trim temperature and the fits' reference, C
 KELVIN = 273.15
 
 # ---- the circuit's counts and geometries (cells/pt_core.spice, cells/pt_trim.spice), typed here
-N_Q2 = 8                # Q2: eight pnp_05v5 units against Q1's one
-R1_UNITS = 1            # R1: one res_high_po_1p41 unit
-R2_UNITS = 10           # R2a, R2b: ten units each
-R12_W, R12_L = 1.41, 130.4      # R1 and R2 units (um)
-BASE_UNITS = 8          # R_base: eight res_high_po_1p41 units
-BASE_W, BASE_L = 1.41, 71.78
-RU_W, RU_L = 5.73, 5.27         # Ru: one res_high_po_5p73 unit a step
-M2_UNITS = 4            # core mirror: four W=16 L=8 units for M2 ...
-M3_UNITS = 4            # ... and for M3, the output branch
+Q1_UNITS = 2            # pnp_05v5 units on VA
+Q2_UNITS = 16           # the Q2 bank on QE
+Q3_UNITS = 7            # Q3 on E3
+N_Q2 = Q2_UNITS / Q1_UNITS      # emitter-area ratio N = 8
+N_Q3 = Q3_UNITS / Q1_UNITS      # Q3's reference current over IQ0, 3.5
+R1_UNITS, R1_L = 1, 152.1       # res_high_po_1p41 units (um)
+R2_UNITS, R2_L = 10, 112.8      # R2a and R2b each
+R3_UNITS, R3_L = 2, 70.0        # R3a and R3b each
+BASE_UNITS, BASE_L = 8, 71.78   # R_base
+RU_L = 5.27                     # Ru: one res_high_po_5p73 unit a step
+MIRROR_W = 16.0         # core mirror unit: pfet_01v8_lvt W=16 L=8
+M2_UNITS = 4            # M2, and M1 ...
+M3_UNITS = 4            # ... and M3, the output branch
+M4Q_UNITS, M4Q_W = 5, 16.8      # Q3's copy
+M4Q_RATIO = M4Q_UNITS * M4Q_W / (M2_UNITS * MIRROR_W)   # 1.3125
 BITS = 6
 CODES = 2 ** BITS       # 64 codes, 0..63
 VREF_TARGET = 0.600     # V
@@ -70,6 +78,12 @@ WIDTHS = {"w1p41": 1.41, "w5p73": 5.73}
 def vt(temp_c):
     """Thermal voltage kT/q at temp_c (C)."""
     return K_B * (np.asarray(temp_c, dtype=float) + KELVIN) / Q_E
+
+
+def vbe_fit(temp_c, vbe0, vg0, eta):
+    """VBE(T) = V_G0 - (V_G0 - V_BE0) T/T0 - (eta - 1) V_T ln(T/T0), at the fit's reference current."""
+    tk, t0k = np.asarray(temp_c, dtype=float) + KELVIN, T0_C + KELVIN
+    return vg0 - (vg0 - vbe0) * tk / t0k - (eta - 1) * vt(temp_c) * np.log(tk / t0k)
 
 
 @dataclass
@@ -87,6 +101,20 @@ class Resistor:
         head = self.head * (1 + self.head_tc1 * dt + self.head_tc2 * dt * dt)
         body = self.body_per_um * length_um * (1 + self.body_tc1 * dt + self.body_tc2 * dt * dt)
         return head + body
+
+
+@dataclass
+class Core:
+    """The core's solution at one temperature: currents (A) and node voltages (V)."""
+    i: float               # one mirror branch (M2)
+    iq1: float
+    iq2: float
+    iq3: float
+    va: float
+    vb: float
+    ve3: float
+    leg_a: float           # R3a, VA to E3
+    leg_b: float           # R3b, VB to E3
 
 
 @dataclass
@@ -113,17 +141,23 @@ class Params:
     eps_base: float = 0.0  # R_base error
     eps_ru: float = 0.0    # error of the Ru units, all together (R_base / Ru)
     m_tc: float = 1.0      # temperature exponent of the mirrors' errors
+    q3_vbe0: float | None = None   # Q3's VBE at 27 C at N_Q3 IQ0 (V); a set without Q3 takes Q1's fit
+    q3_vg0: float | None = None
+    q3_eta: float | None = None
     source: str = ""       # where the values come from
 
     # ---- the circuit's quantities
     def r1(self, t):
-        return R1_UNITS * self.w1p41.unit(R12_L, t) * (1 + self.eps_r1)
+        return R1_UNITS * self.w1p41.unit(R1_L, t) * (1 + self.eps_r1)
 
     def r2(self, t):
-        return R2_UNITS * self.w1p41.unit(R12_L, t) * (1 + self.eps_r2)
+        return R2_UNITS * self.w1p41.unit(R2_L, t) * (1 + self.eps_r2)
 
     def r2a(self, t):
-        return R2_UNITS * self.w1p41.unit(R12_L, t) * (1 + self.eps_r2a)
+        return R2_UNITS * self.w1p41.unit(R2_L, t) * (1 + self.eps_r2a)
+
+    def r3(self, t):
+        return R3_UNITS * self.w1p41.unit(R3_L, t)
 
     def r_base(self, t):
         return BASE_UNITS * self.w1p41.unit(BASE_L, t) * (1 + self.eps_base)
@@ -132,8 +166,11 @@ class Params:
         return self.w5p73.unit(RU_L, t) * (1 + self.eps_ru)
 
     def vbe(self, t):
-        tk, t0k = np.asarray(t, dtype=float) + KELVIN, T0_C + KELVIN
-        return self.vg0 - (self.vg0 - self.vbe0) * tk / t0k - (self.eta - 1) * vt(t) * np.log(tk / t0k)
+        return vbe_fit(t, self.vbe0, self.vg0, self.eta)
+
+    def vbe3(self, t):
+        own = (self.q3_vbe0, self.q3_vg0, self.q3_eta)
+        return self.vbe(t) if None in own else vbe_fit(t, *own)
 
     def dvbe(self, t):
         return self.n_dvbe * vt(t) * math.log(N_Q2) + vt(t) * np.log((1 + self.eps_q) / (1 + self.eps_q1))
@@ -141,21 +178,32 @@ class Params:
     def vos(self, t):
         return self.vos0 + self.vos_tc * (np.asarray(t, dtype=float) - T0_C)
 
-    def i_branch(self, t, iterations=30):
-        """Branch current I (M2), from the branch equations above."""
-        vtt, r1, r2a, r2b, vos = vt(t), self.r1(t), self.r2a(t), self.r2(t), self.vos(t)
+    def solve(self, t, iterations=60):
+        """The core's nodes at t (C), from the node equations above: a Core."""
+        vtt, r1, r2a, r2b, r3, vos = vt(t), self.r1(t), self.r2a(t), self.r2(t), self.r3(t), self.vos(t)
+        vbe, vbe3, dvbe = self.vbe(t), self.vbe3(t), self.dvbe(t)
+        m2 = 1 + self.eps_m2 * self.mirror_scale(t)
         iq0 = vtt * math.log(N_Q2) / r1
-        # start from the equation without mismatch
-        i = (self.dvbe(t) + vos) / r1 + (self.vbe(t) + vos) / r2b
-        iq2 = iq0
-        iq1 = iq0 + vos / r2b
+
+        # start from the core without legs or mismatch
+        i = (dvbe + vos) / r1 + (vbe + vos) / r2b
+        iq1, iq2 = iq0 + vos / r2b, iq0
+        ve3 = vbe3 + vtt * np.log(M4Q_RATIO * i / (N_Q3 * iq0))
+
         for _ in range(iterations):
-            va = self.vbe(t) + vtt * np.log(iq1 / iq0) - vtt * np.log(1 + self.eps_q1)
+            va = vbe + vtt * np.log(iq1 / iq0) - vtt * np.log(1 + self.eps_q1)
             vb = va + vos
-            iq2 = (self.dvbe(t) + vtt * np.log(iq1 / iq2) + vos) / r1
-            i = iq2 + vb / r2b
-            iq1 = i / (1 + self.eps_m2 * self.mirror_scale(t)) - va / r2a
-        return i
+            leg_a, leg_b = (va - ve3) / r3, (vb - ve3) / r3
+            iq2 = (dvbe + vtt * np.log(iq1 / iq2) + vos) / r1
+            i = iq2 + vb / r2b + leg_b
+            iq3 = M4Q_RATIO * i + leg_a + leg_b
+            ve3 = vbe3 + vtt * np.log(iq3 / (N_Q3 * iq0))
+            iq1 = i / m2 - va / r2a - leg_a
+        return Core(i, iq1, iq2, iq3, va, vb, ve3, leg_a, leg_b)
+
+    def i_branch(self, t):
+        """Branch current I (M2)."""
+        return self.solve(t).i
 
     def mirror_scale(self, t):
         return ((T0_C + KELVIN) / (np.asarray(t, dtype=float) + KELVIN)) ** self.m_tc
@@ -189,6 +237,8 @@ class Params:
         d = asdict(self)
         res = {w: d.pop(w) for w in WIDTHS}
         for key, val in d.items():
+            if val is None:
+                continue
             lines.append(f'{key} = "{val}"' if isinstance(val, str) else f"{key} = {float(val)!r}")
         for w, vals in res.items():
             lines.append(f"\n[{w}]")

@@ -1,7 +1,9 @@
 """Tests of Peltrim's model (model/peltrim_model.py) and of its bench's fits (model/model_bench.py).
 
-Known answers from hand-set parameters, the worst-case pickers in both orders, the search's
-emulation, bad input files, and R_base / Ru at tt, 27 C from the kit's resistor units.
+Known answers from hand-set parameters (the Banba core with its curvature legs open, then the
+legs against an independent solve), the legs' balance at 27 C and a wrong Q3 or copy count that
+breaks it, the worst-case pickers in both orders, the search's emulation, bad input files, and
+R_base / Ru at tt, 27 C from the kit's resistor units.
 """
 
 import math
@@ -18,24 +20,39 @@ sys.path.insert(0, str(ROOT / "model"))
 import peltrim_model as pm  # noqa: E402
 import model_bench as mb  # noqa: E402
 
-K_OVER_Q = 8.617333262e-5   # V/K, typed here so that the test does not share the model's constants
+# ---- the circuit typed again here, so that the tests do not share the model's constants
+K_OVER_Q = 8.617333262e-5   # V/K
 T0 = 300.15
+BODY1 = 230.0               # ohm/um of the 1.41 um body in the typed sets
+R1 = 152.1 * BODY1
+R2 = 10 * 112.8 * BODY1
+R3 = 2 * 70.0 * BODY1
+COPY = 5 * 16.8 / (4 * 16.0)    # M4Q over one branch, 1.3125
+N3 = 7 / 2                      # Q3 units over Q1 units
+LEG_ZERO_A = 1e-12          # "no leg current": 1 pA against ~200 nA at 125 C
 
 
-def ideal_params(vbe0=0.65, body1=230.0, body5=56.64):
-    """Heads zero, no resistor TC, eta = 1 (VBE linear in T), ideal dVBE, no offsets: the slope
-    of VREF is nulled when V_G0 - V_BE0 = (R2 / R1) (k T0 / q) ln 8, with R2 / R1 = 10 by count."""
-    vg0 = vbe0 + 10 * K_OVER_Q * T0 * math.log(8)
+def ideal_params(vbe0=0.65, body1=BODY1, body5=56.64):
+    """Heads zero, no resistor TC, eta = 1 (VBE linear in T), ideal dVBE, no offsets, Q3 the same
+    unit as Q1: without the legs the slope of VREF is nulled when V_G0 - V_BE0 = (R2 / R1) (k T0 / q)
+    ln 8, with R2 / R1 = 10 x 112.8 / 152.1 by count and length."""
+    vg0 = vbe0 + 10 * 112.8 / 152.1 * K_OVER_Q * T0 * math.log(8)
     flat1 = pm.Resistor(0.0, 0.0, 0.0, body1, 0.0, 0.0)
     flat5 = pm.Resistor(0.0, 0.0, 0.0, body5, 0.0, 0.0)
     return pm.Params("ideal", vbe0, vg0, 1.0, 1.0, flat1, flat5), vg0
 
 
-def test_vref_at_nulled_slope_is_bandgap_times_ratio():
+@pytest.fixture
+def legs_open(monkeypatch):
+    """The core without its curvature legs (R3a and R3b open), for the Banba core's known answers."""
+    monkeypatch.setattr(pm, "R3_UNITS", math.inf)
+
+
+def test_vref_at_nulled_slope_is_bandgap_times_ratio(legs_open):
     # At the null, I R2 = V_G0 at every temperature, so VREF(k) = V_G0 (R_base + k Ru) / R2,
-    # with R_base = 8 x 71.78 um, R2 = 10 x 130.4 um of the 1.41 um body and Ru = 5.27 um of 5.73.
+    # with R_base = 8 x 71.78 um, R2 = 10 x 112.8 um of the 1.41 um body and Ru = 5.27 um of 5.73.
     p, vg0 = ideal_params()
-    r2 = 10 * 130.4 * 230.0
+    r2 = R2
     for k in (0, 31.5, 63):
         want = vg0 * (8 * 71.78 * 230.0 + k * 5.27 * 56.64) / r2
         for t in (-40.0, 27.0, 125.0):
@@ -43,12 +60,12 @@ def test_vref_at_nulled_slope_is_bandgap_times_ratio():
     assert pm.tc_box(p, 31.5) == pytest.approx(0.0, abs=1e-6)
 
 
-def test_vref_off_the_null_has_the_ptat_slope():
+def test_vref_off_the_null_has_the_ptat_slope(legs_open):
     # Raise V_BE0 by 10 mV at the same V_G0: the CTAT slope falls by 10 mV / T0 / R2, so dVREF/dT
     # = (R_tap / R2) (10 mV / T0): a factor of 2, a swapped sign or a swapped ln N all miss this.
     p, vg0 = ideal_params()
     p.vbe0 += 0.010
-    r2, rtap = 10 * 130.4 * 230.0, 8 * 71.78 * 230.0 + 31.5 * 5.27 * 56.64
+    r2, rtap = R2, 8 * 71.78 * 230.0 + 31.5 * 5.27 * 56.64
     slope = float(p.vref(28.0, 31.5) - p.vref(26.0, 31.5)) / 2
     assert slope == pytest.approx(rtap / r2 * 0.010 / T0, rel=1e-6)
     # and at 27 C VREF moved by R_tap / R2 x 10 mV only (V_T ln 8 / R1 is unchanged)
@@ -56,13 +73,12 @@ def test_vref_off_the_null_has_the_ptat_slope():
     assert float(p.vref(27.0, 31.5) - p0.vref(27.0, 31.5)) == pytest.approx(rtap / r2 * 0.010, rel=1e-6)
 
 
-def test_ptat_term_counts_ln8_and_one_r1():
+def test_ptat_term_counts_ln8_and_one_r1(legs_open):
     # The PTAT current alone: V_BE0 = V_G0 = 0 and eta = 1 leave I = V_T ln 8 / R1.
     flat1 = pm.Resistor(0.0, 0.0, 0.0, 230.0, 0.0, 0.0)
     flat5 = pm.Resistor(0.0, 0.0, 0.0, 56.64, 0.0, 0.0)
     p = pm.Params("ptat", 1e-30, 1e-30, 1.0, 1.0, flat1, flat5)
-    r1 = 130.4 * 230.0
-    want = K_OVER_Q * T0 * math.log(8) / r1
+    want = K_OVER_Q * T0 * math.log(8) / R1
     assert float(p.i_branch(27.0)) == pytest.approx(want, rel=1e-6)
 
 
@@ -71,30 +87,92 @@ def test_heads_and_bodies_carry_their_own_tc():
     assert float(r.unit(10.0, 127.0)) == pytest.approx(100 * 1.01 + 2000 * 1.05, rel=1e-12)
 
 
-def test_amplifier_offset_solves_both_branches():
-    # +1 mV of VB - VA: Q1 then carries Vos / R2 more than the bank, so dVBE grows too. The two
-    # branch equations are solved here on their own (scipy's fsolve) and must give the model's I:
-    #   IQ2 R1 = V_T ln(8 IQ1 / IQ2) + Vos,   IQ1 + VA / R2 = IQ2 + (VA + Vos) / R2,
-    #   VA = VBE(T) + V_T ln(IQ1 / IQ0), IQ0 = V_T ln 8 / R1
+def test_amplifier_offset_solves_every_node(monkeypatch):
+    # +1 mV of VB - VA: Q1 then carries more than the bank, so dVBE grows too, and the legs carry
+    # unequal currents. The node equations are solved here on their own (scipy's fsolve) and must
+    # give the model's I and leg currents:
+    #   IQ2 R1 = V_T ln(8 IQ1 / IQ2) + Vos,   VA = VBE(T) + V_T ln(IQ1 / IQ0), IQ0 = V_T ln 8 / R1
+    #   IQ1 + VA / R2 + (VA - VE3) / R3 = IQ2 + VB / R2 + (VB - VE3) / R3 = I,   VB = VA + Vos
+    #   VE3 = VBE(T) + V_T ln(IQ3 / (3.5 IQ0)),   IQ3 = 1.3125 I + (VA - VE3) / R3 + (VB - VE3) / R3
     from scipy.optimize import fsolve
     p, _ = ideal_params()
     v0 = float(p.vref(27.0, 31.5))
-    p.vos0 = 1e-3
-    r1, r2 = 130.4 * 230.0, 10 * 130.4 * 230.0
+    vos = 1e-3
+    p.vos0 = vos
     vt = K_OVER_Q * T0
-    iq0 = vt * math.log(8) / r1
+    iq0 = vt * math.log(8) / R1
 
-    def branches(x):
-        iq1, iq2 = x * 1e-6
+    def nodes(x):
+        iq1, iq2 = x[:2] * 1e-6
+        ve3 = x[2]
         va = p.vbe0 + vt * math.log(iq1 / iq0)
-        return [(iq2 * r1 - vt * math.log(8 * iq1 / iq2) - 1e-3) * 1e3,
-                (iq1 + va / r2 - iq2 - (va + 1e-3) / r2) * 1e9]
-    iq1, iq2 = fsolve(branches, [iq0 * 1e6, iq0 * 1e6], xtol=1e-13) * 1e-6
+        vb = va + vos
+        i = iq2 + vb / R2 + (vb - ve3) / R3
+        iq3 = COPY * i + (va - ve3) / R3 + (vb - ve3) / R3
+        return [(iq2 * R1 - vt * math.log(8 * iq1 / iq2) - vos) * 1e3,
+                (iq1 + va / R2 + (va - ve3) / R3 - i) * 1e9,
+                (p.vbe0 + vt * math.log(iq3 / (N3 * iq0)) - ve3) * 1e3]
+    x = fsolve(nodes, [iq0 * 1e6, iq0 * 1e6, p.vbe0], xtol=1e-13)
+    iq1, iq2, ve3 = x[0] * 1e-6, x[1] * 1e-6, x[2]
     va = p.vbe0 + vt * math.log(iq1 / iq0)
-    assert float(p.i_branch(27.0)) == pytest.approx(iq2 + (va + 1e-3) / r2, rel=1e-7)
-    # about 1% for 1 mV (the trim bench read 0.97% for 1 mV in series with the amplifier's input:
-    # design notes, the mirror's matching)
-    assert 0.009 < float(p.vref(27.0, 31.5)) / v0 - 1 < 0.011
+    core = p.solve(27.0)
+    assert float(core.i) == pytest.approx(iq2 + (va + vos) / R2 + (va + vos - ve3) / R3, rel=1e-7)
+    assert float(core.leg_a) == pytest.approx((va - ve3) / R3, rel=1e-5)
+    assert float(core.leg_b) == pytest.approx((va + vos - ve3) / R3, rel=1e-5)
+    # The legs give the offset a second path, VB through E3 to VA, so 1 mV moves VREF by ~2.4%
+    # against ~0.9% with them open. The trim bench read 0.97% for 1 mV in series with the
+    # amplifier's input on the core without legs (design notes, the mirror's matching).
+    with_legs = float(p.vref(27.0, 31.5)) / v0 - 1
+    monkeypatch.setattr(pm, "R3_UNITS", math.inf)
+    p.vos0 = 0.0
+    v0 = float(p.vref(27.0, 31.5))
+    p.vos0 = vos
+    legs_open = float(p.vref(27.0, 31.5)) / v0 - 1
+    assert 0.008 < legs_open < 0.011
+    assert 0.021 < with_legs < 0.027
+
+
+# ---- the curvature legs
+def balanced_params():
+    """The typed set with V_BE0 chosen so that the copy puts Q3 at Q1's current density at 27 C:
+    with no leg current I = IQ0 + V_BE0 / R2 must equal (3.5 / 1.3125) IQ0. V_G0 nulls the slope
+    of the core without legs, so that I is flat and the legs' current grows away from 27 C."""
+    iq0 = K_OVER_Q * T0 * math.log(8) / R1
+    p, _ = ideal_params(vbe0=R2 * iq0 * (N3 / COPY - 1))
+    return p
+
+
+def legs_balanced_at_27c(p):
+    core = p.solve(27.0)
+    return abs(float(core.leg_a)) < LEG_ZERO_A and abs(float(core.leg_b)) < LEG_ZERO_A
+
+
+def test_legs_carry_nothing_at_27c_at_q1_density():
+    p = balanced_params()
+    assert 0.6 < p.vbe0 < 0.75
+    assert legs_balanced_at_27c(p)
+    core = p.solve(27.0)
+    assert abs(float(core.va - core.ve3)) < 1e-6
+    assert float(core.iq3) == pytest.approx(N3 * float(core.iq1), rel=1e-9)
+    # away from 27 C the flat I leaves Q3 below Q1's density when hot and above it when cold
+    assert float(p.solve(125.0).leg_a) > 20e-9
+    assert float(p.solve(-40.0).leg_a) < -20e-9
+
+
+@pytest.mark.parametrize("name, value", [
+    ("N_Q3", 6 / 2),                    # Q3 one unit short
+    ("N_Q3", 8 / 2),                    # one unit over
+    ("M4Q_RATIO", 4 * 16.8 / 64.0),     # the copy one unit short
+    ("M4Q_RATIO", 6 * 16.8 / 64.0),     # one unit over
+])
+def test_a_wrong_q3_or_copy_count_unbalances_the_legs(monkeypatch, name, value):
+    # One unit wrong moves Q3's density by 1/7 or 1/5, which is 3.5 to 5.8 mV of VBE, and the legs'
+    # own current takes it back to 2.3 to 3.7 mV at 27 C.
+    monkeypatch.setattr(pm, name, value)
+    p = balanced_params()
+    assert not legs_balanced_at_27c(p)
+    core = p.solve(27.0)
+    assert abs(float(core.va - core.ve3)) > 0.5e-3
 
 
 def test_box_tc_picks_max_minus_min_in_both_orders():
@@ -151,6 +229,13 @@ def test_parameter_set_round_trip(tmp_path):
     out.write_text(p.dumps("round trip"))
     q = pm.Params.load(out)
     assert float(q.vref(-40.0, 33)) == float(p.vref(-40.0, 33))
+    # Q3's own fit, written and read back; a set without it takes Q1's
+    assert float(p.vbe3(125.0)) == float(p.vbe(125.0))
+    p.q3_vbe0, p.q3_vg0, p.q3_eta = p.vbe0 + 1e-3, p.vg0, p.eta - 0.5
+    out.write_text(p.dumps("round trip"))
+    q = pm.Params.load(out)
+    assert float(q.vbe3(125.0)) == float(p.vbe3(125.0)) != float(p.vbe(125.0))
+    assert float(q.vref(125.0, 33)) == float(p.vref(125.0, 33))
 
 
 def test_base_over_ru_is_362_2_at_tt_27c(tmp_path):

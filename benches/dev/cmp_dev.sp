@@ -25,7 +25,7 @@ VIC vdd vddc 0
 VCS vdd vddk 0
 xcore vddk 0 vpgk vak vbk qek topk pt_core
 xamp  vddk 0 vbk vak vpgk pt_amp
-xstart vddk 0 vpgk vbk qek pt_start
+xstart vddk 0 vpgk vak vbk qek pt_start
 VIT topk topt 0
 vt5 lt5 0 dc {vdd}
 vt0 lt0 0 dc 0

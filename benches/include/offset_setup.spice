@@ -19,7 +19,7 @@ vsup vdd 0 pwl(0 0 10u {vdd})
 * the core that biases the comparator, its trim network at code 32 as its load
 xcore  vdd 0 vpg va vb qe top pt_core
 xamp   vdd 0 vb va vpg pt_amp
-xstart vdd 0 vpg vb qe pt_start
+xstart vdd 0 vpg va vb qe pt_start
 vt5 lt5 0 dc 1.62
 vt0 lt0 0 dc 0
 xbt5 lt5 0 0 vdd vdd t5 sky130_fd_sc_hd__buf_2

@@ -1,0 +1,276 @@
+Peltrim: design review
+======================
+
+Peltrim's architecture plan was reviewed before any design work, and again with the circuit built
+so far before each later stage. The reviewers worked concrete cases through the plan or the landed
+circuit and reported only faults they could show, each with its failing case. Every finding was
+answered in the architecture, and no requirement was eased. Findings of later stages are built
+with their stage. The findings came in four rounds:
+
+- R1 to R13, the plan, by reading and by hand arithmetic on the kit's model files.
+- R14 to R21, the first cut and the plan for the second and third stages. R14 to R16 come from the
+  landed cells and the trim bench's waveform at tt, the rest from reading.
+- R22 to R25, the built specification, by reading and one psrr run at ss_cold.
+- R26 to R30, the plan for the fourth to sixth stages, by hand arithmetic on the kit's Gummel-Poon
+  and resistor parameters.
+
+The second review of the plan added two cases, listed at the end of the table. Its record is
+"Peltrim: second review of the plan", and the long runs behind the table are in "Peltrim: review
+runs". Corners are tt (typical, 1.80 V, 27 C), ss_cold (slow, 1.62 V, -40 C, high R and C) and
+ff_hot (fast, 1.98 V, 125 C, low R and C).
+
+The figures in the failing cases are the review's own. They come from hand arithmetic, from
+schematic runs of the first cut (R14, R16) and from runs of the built project with the comparator
+extracted (R22, R27).
+
+Severity
+--------
+
+We grade each finding by what it would have cost:
+
+- blocks a row: a row of the limits fails at some corner or under mismatch.
+- false pass: a row, test or bench passes while the circuit it stands for fails.
+- blocks the build: a cell, bench or mode cannot be built, drawn or run as planned.
+- design target: a budget or design target of the architecture is missed while the rows hold.
+- CI time: the sign-off run would not fit its 30 minutes.
+- documentation: a figure or comment misstates the circuit.
+
+Findings
+--------
+
+CI is the sign-off run of ``make test``. Unless a cell says otherwise, its rows and the make targets
+simulate the extracted comparator and every other block as its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 13 27 11 27 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1 Comparator strobe races the trim logic
+     - CMP_CLK on the capturing edge gives each bit the previous decision, so the code never goes
+       below 32. Every die that needs a lower code fails by 13 LSB or more.
+     - blocks a row (trimmed_accuracy)
+     - CMP_CLK high in the second half of each compare period, CMP_OUT read at the next rising
+       edge, 50 kHz clock.
+     - tests/test_trim_ctrl.py (strobe timing, codes 0 to 63), ``make r1`` (VTST moved to need
+       codes below 16 and above 48)
+   * - R2 pt_cmp has no bias port
+     - The tail is fed from VPG, which the port list lacked, so neither the top cell nor the offset
+       bench could be built without an ideal bias.
+     - blocks the build
+     - Port VPG, tail gate always on VPG, EN as a series switch in the tail's source.
+     - offset bench (pt_cmp biased by pt_core, pt_amp and pt_start), loop bench with the comparator
+       off and on
+   * - R3 Resistor TC differs between short and long res_high_po
+     - The head carries no TC and a one-square Ru is about 25% head, so the trimmed TC shifts with
+       the code by up to ~20 ppm/C.
+     - design target
+     - R1, R2 and R_base long, Ru at W = 5.73 um, R2/R1 nulls the slope at mid-code, the rest
+       budgeted.
+     - ``make tc-ends`` (codes 0, 31 and 63 at tt and ff_hot)
+   * - R4 The model-agreement row cannot fail
+     - Model and transistors each run their own search toward the same VTST, so both land within
+       1 LSB and a model 5% wrong passes.
+     - false pass (model_agreement)
+     - The model is evaluated at the transistors' code. code_diff, untrimmed error and TC
+       difference are printed too.
+     - model bench (model_agreement), fault q2_seven_units caught at three corners in CI
+   * - R5 Search tests miss a factor of 2
+     - A 0.49 mV tolerance passes an 11-step search and a result half an LSB off.
+     - false pass (search instrument)
+     - The search starts at the span's centre and reports the bin centre. Tests assert the exact
+       code and an error within LSB/2.
+     - tests/test_search.py (three thresholds, and an N - 1 build that must fail)
+   * - R6 False start-up state at -40 C
+     - Near half current the PNPs carry ~0.2 nA and VA - VB is below the core's offset, so parts
+       with mismatch settle near 0.3 V while the settle error reads 0%.
+     - blocks a row (startup), unseen by it
+     - Release on the PTAT voltage across R1. Settle error against the started operating point.
+     - startup and startup_slow at three corners, startup_mismatch (12 samples, ss_cold),
+       ``make start-dc``, ``make crossings`` (ff_cold_lv)
+   * - R7 Fused code reaches the switches unbounded
+     - A late OTP load steps VREF by up to 8% inside the start-up window, and a controller that
+       powers up trimming searches a floating VTST.
+     - blocks a row (startup)
+     - TRIM = trim_active ? sar_code : otp_code, combinational. Only start sets trim_active, rst_n
+       clears it.
+     - tests/test_trim_ctrl.py (reset, held start), startup benches with the fused code at 0 and 63
+   * - R8 Switch leakage at 125 C unmeasured
+     - At code 0 every off switch leaks one way into ~150 kohm, several mV with short switches,
+       and the TC rows see only the codes the samples trim to.
+     - design target
+     - Long-channel switches, leakage error budget 0.3 mV.
+     - trim_dev at ff_hot, ``make tc-ends`` at ff_hot and at ff, 1.62 V, 125 C, ``make crossings``
+   * - R9 TC budget fails at the plan's values
+     - R2/R1 from an assumed VBE of 0.6 V gives ~99 ppm/C, and M3's drain against M1's adds
+       ~18 ppm/C per 0.01/V of lambda.
+     - blocks a row (trimmed_tc)
+     - R2/R1 ~ 10 from the kit's VBE(T), cascoded mirror, TC budget rewritten.
+     - trim bench tc_ppm (trimmed_tc at three corners), ``make mc-long``. The 40 ppm/C stretch at
+       tt stays with R27.
+   * - R10 pMOS pair at a tap of R2
+     - Meeting the offset line needs ~930 um^2 a device, whose gate on ~77 kohm puts a pole at the
+       loop's crossover (~30 deg of margin).
+     - blocks a row (comparator_offset, loop_phase_margin)
+     - nfet_03v3_nvt pair at full VBE, width by fingers, later self-cascoded (R16).
+     - ``make r10`` (input common mode swept at ss_cold and ff_hot), loop rows
+   * - R11 Accuracy budget leaves 0.19 mV
+     - With the comparator at its row limit, one LSB at code 0 is 1.66 mV, and the offset's mean
+       and the noise frozen into the code were not counted.
+     - design target
+     - Comparator sigma 1.5 mV as a binding target, mean 0.5 mV, a noise line, and VTST half an
+       LSB above 0.600 V.
+     - offset bench (comparator_offset and mean), noise bench, trimmed_accuracy, ``make yield``
+       (noise frozen into the decisions)
+   * - R12 Untrimmed VREF off centre
+     - VREF at mid-code was +5.7%, leaving 2.9% of range on one side, and M3 against M1 enters
+       VREF 1:1.
+     - design target
+     - Centre at code 31.5, M3 mismatch budgeted.
+     - trim bench vref_untrimmed_pct, ``make mc-long``. The 4 sigma spread is 0.1% over budget at
+       ss_cold, listed in signoff/pending.
+   * - R13 CI time undercounted
+     - The trim runs alone take 39 core-minutes, and extracted offset runs, model runs and the
+       model fault were left out.
+     - CI time
+     - Run times measured per bench, model block samples outside CI, faults on short benches.
+     - timing line per bench in the CI log, ``make test`` wall time
+   * - R14 Comparator at half its current
+     - The tail was one mirror unit, half a core branch, so the preamplifier sat at ~0.35 V with a
+       gain of ~6 (trim bench, tt) and the latch's offset counted twice.
+     - design target
+     - Tail of four core mirror units (one branch), stand-ins as the core's, comments from the top
+       cell.
+     - trim bench (preamplifier common mode and gain), cmp_dev (stand-in beside the core),
+       comparator_offset
+   * - R15 Offset bench drives INP through 1 kohm
+     - In the product INP sees ~146 kohm and 5 pF, so kickback shifts the threshold there and not
+       in the bench.
+     - false pass (comparator_offset)
+     - DAC through the string's mid-code resistance and the 5 pF load.
+     - offset bench (comparator_offset)
+   * - R16 PSRR at ss_cold without margin
+     - The psrr bench read 51.6 dB at 1 kHz with ~0.15 V across the amplifier's pair at -40 C,
+       and mismatch was not sampled.
+     - blocks a row (psrr_1k under mismatch)
+     - Self-cascoded native pair with 0.25 V of headroom, target 56 dB, row psrr_1k_mismatch.
+     - psrr bench at three corners, psrr_1k_mismatch (30 samples, ss_cold), ``make psrr-mc``
+   * - R17 Comparator logic fails LVS
+     - The schematic's hand-sized logic devices differ by 23 to 35% from the kit's cells, and the
+       kit's hd cells have no well taps.
+     - blocks the build (pt_cmp LVS)
+     - Logic as kit cell instances with the kit's tap cell.
+     - signoff/pt_cmp.toml (DRC, LVS), cmp_dev (EN-low current)
+   * - R18 Model constants hold only at tt, 27 C
+     - R_base/Ru and the resistor TCs move with corner, so the model misses by 0.85 to 0.97% at
+       -40 and 125 C.
+     - blocks a row (model_agreement)
+     - Constants are counts and geometries, head and body from block runs at each corner, VBE(T)
+       at Q1's own current.
+     - model_agreement at three corners,
+       tests/test_model.py::test_base_over_ru_is_362_2_at_tt_27c
+   * - R19 Trimmed yield without mismatch
+     - model_agreement runs without samples, so its block runs draw no mismatch.
+     - false pass (yield)
+     - Model row nominal, yield as a recorded make target over 30-sample block runs at each corner.
+     - ``make yield``
+   * - R20 Logic bench reads another bench's output
+     - The model's tables exist only in its own run folder, so the logic bench finds none or a
+       stale copy.
+     - blocks a row (logic_bench)
+     - The logic bench calls the model itself for parameter sets in tests/cases.
+     - logic_bench in CI on a fresh clone, fault logic_decision_inverted
+   * - R21 One-unit stand-in breaks a two-unit tail
+     - The dev benches' stand-in would drive the larger tail at twice its current and put the
+       output common mode above the pair's source.
+     - false pass (pt_cmp rows)
+     - Stand-in of as many diode units as the tail at one branch's current, printed beside the
+       core's.
+     - cmp_dev, cmp_decide (signoff/pt_cmp.toml)
+   * - R22 PSRR holds only with the load on ground
+     - VREF is a ~146 kohm tap. With 2.5 pF of the gate load on VDD the psrr bench read 54.3 dB at
+       ss_cold instead of 65.3 dB, and the full 5 pF gives ~47 dB.
+     - blocks a row (psrr_1k), documentation
+     - The datasheet states the load's reference and gives PSRR against the share returned to
+       VDD. A bounding row returns 1 pF to VDD at ss_cold (>= 50 dB).
+     - psrr_vdd in CI at ss_cold, FIGURE dB. Datasheet curve of PSRR against the VDD-returned share
+       (0 to 5 pF).
+   * - R23 No check sees the layout's matching
+     - The kit's mismatch ignores position and extraction is capacitance only, so an unmatched
+       pair row passes every check.
+     - false pass (layout checks)
+     - A pytest checks each matched group's centroid and end dummies in the GDS, with a planted
+       centroid fault.
+     - not yet (sixth stage, the core drawn)
+   * - R24 Yield's mirror and PNP sigmas from a stand-in
+     - The mirror units are biased by a stand-in outside its range, and Q1 and the Q2 bank, which
+       share an R1 unit, are drawn as independent.
+     - false pass (yield)
+     - Mirror units biased from the top cell's own VPG at each temperature, PNP sigma from
+       VBE1 - VBE2.
+     - not yet (fifth stage, the second trim temperature)
+   * - R25 Preamplifier figures under the wrong corners
+     - The trim bench trims at 27 C and 1.80 V, yet its preamplifier figures were given as ss_cold
+       and ff_hot. pt_core's comment gave M4 ~1 uA for half a unit's W/L.
+     - documentation
+     - The offset bench prints the preamplifier's common mode and gain at each corner's own
+       supply and temperature. M4's comment corrected.
+     - offset bench: common mode FIGURE / FIGURE / FIGURE V, gain FIGURE / FIGURE / FIGURE at
+       tt / ss_cold / ff_hot. The README's table.
+   * - R26 Q3's legs compress the curvature correction
+     - The legs' current flows in Q3, so VBE1 - VBE3 is 6.3 mV at 125 C, not 9.7 mV. The best TC
+       is 14.1 ppm/C and an ideal-formula model misses by 1.15%.
+     - design target, blocks a row (model_agreement)
+     - Q3 on a cascoded mirror copy at Q1's current density at 27 C, legs R3a from VA and R3b from
+       VB. The model solves VBE3 at Q3's own current.
+     - trim bench without mismatch: tc_ppm FIGURE / FIGURE / FIGURE ppm/C at tt / ss_cold /
+       ff_hot, Q3's current and VBE1 - VBE3 at -40, 27 and 125 C. model_agreement at three
+       corners, worst FIGURE%.
+   * - R27 Slope spread too wide for the TC code
+     - ``make mc-long`` puts 15 of 100 parts above 40 ppm/C. The mirror's threshold mismatch gives
+       a slope sigma of ~19 ppm/C, which one trim leaves in place.
+     - blocks a row (trimmed_tc_stretch)
+     - Mirror units source-degenerated with res_high_po to bring the slope sigma to at most
+       8 ppm/C. Six TC bits follow in the fifth stage.
+     - Sensitivity runs (M2 and M3 against M1): FIGURE and FIGURE ppm/C per mV, slope sigma
+       FIGURE ppm/C. trimmed_tc_stretch at tt in CI (FIGURE of 12 above 40 ppm/C),
+       ``make mc-long`` (FIGURE of 100).
+   * - R28 Two-temperature budget does not close
+     - Flicker below the vote window is not averaged, VTST at T2 lacks a half-step offset and b
+       carries the model's TC error, so a worst slope ends at 12 to 19 ppm/C.
+     - blocks a row (two-temperature TC)
+     - VTST with half a TC step, b from the transistor-level trim, frozen noise from the .noise
+       spectrum, budget rewritten.
+     - not yet (fifth stage, the second trim temperature)
+   * - R29 Modes 1 and 2 cannot run
+     - Only start sets trim_active, which also loads sar_code, so at the second insertion the
+       comparator is off or TRIM leaves the fused code.
+     - blocks the build (second trim)
+     - CMP_EN from any active mode, TRIM from sar_code only in mode 0, and modes 1 and 2 never load
+       sar_code. The tester's search reads the decision inverted.
+     - not yet (fifth stage, the second trim temperature)
+   * - R30 Core's PNP array and R3 ladder cannot be drawn
+     - Shared collector rings break n-well spacing and the cell's own pitch breaks tap spacing.
+       One R1 unit cannot make 1% conductance steps.
+     - blocks the build (pt_core DRC)
+     - 6.44 um pitch with the rings abutting, R3 ladders as their own segments with matched
+       dummies.
+     - not yet (sixth stage, the core drawn)
+   * - Second review, case 1: start-up release threshold
+     - The first-planned pair released at 30 mV of VB - QE at ss_cold against 42 mV running, and a
+       late release is invisible to the startup rows.
+     - false pass (startup)
+     - A 4:3 pair and a wider mirror, releasing 4 sigma from both the running and the half-current
+       state at -40 C.
+     - ``make start-trip`` (30 samples a corner), startup_pd_gate_v in the startup benches,
+       ``make start-dc``
+   * - Second review, case 2: start as a level
+     - A controller that samples start as a level restarts the search when the tester holds start
+       high after done.
+     - blocks a row (trimmed_accuracy)
+     - start synchronised by two flops and taken on its rising edge only, ignored during a search.
+     - tests/test_trim_ctrl.py (start held after done and through reset), logic_bench

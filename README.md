@@ -40,7 +40,7 @@ through the stock OpenROAD flow on sky130_fd_sc_hd. The datasheet is docs/datash
 that trims the part, in 10 decisions; a ramp over the same 64 mV span at the same 62.5 uV
 resolution, source and 50 kHz clock needs 492 to 521. On five mismatch draws of the extracted
 comparator at tt both found the same threshold, and the search took 28.2 times less CPU time**
-(`make offset-vs-ramp`, 2026-12-25: decisions 50.8 times fewer; "Peltrim: review table", The
+(`make offset-vs-ramp`, 2026-12-25: decisions 50.8 times fewer; "Peltrim: review runs", The
 search against a ramp).
 
 The figures below are from runs of the final circuit on 2026-12-25. **Extracted**: the
@@ -90,7 +90,7 @@ With mismatch (the rows' own sample counts; schematic / extracted):
 Trimmed yield, the model's (`make yield`: sigmas from 30 mismatch samples a corner of the blocks
 and of the extracted comparator's offset, 10^5 parts a corner trimmed by the emulated search with
 noise frozen into its decisions): 100.000% within 1.5% at 27 C at every corner; 100.000 / 99.997 /
-99.997% within 0.75% at tt / ss_cold / ff_hot ("Peltrim: review table", Trimmed yield).
+99.997% within 0.75% at tt / ss_cold / ff_hot ("Peltrim: review runs", Trimmed yield).
 
 The trim logic (one run, no analog corner bears on it):
 
@@ -107,7 +107,7 @@ The schematic and the extracted netlist draw different mismatch samples (the ext
 devices: each pair unit is two W=17.5 fingers), so the two offset columns are two sets of 30
 draws, not one draw twice; each set is the same 30 draws at all three corners. Over 100 extracted
 samples at ff_hot the offset's sigma is 0.95 mV, mean -0.14 mV (`make mc-long`). Long runs outside
-CI, in "Peltrim: review table": `make mc-long` (100 samples at tt and ss_cold: trimmed TC at most
+CI, in "Peltrim: review runs": `make mc-long` (100 samples at tt and ss_cold: trimmed TC at most
 52.3 / 55.3 ppm/C, trimmed error at most 0.54 / 0.53%, untrimmed sigma 1.08 / 1.15%, extracted
 comparator), `make crossings` (seven crossings of the ranges: every product bench meets its rows).
 
@@ -136,7 +136,7 @@ missing, `.ci/run` pytest, numpy and scipy, and `make plots` matplotlib):
 `make build` makes the d_cosim libraries (build/cosim); `make layout` draws the comparator core
 (build/gds/pt_cmp.gds; `make layout-png` the picture above); `make bench B=name C=corner` runs one
 bench at one corner without mismatch; `make tables` regenerates the gm/ID and StrongARM delay
-tables. Longer or review runs, outside CI, their results recorded in "Peltrim: review table"
+tables. Longer or review runs, outside CI, their results recorded in "Peltrim: review runs"
 (docs/review.md): `make offset-vs-ramp` (the search against a ramp, five draws), `make crossings`
 (each block's shortest bench at seven crossings of the ranges), `make mc-long` (100 mismatch
 samples of the trim bench at tt and ss_cold and of the offset bench at ff_hot), `make psrr-mc`
@@ -175,5 +175,5 @@ flow/ (the stock OpenROAD flow script, configuration and SDC) · mk/ (the d_cosi
 layout, the model, the logic, the flow, the datasheet, the review runs) · review/ (configurations
 and summaries of the runs outside CI) · tools/ and tables/ (generators and their generated
 tables) · tests/ (pytest; cases/, faults/) · signoff/ · docs/ (datasheet, its table's generator
-and its curves' script, design notes, review table, second review of the plan, layout picture and
+and its curves' script, design notes, review runs, findings table, second review of the plan, layout picture and
 its script).

@@ -93,6 +93,42 @@ though no analog corner bears on them.
 
 <!-- end of generated table -->
 
+## Supply rejection and the load's reference
+
+VREF is a tap of the trim string with about 146 kohm behind it, so any capacitance from VREF to VDD
+carries supply ripple straight to the output. That path alone limits the rejection at 1 kHz to
+60.7 dB for 1 pF and to 46.7 dB for 5 pF.
+
+Every bench of the specification table, psrr_1k and psrr_1k_mismatch included, ties the 5 pF gate
+load to VSS: ten nfet_01v8_lvt gates (W=10 L=7.2) with their channel on ground, as an NMOS input
+pair's gate couples to its tail node. A PMOS input pair returns its gate-to-well capacitance to VDD
+instead. We model that share in the bench psrr_vdd, which moves 0.5 pF units of the load to VDD,
+each a pfet_01v8_lvt gate (W=10 L=7.2) with source, drain and body on VDD. At VREF = 0.6 V a unit
+is 0.50 pF at ss_cold and 0.54 to 0.55 pF at tt and ff_hot (hand .ac at 1 kHz), so the share is
+never understated. The row psrr_vdd holds the rejection at ss_cold to at least 50 dB with 1 pF of
+the load on VDD.
+
+The table gives the rejection at 1 kHz against the share on VDD at ss_cold, code 32, comparator
+off. The figures come from `make psrr-load` (signoff sim signoff/peltrim.toml psrr_vdd --corner
+ss_cold --schematic --samples 0 --at cvdd_pf=0,1,2,3,4,5) on the circuit of commit 341b599, with
+every block as its schematic and no mismatch. With 1 pF on VDD the same bench gives 57.4 dB at tt
+and 58.8 dB at ff_hot.
+
+| Load on VDD (pF of 5) | PSRR at 1 kHz, ss_cold (dB) |
+|---|---|
+| 0 | 65.4 |
+| 1 | 55.6 |
+| 2 | 51.1 |
+| 3 | 48.2 |
+| 4 | 46.0 |
+| 5 | 44.2 |
+
+The 50 dB limit holds up to 2 pF on VDD, and a load that returns more of its gate capacitance to
+the supply misses it at ss_cold. At 0 pF the figure is 0.2 dB below psrr_1k's because the bench's
+unused minimum-size pfets still place 12 fF on VDD.
+
+![PSRR against the load on VDD](psrr_load.png)
+
 ## Trimmed yield (the model's)
 
 These figures are the model's (model/peltrim_model.py), from `make yield` on 2026-12-25: for each
@@ -111,7 +147,7 @@ drawn with a fixed seed, each trimmed at 27 C by the emulated search with its of
 One part in 10^5 at tt exceeds row 3's 90 ppm/C in the model; over 100 transistor samples at tt
 (`make mc-long`, extracted comparator) the worst was 52.3 ppm/C, and the model's untrimmed sigma
 and TC distribution agree with those samples (1.05% against 1.08%; TC mean 32.4 against 31.2
-ppm/C): "Peltrim: review table", Trimmed yield.
+ppm/C): "Peltrim: review runs", Trimmed yield.
 
 ## Curves
 

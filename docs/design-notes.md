@@ -38,7 +38,7 @@ extracted from its layout (capacitance only) or as its schematic; every other bl
    (0.55 V) exceeded the pair's VSG; D sat at the tail node and the zero state read as running.
    Fix: nfet_01v8_lvt W=4 L=1 mirror (VGS ~0.3 V); the same change lifted the trip point to
    29 / 24 / 42 mV at tt / ss_cold / ff_hot (DC sweep), which is above half of VT ln 8 at tt and
-   ff_hot: see the project's review table (second review, case 1).
+   ff_hot: see "Peltrim: second review of the plan", case 1.
 9. **The same gain stage's plain nfet_01v8 did not pull S down from D = 0.54 V at ff, 125 C**: the
    VB sink (10) then stayed on and VREF rose 24%. Fix: nfet_01v8_lvt W=1 L=1.
 10. **Half-current false state at -40 C (R6).** The trim bench's TC sweep at tt read VREF = 0.38 to
@@ -309,7 +309,7 @@ named, or hand runs of the psrr deck with an .op print and an .ac from VDD to in
     psrr 70.6 / 65.3 / 73.4 dB; supply current 19.5 / 17.6 / 21.4 uA. After the fix, `make mc-long`
     (100 samples, comparator extracted): trimmed TC worst 52.3 / 55.3 ppm/C at tt / ss_cold (none
     above 90, 15 / 16 above 40), untrimmed sigma 1.08 / 1.15%, TC against untrimmed r = -0.29 /
-    -0.27; the distributions are in the review table (Long Monte Carlo).
+    -0.27; the distributions are in "Peltrim: review runs" (Long Monte Carlo).
 
 ## The model, its benches and the trim logic's benches (model/, benches/model_blocks.sp, benches/logic/, flow/)
 
@@ -333,3 +333,46 @@ named, or hand runs of the psrr deck with an .op print and an .ac from VDD to in
     samples at E + T/4 and E + T/4 + T/2. The logic bench and the reset test found no failure of
     pt_trim_ctrl itself.
 
+
+## Curvature correction and the slope spread (Peltrim design review, R26, R27)
+
+54. **Degenerating the mirror did not cut the slope spread.** We returned each mirror branch's
+    sources to VDD through four res_high_po_0p69 L=180 (87 mV at 27 C), with Q1 one unit and Q3
+    four. 1 mV in series with M2's gates then moved the trimmed slope by -12.4 ppm/C and M3's by
+    +4.7 ppm/C (dev deck at code 32 over -40 to 125 C, tt, schematic), against -28 and +19 before,
+    yet 30 samples at tt still gave a slope sigma of 19.1 ppm/C. Cause, by Monte Carlo runs with
+    the kit's mismatch switched off for all but one device family at a time (same deck, 30 samples):
+    the PNPs alone gave 17.5 ppm/C with almost no level spread (0.09%). The kit ties XTI's mismatch
+    to IS's (xti = 5 (1 + mm_is)), so each PNP unit's VBE(T) tilts on its own, and the curvature
+    legs carry VBE1 - VBE3 with a gain of R2/R3. The same run on the previous core (no legs) gave
+    11.1 ppm/C from the PNPs, so design notes 49 had charged the mirror with part of the PNPs'
+    spread. Fix: Q1 two units, the Q2 bank sixteen, Q3 seven (5 x 5 array in the drawn core), the
+    PNPs alone 10.0 ppm/C.
+55. **The amplifier's offset now reaches the slope through the legs.** R3a and R3b join VA and VB
+    at E3, so an offset drives Vos/R3 between the branches where it drove Vos/R2 before: 1 mV of
+    offset moved the untrimmed VREF by -2.4% (was -0.97%) and the slope by +13 ppm/C (was < 1),
+    dev deck, tt, R3 of two L=70 units. The amplifier's systematic offset drift shows the same way:
+    with an ideal amplifier in a scratch copy the slope at ff_hot and tt differed by 1.2 ppm/C,
+    with pt_amp by 5.9, which is most of ff_hot's box TC above tt's. The level spread grew with it
+    (untrimmed sigma 1.93% over CI's 12 samples at tt, codes 17 to 39). Kept, and written down in
+    signoff/pending: a larger R3 (two L=100 units) cut the slope sigma only to 12.3 ppm/C (30
+    samples) and raised the bow to 8.9 ppm/C.
+56. **The core did not start at ss_cold** (startup bench, 100% settle error at every sample):
+    with VA and VB near 0 V the amplifier has no bias (its follower hangs from VA), the start-up's
+    pull-down and the amplifier's release clamp park VPG where the clamp lets go, ~0.6 V below VDD,
+    and there the degenerated mirror gives ~0.14 uA a branch, too little to lift VA. Fix: pt_start
+    also sources ~1 uA into VA while S is high (two nfet_01v8 W=0.42 L=10 from VDD, as the VB sink),
+    which biases the amplifier and makes VA > VB, so the amplifier itself pulls VPG down. pt_start
+    gained the port VA. settle_err_pct <= 0.0009% at all three corners, 12 samples at tt and ff_hot.
+57. **Phase 2 of the trim bench read VREF before the core had started** at -40 C in 3 of 12
+    samples (tc_ppm up to 573 ppm/C): the same start-up fault, which the 80 us window at each
+    temperature hid as a high reading (0.645 V at 79 us, settling 10 us later). Fixed by 56.
+58. **Q3's copy cannot be whole units.** Q3 at Q1's density at 27 C needs IQ3 = 3.5 IQ1, 1.3125
+    times a branch (5.25 units) in the final core, and 5.73 units with Q1 one unit and Q3 four,
+    because the legs' PTAT-like current lowers Q1's share of the branch. The copy is five units of W=16.8 with their
+    resistors at L=171.4 (the same current density as a branch unit): |VBE1 - VBE3| 0.022 / 0.011 /
+    0.032 mV at 27 C at tt / ss_cold / ff_hot (trim bench, schematic).
+59. **The comparator's tail fell to half a branch's current** once the core was degenerated and
+    the tail was not (cmp_dev: preamplifier common mode 0.35 V, gain 6.6): the tail gained four
+    res_high_po_0p69 L=180 from TS to its sources (drawn as four more strips of the load array,
+    signoff/pt_cmp.toml PASS), and the VPG stand-in the same four resistors and a new VSG fit.

@@ -1,38 +1,17 @@
-# Peltrim: review table
+# Peltrim: review runs
 
-Each finding of the design review (R1 to R13 of the plan, R14 to R21 of the review of the first cut
-and of the plan for stages 2 and 3), with the run or test that shows it, or "not yet" with its
-reason. The cases of the second review of the plan are in "Peltrim: second review of the plan".
-Rows R1 to R13 quote schematic runs of the first cut unless they say otherwise; from R14 on each
-figure says whether it is from the schematic or the extracted comparator (pt_cmp drawn by
-layout/pt_cmp.py, extracted by signoff with capacitance only). Corners: tt is typical process at 1.80 V, 27 C; ss_cold slow process
-at 1.62 V, -40 C, high R and C; ff_hot fast process at 1.98 V, 125 C, low R and C. "signoff sim"
-runs are `signoff sim signoff/peltrim.toml BENCH --corner C --samples 0` unless samples are named;
-"CI" is the sign-off run of `make test`.
+These are the records of the runs outside CI and of the runs that settled the design review's
+findings. The findings themselves, each with its failing case, severity, fix and covering test, are
+in "Peltrim: design review", and the cases of the second review of the plan in "Peltrim: second
+review of the plan".
 
-| finding | where it is shown | status |
-|---|---|---|
-| R1 comparator strobe races the logic | Logic: tests/test_trim_ctrl.py checks six strobes, each rising at a falling clock edge and falling at the next rising edge, and finds codes 0, 1, 15, 31, 32, 48, 62, 63 exactly against a behavioural comparator. Transistors: `make r1` (benches/trim_r1.sp, tt) with VTST at VREF(8.5) and VREF(56.5) of the nominal design found codes 10 and 58, VREF at the code 0.38 and 0.73 mV below VTST (the largest code with VREF <= VTST, within one LSB; the untrimmed VREF sits 0.47% low, hence 10 and 58 rather than 8 and 56). | shown |
-| R2 pt_cmp has a bias port | pt_cmp's tail gate is on VPG and EN switches a series PMOS in the tail's source (cells/pt_cmp.spice); the trim bench runs the comparator on the core's own VPG; the offset bench biases pt_cmp from pt_core, pt_amp and pt_start; the loop bench prints phase and gain margin with the comparator off and on (71.2 / 70.7 deg at tt, 78.4 / 78.0 at ss_cold, 67.3 / 66.8 at ff_hot in the first cut; 64.3 / 62.3, 73.5 / 71.7, 57.6 / 55.6 deg in the final circuit, comparator extracted, CI run of 2026-12-25). Enabling the comparator moves VPG by tens of mV (design notes 34); the trim searches are correct at all three corners. | shown |
-| R3 resistor TC across codes | String alone (hand run at tt): R_tap's TC +500.8 / +495.0 / +489.9 ppm/K at codes 0 / 31 / 63. Whole circuit, `make tc-ends` (benches/tc_ends.sp): TC 22.9 / 25.0 / 28.4 ppm/C at codes 0 / 31 / 63 at tt, 23.6 / 25.9 / 29.4 at ff_hot (first cut); final circuit (comparator extracted, 2026-12-25) 25.5 / 23.4 / 26.4 at tt, 26.1 / 24.9 / 27.9 at ff_hot, 25.9 / 25.2 / 28.2 at ff, 1.62 V. | shown |
-| R4 model agreement row could not fail | The model's bench (model/model_bench.py, bench model) trims the whole circuit at 27 C and evaluates the model at the code the transistors found, against their VREF at the corner's supply and temperature (vref_err_pct), and also prints code_diff (the model's own search result minus the transistors' code), untrimmed_err_pct and tc_err_ppm. CI (fresh clone, 2026-12-25, comparator extracted): model_agreement 0.016 / 0.015 / 0.068% at tt / ss_cold / ff_hot, code_diff 0 at all three, untrimmed_err_pct +0.016 / +0.014 / +0.015%, tc_err_ppm +4.0 / +2.7 / +4.4. The planted fault q2_seven_units (tests/faults/q2_seven_units.patch: the Q2 bank wired as seven units, aimed at the untrimmed VREF; the model keeps its own N = 8) moves the transistors' code from 33 to 45 and fails model_agreement: 3.04% against the 0.5% limit at tt (signoff sim in a patched copy, with the model's first branch equation: code_diff -12, untrimmed_err_pct +3.04%, tc_err_ppm -75.9); in CI the fault is caught at all three corners: 3.07 / 2.38 / 4.05% at tt / ss_cold / ff_hot, code_diff -12 / -12 / -13, untrimmed_err_pct +3.07%, tc_err_ppm -76 to -78. | shown |
-| R5 search tests catch a factor of 2 | tests/test_search.py: the N = 12 instrument in d_cosim finds codes 1012, 2275, 3025 for thresholds -505.7, 111.2, 477.3 mV (errors +0.085, -0.116, -0.005 mV, within LSB/2 = 0.244 mV); the N = 11 build misses LSB/2 on all three (0.329, 0.360, 0.249 mV); a missing comparator input and a garbled setting each fail with an error. | shown |
-| R6 false start-up state at -40 C | Release on the PTAT voltage across R1 (cells/pt_start.spice), with a sink on VB while engaged and the amplifier's release clamp. Found and fixed: the half-current state at -40 C (trim bench TC sweep, design notes 10), a zero state in one mismatch sample (design notes 35) and a zero-current DC state (design notes 38). `make start-dc` (benches/start_dc.sp, DC from a zero start): running in 90 of 90 samples (30 a corner). startup and startup_slow at every corner and startup_mismatch (12 samples at ss_cold): settle error <= 0.0005% at all three corners without mismatch, and at most 0.00025% over 12 samples (24 values, codes 0 and 63) at ss_cold (CI, first cut); final circuit with the comparator extracted (CI run of 2026-12-25): <= 0.00034% without mismatch, at most 0.00035% over the 12 samples. `make start-dc` again on the final circuit (2026-12-25, comparator extracted): running in 90 of 90 samples, VB - QE 52.2 to 55.5 / 39.9 to 43.4 / 70.2 to 73.4 mV at tt / ss_cold / ff_hot, the pull-down's gate at most 21 mV. The crossing ff, 1.62 V, low R and C, -40 C (ff_cold_lv, `make crossings`): start_dc running (VB - QE 42.2 mV, the pull-down's gate 0.7 mV), startup 0.0002%. | shown |
-| R7 fused code reaches the switches with no load event | rtl/pt_trim_ctrl.sv: TRIM = trim_active ? sar_code : otp_code, combinational; tests/test_trim_ctrl.py: rst_n clears trim_active and TRIM then equals otp_code; start held high 40 clocks after done keeps the code. The startup benches run with the logic present and the fused code at 0 and at 63 (settle error <= 0.0005% at all corners). | shown |
-| R8 switch leakage at 125 C | pt_trim dev bench at ff_hot against ideal switches: -0.21 mV at code 0, -0.23 mV at code 63 (budget 0.3 mV). `make tc-ends` at ff_hot and at ff, 1.62 V, 125 C: TC 23.6 / 29.4 and 24.0 / 29.3 ppm/C at codes 0 / 63 (first cut); 26.1 / 27.9 and 25.9 / 28.2 on the final circuit. At the crossing ff, 1.98 V, high R, 125 C the leakage error reaches -0.30 mV at code 63 (trim_dev, crossings below). | shown |
-| R9 TC budget at the plan's values | R2/R1 = 10 from the kit's VBE(T) (cells/pt_core.spice); cascoded mirror. First cut: trim bench tc_ppm without mismatch 25.1 / 24.9 / 26.2 ppm/C; under mismatch at most 64.4 / 74.1 / 61.7 ppm/C over 12 samples a corner (CI). Final circuit (comparator extracted, CI run of 2026-12-25): 23.6 / 23.6 / 25.1 ppm/C without mismatch, at most 49.0 / 52.5 / 45.8 ppm/C over 12 samples a corner; over 100 samples at tt and ss_cold at most 52.3 / 55.3 ppm/C (long Monte Carlo below). The 40 ppm/C stretch at tt is missed by 2 of 12 samples (CI) and 15 of 100 (long Monte Carlo). | shown; stretch missed |
-| R10 pMOS pair at a tap of R2 | pt_amp senses at full VBE with stacked nfet_03v3_nvt pairs. `make r10` (benches/amp_cm.sp, input common mode swept 0.45 to 0.90 V): the amplifier regulates over the whole sweep at ss_cold and ff_hot; offset -0.04 / -0.10 mV at 0.51 / 0.81 V at ss_cold, -0.14 / -0.20 mV at ff_hot; across the pair 0.45 / 0.18 V at ss_cold and 1.01 / 0.74 V at ff_hot in the first cut: the 0.25 V that R10 asks was missed at VBE = 0.81 V, 1.62 V, -40 C (design notes 36); with the self-cascoded pair 0.565 / 0.295 V at ss_cold and 1.183 / 0.912 V at ff_hot (R16's row, design notes 46). Loop rows met at all corners. | shown |
-| R11 accuracy budget | Comparator offset, offset bench (benches/offset.sp: the search instrument, pt_cmp biased by the core, INP through the trim string's mid-code resistance and 5 pF): first cut (schematic, 1 kohm source) sigma 1.46 / 0.88 / 1.53 mV; final circuit with pt_cmp extracted (CI run of 2026-12-25) sigma 0.91 / 0.91 / 0.93 mV, mean -0.43 / -0.42 / -0.45 mV over 30 samples a corner, and sigma 0.95 mV, mean -0.14 mV over 100 samples at ff_hot (long Monte Carlo): inside the 1.5 mV design target and the row's 2 mV; the 30-sample mean sits within 0.5 mV. Noise estimate 180 uVrms (10 Hz to 100 kHz, tt, .noise, final circuit); the budget's line for noise frozen into the code is re-derived with the model (third stage). Trimmed VREF under mismatch: at most 0.53 / 0.53 / 0.34% over 12 samples a corner (CI) and 0.535 / 0.530% over 100 at tt / ss_cold, inside the 0.75% stretch. | shown; noise line with the model |
-| R12 untrimmed VREF off centre | First cut: trim bench without mismatch -0.47 / -0.33 / -0.57%, under mismatch sigma 1.24 / 1.38 / 1.10% over 12 samples a corner (CI). Final circuit (comparator extracted): -0.40 / -0.28 / -0.48% without mismatch; sigma 0.86 / 0.93 / 0.78% over 12 samples a corner (CI), codes 26 to 38, 25 to 38, 27 to 38; over 100 samples (long Monte Carlo) sigma 1.08% at tt and 1.15% at ss_cold, -2.71 to +3.36%: 4 sigma 4.33 / 4.60% against the budget's 4.5% (met at tt, 0.1% over at ss_cold: an open design target, well inside the +-8% range; the trimmed rows hold). | shown; spread at budget |
-| R13 CI time | First cut, one run each: trim 38 s, offset 18 s, loop 4 s, psrr 1 s, noise 1 s, iq 4 s, startup 6 s, startup_slow 17 s at tt (signoff sim); `make test` 715 s. Final circuit with the comparator extracted, `bash .ci/run` on a fresh clone with an empty HOME (2026-12-25): pytest 1.6 s, signoff/peltrim.toml's spec check 1008 s and fault 64 s, signoff/pt_cmp.toml about 12 s; make test 1113 s on 8 cores (1134 s one commit earlier), inside the 30 minutes. | shown |
-| R14 comparator at half its current | pt_cmp's tail is four core mirror units W=16 L=8, one core branch (cells/pt_cmp.spice; the first repair used two W=16 L=4 units when those were the core's, and the tail followed the core's unit when it grew, design notes 49). The dev benches' stand-in is four diode units at one core branch's current, and benches/dev/cmp_dev.sp runs the core beside it: stand-in / core VPG 1.189 / 1.188, 0.831 / 0.829, 1.591 / 1.591 V, current 4.09 / 4.09, 3.72 / 3.71, 4.47 / 4.47 uA at tt / ss_cold / ff_hot (`signoff sim ... cmp_dev --samples 0`, comparator extracted). Top cell (trim bench, `signoff sim ... trim --samples 0`, comparator extracted, the rest schematic; the trim runs at 27 C and 1.80 V at each corner's process and resistors): preamp common mode 0.682 / 0.677 / 0.687 V, gain 11.4 / 11.5 / 11.3 at the first strobe (first cut: ~0.35 V and ~6). Offset under mismatch: comparator_offset in the README (schematic and extracted, 30 samples a corner) and the long Monte Carlo below (100 samples at ff_hot). | shown |
-| R15 offset bench source | benches/offset.sp: the DAC reaches INP through eight res_high_po_1p41 units (146 kohm, R_base + 31.5 Ru at tt) with the 5 pF gate load of benches/include/vref_load.spice, at the trim clock (50 kHz). Without mismatch -0.03 mV at tt (schematic), +0.031 / +0.031 / -0.031 mV at tt / ss_cold / ff_hot (extracted). | shown |
-| R16 PSRR at ss_cold lost at DC | pt_amp's pair is a self-cascode (sixteen W=25 L=0.9 natives in series under four W=50 L=0.9 a side; load W=32 L=16): psrr 70.5 / 65.1 / 72.7 dB at 1 kHz, 93.6 / 80.6 / 75.5 dB at 10 Hz at tt / ss_cold / ff_hot (psrr bench, no mismatch, comparator extracted, the rest schematic; first cut 58.9 / 51.6 / 60.6 dB); 70.6 / 65.3 / 73.4 dB at 1 kHz in the final circuit (after design notes 49, same run as the loop figures below). `make psrr-mc` (30 samples at ss_cold): worst 63.3 dB, mean 64.7 dB, sigma 0.66 dB; the first cut read 40.1 to 63.8 dB there, under the locked 50 dB, which the nominal row did not see: now a row of its own (psrr_1k_mismatch, 30 samples at ss_cold). Across the pair (benches/amp_cm.sp, `make r10`) 0.565 / 0.295 V at VCM 0.51 / 0.81 V at ss_cold, 1.183 / 0.912 V at ff_hot, at least 0.294 V over 30 samples; amplifier offset sigma 0.69 mV (30 samples). Loop PM off / on 64.3 / 62.3, 73.5 / 71.7, 57.6 / 55.6 deg; GM off 19.2, 14.8, 23.6 dB (final circuit after design notes 49, loop bench, comparator extracted). | shown |
-| R17 comparator logic as kit cells | cells/pt_cmp.spice: ENB inv_1, clock gating nand2_1 + inv_2, SA/SB each into one inv_1 (equal loads), SR latch nand2_1 + nand3_1, OUT nand2_1 + inv_2, tapvpwrvgnd_1; placed as the kit's own cells in layout/pt_cmp.py. `signoff run signoff/pt_cmp.toml`: LVS match, zero DRC errors (Magic full rules, KLayout deck), SIGNOFF PASS. Checked again before drawing (benches/dev/cmp_dev.sp, schematic): EN-low current 0.08 / 0.06 / 9.2 nA; decisions at +-0.3 mV and +-1 mV right at all three corners. Extracted (benches/cmp_decide.sp): SA / SB wiring 9.27 / 8.79 fF, EN-low current 0.105 / 0.078 / 9.30 nA. | shown |
-| R18 model constants hold only at tt | model/peltrim_model.py's constants are counts and geometries (N = 8; one R1 and ten R2 units of res_high_po_1p41 L=130.4; eight R_base units L=71.78; Ru one res_high_po_5p73 L=5.27; four mirror units a branch). At each corner the model bench runs one unit of each resistor geometry and the 5p73 unit at twice its length, so that each width's head and body separate, each a quadratic in temperature (tt: 1p41 head tc1 +103 ppm/K, body +507 ppm/K); Q1 and the eight-unit bank at V_T ln 8 / R1(T) through a kit R1 unit (tt: V_BE0 0.6946 V, V_G0 1.1006 V, eta 6.12, fit residual 0.03 mV; dVBE 1.0126 V_T ln 8); the amplifier held at the core's VA and VPG for its offset (-0.012 mV at tt); the .noise estimate. R_base / Ru from those units: 362.21 / 360.71 / 362.96 at tt / ss_cold / ff_hot (-0.41% and +0.21% against tt). tests/test_model.py::test_base_over_ru_is_362_2_at_tt_27c runs the kit's units at tt, 27 C (ngspice) and asserts 362.2 +- 0.2, and that the ratio moves over temperature. In CI model_agreement is met at all three corners (R4). | shown |
-| R19 trimmed yield gets no mismatch in CI | model_agreement runs without mismatch. `make yield` (outside CI, run 2026-12-25): the model bench at each corner for the parameter sets, benches/model_blocks.sp under `signoff sim --samples 30` at each corner (resistors, Q1 and the bank, the mirror's three branches at -40, 27 and 125 C, the amplifier's offset), the offset bench under 30 samples (extracted comparator); model/trim_yield.py draws 10^5 fixed-seed parts a corner with the .noise estimate frozen into the decisions. Yield at 1.5%: 100.000% at every corner; at 0.75%: 100.000 / 99.997 / 99.997% at tt / ss_cold / ff_hot (the model's); the section Trimmed yield below has the sigmas and the distributions. | shown |
-| R20 logic bench reads another bench's output | benches/logic/run_logic.py calls the model itself (model/peltrim_model.py) for VREF(k) of five parameter sets typed into tests/cases/logic/ (tt; slow with high resistors; fast with low resistors; untrimmed at -8% and +8% by the amplifier's offset), draws comparator offsets (sigma 2 mV) and noise with fixed seeds, and takes each expected code from the model's own search with the same offset and noise; it writes its tables into its own run folder. On the fresh clone of CI (2026-12-25) logic_bench reads 0 failures in 237,935 checks over 1,115 cases; the logic fault logic_decision_inverted (tests/faults/logic_decision_inverted.patch, the decision's sense inverted) is caught with 28,893 failed checks. The reset test (benches/logic/run_reset.py, tb_reset.sv) reads 0 unknown output bits in 262 samples. | shown |
-| R21 one-unit stand-in breaks a two-unit tail | The stand-in of benches/dev/cmp_dev.sp, benches/dev/cmp_os_dev.sp and benches/cmp_decide.sp (signoff/pt_cmp.toml) is as many diode units as the tail (four W=16 L=8) at one core branch's current; cmp_dev prints its VPG and current beside the core's (R14's row), cmp_decide prints its own (1.189 / 0.831 / 1.591 V, 4.09 / 3.72 / 4.47 uA, `signoff run signoff/pt_cmp.toml`, extracted): preamp common mode there 0.674 / 0.647 / 0.689 V and gain 11.3 / 12.0 / 10.0, not ~1.4 V; decision at 0.5 mV 6.2 / 11.4 / 4.8 ns (row: at most 200 ns). | shown |
+Figures of the first cut are from its schematic unless they say otherwise. Figures of the final
+circuit simulate the extracted comparator (pt_cmp drawn by layout/pt_cmp.py, extracted by signoff
+with capacitance only) and every other block as its schematic. Corners: tt is typical process at
+1.80 V, 27 C; ss_cold slow process at 1.62 V, -40 C, high R and C; ff_hot fast process at 1.98 V,
+125 C, low R and C. "signoff sim" runs are `signoff sim signoff/peltrim.toml BENCH --corner C
+--samples 0` unless samples are named. "CI" is the sign-off run of `make test`, and the final
+circuit's CI figures are from the fresh-clone run of 2026-12-25.
 
 ## Crossings of the ranges (`make crossings`)
 
@@ -133,7 +112,8 @@ and 25.6 (CPU).
 The model's figures (R19), from `make yield` on 2026-12-25 (final circuit; the offset samples on
 the extracted comparator, the other blocks' samples on their schematics): the model bench's
 parameter set at each corner (no mismatch), the blocks' sigmas from 30 samples a corner of
-benches/model_blocks.sp and of the offset bench, and 10^5 parts a corner drawn by
+benches/model_blocks.sp (resistors, Q1 and the bank, the mirror's three branches at -40, 27 and
+125 C, the amplifier's offset) and of the offset bench, and 10^5 parts a corner drawn by
 model/trim_yield.py (numpy default_rng, seeds 7, 8, 9), each trimmed at 27 C by the emulated
 search with its comparator offset and the .noise estimate (171 to 187 uVrms) frozen into its six
 decisions. Printed to build/yield.txt.
@@ -155,3 +135,211 @@ parts put one at tt above the 90 ppm/C of row 3 (91.0 ppm/C); the transistors' w
 52.3 ppm/C. A trimmed error above 0.75% at 27 C needs a comparator offset beyond about 3.7 sigma
 (the search leaves VREF within one LSB below VTST less the offset); over -40 to 125 C one part in
 five leaves the 0.75% band somewhere in the range (the stretch accuracy is judged at 27 C only).
+
+## Runs behind the findings
+
+### Trim bench (R9, R11, R12, R14)
+
+The trim bench trims at 27 C and 1.80 V at each corner's process and resistors and reads VREF at
+the corner's supply. The figures under mismatch are from CI (12 samples a corner), the others from
+runs without mismatch on the same views.
+
+| figure | first cut, tt / ss_cold / ff_hot | final circuit, tt / ss_cold / ff_hot |
+|---|---|---|
+| tc_ppm without mismatch | 25.1 / 24.9 / 26.2 ppm/C | 23.6 / 23.6 / 25.1 ppm/C |
+| tc_ppm, worst of 12 samples a corner | 64.4 / 74.1 / 61.7 ppm/C | 49.0 / 52.5 / 45.8 ppm/C; 2 of 12 above the 40 ppm/C stretch at tt |
+| untrimmed VREF without mismatch (R12) | -0.47 / -0.33 / -0.57% | -0.40 / -0.28 / -0.48% |
+| untrimmed VREF sigma over 12 samples a corner | 1.24 / 1.38 / 1.10% | 0.86 / 0.93 / 0.78% |
+| codes found over 12 samples a corner | not recorded | 26 to 38 / 25 to 38 / 27 to 38 |
+| trimmed VREF error, worst of 12 samples a corner | not recorded | 0.53 / 0.53 / 0.34% |
+| preamplifier common mode and gain at the first strobe (R14) | ~0.35 V, ~6 | 0.682 / 0.677 / 0.687 V, 11.4 / 11.5 / 11.3 |
+
+Over 100 samples (Long Monte Carlo above) the trimmed TC is at most 52.3 / 55.3 ppm/C at tt /
+ss_cold, 15 of 100 miss the stretch at tt, the trimmed error is at most 0.535 / 0.530% (inside the
+0.75% stretch), and the untrimmed sigma is 1.08 / 1.15%, -2.71 to +3.36%. Its 4 sigma, 4.33 /
+4.60% against the budget's 4.5%, is met at tt and 0.1% over at ss_cold. That is an open design
+target, well inside the +-8% range, and the trimmed rows hold.
+
+### The search with VTST moved (`make r1`, R1)
+
+benches/trim_r1.sp at tt, first cut: with VTST at VREF(8.5) and VREF(56.5) of the nominal design
+the search found codes 10 and 58, with VREF at the code 0.38 and 0.73 mV below VTST. Each is the
+largest code with VREF <= VTST, within one LSB. The untrimmed VREF sits 0.47% low, hence 10 and 58
+rather than 8 and 56.
+
+tests/test_trim_ctrl.py checks six strobes, each rising at a falling clock edge and falling at the
+next rising edge, and finds codes 0, 1, 15, 31, 32, 48, 62 and 63 exactly against a behavioural
+comparator. It also checks that rst_n clears trim_active, after which TRIM equals otp_code
+(combinational in rtl/pt_trim_ctrl.sv), and that start held high 40 clocks after done keeps the
+code (R7).
+
+### Search instrument tests (R5)
+
+tests/test_search.py: the N = 12 instrument in d_cosim finds codes 1012, 2275 and 3025 for
+thresholds of -505.7, 111.2 and 477.3 mV, with errors of +0.085, -0.116 and -0.005 mV, within
+LSB/2 = 0.244 mV. The N = 11 build misses LSB/2 on all three (0.329, 0.360 and 0.249 mV). A
+missing comparator input and a garbled setting each fail with an error.
+
+### TC at the code ends (`make tc-ends`, R3, R8)
+
+The string alone (hand run at tt) gives R_tap a TC of +500.8 / +495.0 / +489.9 ppm/K at codes 0 /
+31 / 63. The whole circuit (benches/tc_ends.sp), TC at codes 0 / 31 / 63:
+
+| corner | first cut | final circuit |
+|---|---|---|
+| tt | 22.9 / 25.0 / 28.4 ppm/C | 25.5 / 23.4 / 26.4 ppm/C |
+| ff_hot | 23.6 / 25.9 / 29.4 ppm/C | 26.1 / 24.9 / 27.9 ppm/C |
+| ff, 1.62 V, 125 C | 24.0 / not recorded / 29.3 ppm/C | 25.9 / 25.2 / 28.2 ppm/C |
+
+### Switch leakage (R8)
+
+The pt_trim dev bench at ff_hot, against ideal switches, reads -0.21 mV at code 0 and -0.23 mV at
+code 63 (budget 0.3 mV). At the crossing ff, 1.98 V, high R, 125 C the error reaches -0.30 mV at
+code 63 (Crossings of the ranges above).
+
+### Amplifier across its input common mode (`make r10`, R10, R16)
+
+benches/amp_cm.sp sweeps the input common mode from 0.45 to 0.90 V. The amplifier regulates over
+the whole sweep at ss_cold and ff_hot. In the first cut the offset was -0.04 / -0.10 mV at 0.51 /
+0.81 V at ss_cold and -0.14 / -0.20 mV at ff_hot, and the voltage across the pair was 0.45 / 0.18 V
+at ss_cold and 1.01 / 0.74 V at ff_hot, so the 0.25 V asked for was missed at VBE = 0.81 V,
+1.62 V, -40 C (design notes 36). With the self-cascoded pair it is 0.565 / 0.295 V at ss_cold and
+1.183 / 0.912 V at ff_hot, at least 0.294 V over 30 samples, and the amplifier's offset sigma is
+0.69 mV over 30 samples (design notes 46).
+
+### Comparator offset and noise (R11, R15)
+
+The offset bench (benches/offset.sp) runs the search instrument on pt_cmp biased by the core. The
+DAC reaches INP through eight res_high_po_1p41 units (146 kohm, R_base + 31.5 Ru at tt) with the
+5 pF gate load of benches/include/vref_load.spice, at the trim clock (50 kHz).
+
+- First cut, 1 kohm source: sigma 1.46 / 0.88 / 1.53 mV at tt / ss_cold / ff_hot.
+- Without mismatch: -0.03 mV at tt (schematic), +0.031 / +0.031 / -0.031 mV (extracted).
+- Final circuit (CI): sigma 0.91 / 0.91 / 0.93 mV and mean -0.43 / -0.42 / -0.45 mV over 30
+  samples a corner. Over 100 samples at ff_hot (Long Monte Carlo) sigma 0.95 mV and mean
+  -0.14 mV. Both are inside the 1.5 mV design target and the row's 2 mV.
+
+The noise bench's estimate is 180 uVrms from 10 Hz to 100 kHz at tt (.noise, final circuit). The
+noise frozen into the code is counted by the model's yield.
+
+### Start-up (R6, R7)
+
+The start-up releases on the PTAT voltage across R1 (cells/pt_start.spice), with a sink on VB while
+engaged and the amplifier's release clamp. Three false states were found and fixed: the
+half-current state at -40 C (trim bench TC sweep, design notes 10), a zero state in one mismatch
+sample (design notes 35) and a zero-current DC state (design notes 38). The startup benches run
+with the trim logic present and the fused code at 0 and at 63.
+
+| run | first cut | final circuit |
+|---|---|---|
+| startup, startup_slow, settle error without mismatch | <= 0.0005% at three corners (CI) | <= 0.00034% (CI) |
+| startup_mismatch, 12 samples at ss_cold, codes 0 and 63 (24 values) | <= 0.00025% (CI) | <= 0.00035% (CI) |
+| `make start-dc` (benches/start_dc.sp, DC from a zero start, 30 samples a corner) | running in 90 of 90 (an earlier run) | running in 90 of 90; VB - QE 52.2 to 55.5 / 39.9 to 43.4 / 70.2 to 73.4 mV at tt / ss_cold / ff_hot; the pull-down's gate at most 21 mV |
+
+At the crossing ff, 1.62 V, low R and C, -40 C (ff_cold_lv, `make crossings`) start_dc is running
+with VB - QE at 42.2 mV and the pull-down's gate at 0.7 mV, and startup reads 0.0002%.
+
+### Supply rejection and loop (R2, R16)
+
+pt_amp's pair is a self-cascode (sixteen W=25 L=0.9 natives in series under four W=50 L=0.9 a
+side, load W=32 L=16).
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| psrr at 1 kHz, first cut | 58.9 dB | 51.6 dB | 60.6 dB |
+| psrr at 1 kHz, self-cascoded pair (comparator extracted) | 70.5 dB | 65.1 dB | 72.7 dB |
+| psrr at 10 Hz, self-cascoded pair (comparator extracted) | 93.6 dB | 80.6 dB | 75.5 dB |
+| psrr at 1 kHz, final circuit (after design notes 49) | 70.6 dB | 65.3 dB | 73.4 dB |
+| loop phase margin, comparator off / on, first cut | 71.2 / 70.7 deg | 78.4 / 78.0 deg | 67.3 / 66.8 deg |
+| loop phase margin, comparator off / on, final circuit (CI) | 64.3 / 62.3 deg | 73.5 / 71.7 deg | 57.6 / 55.6 deg |
+| loop gain margin, comparator off, final circuit | 19.2 dB | 14.8 dB | 23.6 dB |
+
+`make psrr-mc` (30 samples at ss_cold): worst 63.3 dB, mean 64.7 dB, sigma 0.66 dB. The first cut
+read 40.1 to 63.8 dB there, under the locked 50 dB, which the nominal row did not see, so it is now
+a row of its own (psrr_1k_mismatch, 30 samples at ss_cold). Enabling the comparator moves VPG by
+tens of mV (design notes 34), and the trim searches are correct at all three corners.
+
+### Comparator bias, logic cells and stand-ins (R14, R17, R21)
+
+pt_cmp's tail is four core mirror units W=16 L=8, one core branch (cells/pt_cmp.spice). The first
+repair used two W=16 L=4 units when those were the core's, and the tail followed the core's unit
+when it grew (design notes 49). The stand-in of benches/dev/cmp_dev.sp, benches/dev/cmp_os_dev.sp
+and benches/cmp_decide.sp is as many diode units as the tail at one core branch's current.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| cmp_dev, stand-in / core VPG | 1.189 / 1.188 V | 0.831 / 0.829 V | 1.591 / 1.591 V |
+| cmp_dev, stand-in / core current | 4.09 / 4.09 uA | 3.72 / 3.71 uA | 4.47 / 4.47 uA |
+| cmp_decide, stand-in VPG and current | 1.189 V, 4.09 uA | 0.831 V, 3.72 uA | 1.591 V, 4.47 uA |
+| cmp_decide, preamplifier common mode | 0.674 V | 0.647 V | 0.689 V |
+| cmp_decide, preamplifier gain | 11.3 | 12.0 | 10.0 |
+| cmp_decide, decision at 0.5 mV (row: at most 200 ns) | 6.2 ns | 11.4 ns | 4.8 ns |
+| EN-low current, cmp_dev (schematic) | 0.08 nA | 0.06 nA | 9.2 nA |
+| EN-low current, cmp_decide (extracted) | 0.105 nA | 0.078 nA | 9.30 nA |
+
+cmp_dev runs with the comparator extracted (`signoff sim ... cmp_dev --samples 0`), and cmp_decide
+on the extraction in `signoff run signoff/pt_cmp.toml`. The schematic's decisions at +-0.3 mV and
++-1 mV are right at all three corners (cmp_dev, checked again before drawing). The extracted SA /
+SB wiring is 9.27 / 8.79 fF.
+
+The logic of cells/pt_cmp.spice is kit cells: ENB inv_1, clock gating nand2_1 + inv_2, SA and SB
+each into one inv_1 (equal loads), SR latch nand2_1 + nand3_1, OUT nand2_1 + inv_2, and
+tapvpwrvgnd_1, placed as the kit's own cells in layout/pt_cmp.py. `signoff run
+signoff/pt_cmp.toml`: LVS match, zero DRC errors (Magic full rules, KLayout deck), SIGNOFF PASS.
+
+### Model bench (R4, R18)
+
+The model's bench (model/model_bench.py, bench model) trims the whole circuit at 27 C and evaluates
+the model at the code the transistors found, against their VREF at the corner's supply and
+temperature (vref_err_pct, the figure of model_agreement). The figures are from CI, and R_base / Ru
+from the bench's unit runs at each corner.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| model_agreement | 0.016% | 0.015% | 0.068% |
+| code_diff (the model's own search minus the transistors' code) | 0 | 0 | 0 |
+| untrimmed_err_pct | +0.016% | +0.014% | +0.015% |
+| tc_err_ppm | +4.0 | +2.7 | +4.4 |
+| fault q2_seven_units: model_agreement | 3.07% | 2.38% | 4.05% |
+| fault q2_seven_units: code_diff | -12 | -12 | -13 |
+| R_base / Ru from the model's unit runs | 362.21 | 360.71 (-0.41%) | 362.96 (+0.21%) |
+
+The planted fault q2_seven_units (tests/faults/q2_seven_units.patch) wires the Q2 bank as seven
+units, aimed at the untrimmed VREF, while the model keeps its own N = 8. It moves the transistors'
+code from 33 to 45 and fails model_agreement against the 0.5% limit. In a patched copy at tt
+(signoff sim, with the model's first branch equation) it read 3.04%, code_diff -12,
+untrimmed_err_pct +3.04% and tc_err_ppm -75.9. In CI the untrimmed error is +3.07% and tc_err_ppm
+-76 to -78.
+
+The model's constants (model/peltrim_model.py) are counts and geometries: N = 8, one R1 and ten R2
+units of res_high_po_1p41 L=130.4, eight R_base units L=71.78, Ru one res_high_po_5p73 L=5.27, and
+four mirror units a branch. At each corner the model bench runs one unit of each resistor geometry
+and the 5p73 unit at twice its length, so that each width's head and body separate, each a
+quadratic in temperature. Q1 and the eight-unit bank run at V_T ln 8 / R1 through a kit R1 unit.
+The amplifier is held at the core's VA and VPG for its offset. At tt:
+
+- 1p41 head tc1 +103 ppm/K, body +507 ppm/K.
+- V_BE0 0.6946 V, V_G0 1.1006 V, eta 6.12, fit residual 0.03 mV, dVBE 1.0126 V_T ln 8.
+- amplifier offset -0.012 mV.
+
+tests/test_model.py::test_base_over_ru_is_362_2_at_tt_27c runs the kit's units at tt, 27 C in
+ngspice, asserts 362.2 +- 0.2 and checks that the ratio moves over temperature.
+
+### Logic bench (R20)
+
+benches/logic/run_logic.py calls the model itself for VREF(k) of five parameter sets typed into
+tests/cases/logic/: tt, slow with high resistors, fast with low resistors, and untrimmed at -8% and
++8% by the amplifier's offset. It draws comparator offsets (sigma 2 mV) and noise with fixed seeds,
+takes each expected code from the model's own search with the same offset and noise, and writes its
+tables into its own run folder. On the fresh clone of CI logic_bench reads 0 failures in 237,935
+checks over 1,115 cases, and the fault logic_decision_inverted
+(tests/faults/logic_decision_inverted.patch, the decision's sense inverted) is caught with 28,893
+failed checks. The reset test (benches/logic/run_reset.py, tb_reset.sv) reads 0 unknown output
+bits in 262 samples.
+
+### CI time (R13)
+
+| run | figures |
+|---|---|
+| first cut, one run each at tt (signoff sim) | trim 38 s, offset 18 s, loop 4 s, psrr 1 s, noise 1 s, iq 4 s, startup 6 s, startup_slow 17 s; `make test` 715 s |
+| final circuit, `bash .ci/run` on a fresh clone with an empty HOME (2026-12-25) | pytest 1.6 s, signoff/peltrim.toml's spec check 1008 s and fault 64 s, signoff/pt_cmp.toml about 12 s; `make test` 1113 s on 8 cores (1134 s one commit earlier), inside the 30 minutes |
