@@ -1,32 +1,15 @@
 Peltrim loop: loop gain of the core's loop broken at VPG (Middlebrook), comparator off and on
-* Hand-written deck. The leaf cells wired as in the top cell, except that VPG is split in two:
-*   vpga  the error amplifier's output (pt_amp);
-*   vpgl  every gate on VPG: the core's mirror and cascode-bias leg (pt_core), the start-up's
-*         pull-down drain (pt_start) and the comparator's preamplifier tail (pt_cmp).
-* A 0 V series source VINJ (vpgl to vpga) and a 0 A shunt source IINJ (into vpgl) keep the DC
-* operating point of the closed loop. Two AC runs, each at the same operating point:
-*   voltage injection (VINJ ac 1):  Tv = -v(vpga)/v(vpgl)
-*   current injection (IINJ ac 1):  Ti = i(VINJ)/(1 - i(VINJ)), the current into the amplifier's
-*                                   output over the current into the loads
-*   T = (Tv Ti - 1)/(Tv + Ti + 2)   (Middlebrook's general result; both sides keep their loading,
-*                                   which a huge-L / huge-C break takes off the amplifier's output)
-* Sign: the path vpgl -> VB, VA -> vpga inverts, so T is positive real at DC for negative feedback;
-* the deck checks this from T's phase at the lowest frequency and prints no figure otherwise.
-* Figures, printed once for the comparator off (EN low) and once on (EN high, CLK low), same draw
-* (alterparam, reset):
+* Printed once with the comparator off (EN low) and once on (EN high, CLK low), same draw:
 *   dc_gain_db   |T| at 0.1 Hz, in dB
 *   ugf_hz       frequency where |T| falls through 0 dB
 *   pm_deg       180 + phase of T at that frequency, in degrees
 *   gm_db        -|T| in dB where the phase of T falls through -180 deg; with no such crossing
-*                inside the sweep (to 1 GHz), -|T| at 1 GHz is printed as a bound only when |T| is
-*                below -10 dB there, and an echo says so
-* TRIM is held at code 32 by kit buffers on VDD; VREF carries its 5 pF gate load, VTST the
-* tester-pin model at 0.6008 V.
-* Figures (signoff sim signoff/peltrim.toml loop --corner tt / ss_cold / ff_hot --samples 0 (schematic)):
-*   comparator off: dc_gain_db 77.5 / 73.0 / 74.0, ugf_hz 435 k / 571 k / 309 k,
-*                   pm_deg 71.2 / 78.4 / 67.3, gm_db 17.8 / 13.0 / 22.5
-*   comparator on:  dc_gain_db 77.5 / 73.0 / 74.0, ugf_hz 434 k / 571 k / 309 k,
-*                   pm_deg 70.8 / 78.0 / 66.9, gm_db 18.1 / 13.2 / 22.9
+*                up to 1 GHz, -|T| at 1 GHz as a bound, only when |T| is below -10 dB there
+* VPG is split into vpga (the amplifier's output) and vpgl (every gate on VPG). Voltage and current
+* injection at the break combine as T = (Tv Ti - 1)/(Tv + Ti + 2) (Middlebrook), so both sides
+* keep their loading, which a huge-L, huge-C break would take off the amplifier's output.
+* T is positive real at DC for negative feedback. The deck checks its phase at the lowest
+* frequency and prints no figure otherwise.
 .param en_on=0 vtst=0.6008
 .include $ROOT/benches/include/vref_load.spice
 .include $ROOT/benches/include/tester_pin.spice

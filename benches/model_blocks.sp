@@ -1,21 +1,10 @@
 Peltrim model blocks: the mismatch of each block that the model's trimmed yield draws from
-* Hand-written deck, run by `make yield` under `signoff sim --samples 30` at each corner (not a row
-* of the limits file). Each sample is one mismatch draw of separate instances, laid out as the
-* cells have them:
-*   R1 (one res_high_po_1p41 L=130.4 unit), R2a and R2b (ten such units each), R_base (eight
-*   L=71.78 units), Ru (one res_high_po_5p73 L=5.27 unit), each fed its in-circuit current;
-*   Q1 (two pnp_05v5 units) and the Q2 bank (sixteen separate units), each fed V_T ln 8 / R1(T);
-*   M1, M2, M3 of the core's mirror (four pfet_01v8_lvt W=16 L=8 units each, separate instances),
-*   gates on the comparator benches' VPG stand-in (benches/include/vpg_standin.spice: four diode
-*   units at one core branch's current, VPG as the top cell's at each corner), drains held at
-*   VDD - 0.25 V where the cascodes hold them in the top cell (pt_core);
-*   the error amplifier (pt_amp) with INN on Q1's VBE and INP servoed until its output is the
-*   stand-in's VPG: its offset VB - VA.
-* Prints at 27 C, and for the mirrors also at -40 and 125 C:
 *   r1_ohm r2a_ohm r2b_ohm rbase_ohm ru_ohm   resistances
 *   vbe1_v vbe2_v                              Q1's and the bank's VBE at the same current
 *   i1_ua i2_ua i3_ua (and _m40, _125)          the mirror branches' currents
 *   vos_amp_mv                                 the amplifier's offset, VB - VA
+* Every block is built from separate instances as the cells have them, so that each sample draws
+* the mismatch the circuit sees.
 .include $ROOT/benches/include/vpg_standin.spice
 
 vsup vdd 0 dc {vdd}

@@ -1,29 +1,15 @@
 Peltrim offset: the trim comparator's input offset, found by the successive-approximation search instrument
-* Hand-written deck. pt_cmp biased by the schematic core (pt_core, pt_amp, pt_start, with pt_trim at
-* code 32 as the core's load), never by an ideal source (R2). The search instrument pt_search
-* (N = 10) runs in d_cosim and drives the comparator's CLK and EN through kit buffers; its code
-* drives the bench's DAC (outside the IP: an ideal summing source), whose level
-*   v(c) = l_ideal - span/2 + c span/2^N,   l_ideal = 0.600 V, span = 64 mV (LSB 62.5 uV)
-* reaches INP as VREF reaches it in the product: through the trim string's output resistance at
-* mid-code (R_base + 31.5 Ru ~ 146 kohm at tt: eight res_high_po_1p41 units of R_base's width,
-* so that it follows the resistor corner as the string does) with VREF's 5 pF gate load
-* (benches/include/vref_load.spice), so that kickback at each strobe and its settling belong in the
-* offset (R15; a first cut drove INP through 1 kohm). INN is 0.600 V through the tester-pin model. The search starts at
-* c = 2^(N-1), exactly l_ideal, and ends on the largest c the comparator calls below threshold; the
-* result is the final bin's centre v(c) + span/2^(N+1), the comparator's threshold to +- LSB/2
-* (architecture, Budgets: Search instrument; "Closed-loop Simulation Method for Evaluation of
-* Static Offset in Discrete-Time Comparators", section III). A code at either end is a failed
-* search: the deck then prints no figure and exits with an error.
-* Clock 50 kHz, the trim logic's: half a period (10 us) is ~12 time constants of the source
-* (146 kohm, 5.4 pF), so a 16 mV step of the search settles to < 0.1 uV, and ~30 of the
-* preamplifier's output filter (340 kohm, 1 pF). The core starts by 40 us at every corner; rst_n
-* releases at 45 us, start at 55 us, seen at the 70 us edge; two bias clocks, ten decisions, done
-* at 310 us.
-*   offset_mv   threshold - INN, in mV (the input offset referred to INP)
-*   code        the final code
+*   offset_mv     threshold - INN, in mV (the input offset referred to INP)
+*   code          the final code
 *   preamp_cm_v   common mode of OA and OB at the first decision (INP = INN)
 *   preamp_gain   change of OB - OA over the change of INP between decisions 4 and 5 (INP 4 and
 *                 2 mV from INN), so the comparator's own offset drops out
+* The search follows "Closed-loop Simulation Method for Evaluation of Static Offset in
+* Discrete-Time Comparators" (section III). The result is the final bin's centre,
+* v(c) + span/2^(N+1). A code at either end is a failed search, and the deck then prints no
+* figure and exits with an error.
+* INP is driven through VREF's own source and gate load, so that kickback and its settling belong
+* in the offset. The 10 us half period is ~12 time constants of that source.
 .param tclk = 20u
 .param n_bits = 10 span = 0.064 l_ideal = 0.6 vtst = 0.6
 .param lsb = {span / 2**n_bits}

@@ -1,14 +1,7 @@
 Peltrim psrr_vdd: supply rejection at VREF with cvdd_pf of the 5 pF gate load on VDD, code 32, comparator off
-* Hand-written deck, psrr.sp with the load of vref_load_vdd.spice in place of vref_load.spice: the
-* whole circuit (cells/peltrim.spice) at code 32, the comparator's EN and CLK low, TRIM, EN and CLK
-* from kit buffers on VDD. AC of 1 V on VDD. The operating point must be the running state (VREF
-* 0.5 to 0.7 V, PTAT voltage across R1 above 30 mV, start-up pull-down gate below 0.2 V), or the
-* deck prints no figure. cvdd_pf outside 0 to 5 pF also prints no figure.
 *   psrr_db   -20 log10 |v(vref)/v(vdd)| at 1 kHz
-* Figures (signoff sim signoff/peltrim.toml psrr_vdd --corner tt / ss_cold / ff_hot --samples 0
-* --schematic, default 1 pF on VDD): psrr_db 57.4 / 55.6 / 58.8. At ss_cold against the share
-* (make psrr-load, schematic): 65.4 / 55.6 / 51.1 / 48.2 / 46.0 / 44.2 dB for 0 to 5 pF. At 0 pF the
-* unused pfets still put 12 fF on VDD, 0.2 dB below bench psrr (65.65 dB at ss_cold, schematic).
+* The deck prints no figure unless the operating point is the running state and cvdd_pf lies in
+* 0 to 5 pF. At 0 pF the unused pfets still put 12 fF on VDD.
 .param vtst=0.6008
 .param cvdd_pf=1
 

@@ -1,13 +1,10 @@
 Peltrim start_trip: the start-up's release threshold on the PTAT voltage across R1 (second review, case 1)
-* Hand-written deck. pt_start alone; QE held at the core's running level for the corner (0.64 V
-* at 1.80 V and 27 C, 0.77 V at 1.62 V and -40 C, 0.44 V at 1.98 V and 125 C: the trim bench's
-* operating points), VB = QE + dV swept 0 to 100 mV in 0.5 mV steps, VPG held at 1.0 V.
 *   trip_mv     dV where the pull-down's gate S falls through VDD/2 (the release)
 *   trip_pct    trip_mv as a share of VT ln 8 at the corner's temperature
 *   zero_s_v    S with VB = QE = 30 mV (the zero state: must be near VDD, pulling)
 *   run_s_v     S with dV = VT ln 8 (the running state: must be near 0 V, released)
-* Run by `make start-trip` at each corner, with and without mismatch (recorded in the project's
-* review runs; no row of the limits file uses it).
+* QE is held at the core's running level for the corner, taken from the trim bench's operating
+* points.
 .param qe_run = {vdd > 1.9 ? 0.44 : (vdd < 1.7 ? 0.77 : 0.64)}
 vsup vdd 0 dc {vdd}
 vqe qe 0 dc {qe_run}

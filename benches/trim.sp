@@ -1,28 +1,17 @@
 Peltrim trim: power up, trim at 27 C through the comparator and trim logic, then hold the code over temperature
-* Hand-written deck. The whole circuit (cells/peltrim.spice) with the trim logic in d_cosim.
-* Phase 1, at the corner's process and 27 C: VDD ramps 0 -> 1.80 V in 10 us; rst_n releases at 40 us;
-* start rises at 60 us and is seen at the 110 us clock edge (two synchronising flops); the logic
-* searches 8 clocks (50 kHz) with VTST = 0.6008 V (0.600 V + 1/2 LSB, architecture, Trim sequence)
-* and ends at 270 us with the comparator off and the code held; VDD then moves to the corner's
-* {vdd} (280 to 290 us); VREF is read at 339 us. (A first cut moved VDD from 260 us, during the
-* last decision: design notes.)
-*   vref_err_pct        |VREF - 0.600| / 0.600, in %
+*   vref_err_pct        |VREF - 0.600| / 0.600 after the trim, in %
 *   code                the trim code found
-*   vref_untrimmed_v    VREF(31.5), from VREF at code 32 (the search's first trial, read as the first
-*                       strobe rises) scaled by (R_base + 31.5 Ru)/(R_base + 32 Ru)
-*   vref_untrimmed_pct  (vref_untrimmed_v - 0.600) / 0.600 in %
+*   vref_untrimmed_v    VREF(31.5), VREF at code 32 (first strobe) scaled by (R_base + 31.5 Ru)/(R_base + 32 Ru)
+*   vref_untrimmed_pct  (vref_untrimmed_v - 0.600) / 0.600, in %
 *   vref_v              the trimmed VREF
-*   preamp_cm_v, preamp_gain   the comparator's preamplifier in the top cell, at the first
-*                       strobe (code 32): common mode of OA and OB, and (OB - OA)/(VREF - VTST)
-*                       (large-signal where |VREF - VTST| is more than a few mV; it includes the
-*                       preamplifier's own offset under mismatch)
-* Phase 2, same mismatch draw (alterparam, reset): the code is fused (otp = code, no start), VDD
-* ramps straight to {vdd}, and VREF is read after 80 us at eight temperatures, -40 to 125 C:
-*   tc_ppm              box method, (max - min) / (VREF(27 C) * 165 K)
-*   vref_tc, core_op    VREF, and the core's VA and VPG, at each temperature (lines "vref_tc = V at T C"
-*                       and "core_op = VA VPG at T C"; the model's bench reads them, model/model_bench.py)
-*   q3_op               Q3's current (uA) and VBE1 - VBE3 (mV) at -40, 27 and 125 C ("q3_op = I dV at T C")
-*   q3_ua, dvbe13_abs_mv   the same at 27 C; |VBE1 - VBE3| is Q3 off Q1's density
+*   preamp_cm_v         common mode of OA and OB at the first strobe (code 32)
+*   preamp_gain         (OB - OA)/(VREF - VTST) at the first strobe, large-signal, own offset included
+*   tc_ppm              box method, (max - min) / (VREF(27 C) * 165 K), code fused, -40 to 125 C
+*   vref_tc, core_op    lines "vref_tc = V at T C" and "core_op = VA VPG at T C"
+*   q3_op               lines "q3_op = I dV at T C", Q3's current (uA) and VBE1 - VBE3 (mV)
+*   q3_ua, dvbe13_abs_mv   the same at 27 C, |VBE1 - VBE3| in mV
+* VTST is 0.600 V plus half an LSB. VDD moves to {vdd} only after the search ends at 270 us,
+* because a move during the last decision upset it (design notes).
 .param otp5=0 otp4=0 otp3=0 otp2=0 otp1=0 otp0=0
 .param start_on=1 t_sw=280u vtst=0.6008
 .include $ROOT/benches/include/trim_setup.spice

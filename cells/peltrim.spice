@@ -1,8 +1,3 @@
-* peltrim: top cell of Peltrim, a trimmed 0.600 V current-mode bandgap reference (wiring only).
-* Hand-written. Ports: VDD VSS VREF VTST TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMP_EN CMP_CLK CMP_OUT
-*   TRIM5..0, CMP_EN, CMP_CLK come from the trim logic (pt_trim_ctrl) through kit buffers;
-*   CMP_OUT goes back to it. VTST is the tester's reference pin, VREF the output.
-* This file is .included by the decks; the leaf cells are listed in the sign-off configuration.
 .subckt peltrim VDD VSS VREF VTST TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMP_EN CMP_CLK CMP_OUT
 xcore  VDD VSS VPG VA VB QE TOP pt_core
 * the amplifier's INP (VPG rises with it) is VB: more current raises VB above VA

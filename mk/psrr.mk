@@ -1,13 +1,6 @@
-# mk/psrr.mk: supply rejection under mismatch (Peltrim design review, R16), a run outside CI whose
-# result is recorded in the project's review runs. Included by the Makefile.
-#
-#   make psrr-mc   the psrr bench (benches/psrr.sp; the comparator extracted, the rest schematic) at ss_cold over 30 mismatch samples,
-#                  fixed seeds, then worst, mean and sigma of psrr_db over the samples
-#
-# The row psrr_1k has no samples: `signoff sim --samples 30` still runs the bench's 30 mismatch
-# samples beside the nominal run and prints their range and sigma, while the row is judged on the
-# nominal run alone. The mean is read from the samples' own run logs (one psrr_db a log); the
-# summary is left in build/signoff/psrr_mc.summary, signoff's output in build/signoff/psrr_mc.txt.
+# ---- SUPPLY REJECTION UNDER MISMATCH
+# The row psrr_1k is judged on the nominal run alone, so the mean is read from the samples' own
+# run logs (one psrr_db a log).
 
 PSRR_MC_OUT ?= build/signoff/psrr_mc
 PSRR_MC_J   ?= 2
@@ -28,16 +21,14 @@ psrr-mc:
 	  cat $(PSRR_MC_OUT).summary
 
 # ---- SUPPLY REJECTION AGAINST THE LOAD'S VDD SHARE
-#   make psrr-load  the psrr_vdd bench at ss_cold with 0 to 5 pF of the 5 pF gate load on VDD,
-#                   schematic, no mismatch; table in build/psrr_load.txt, curve docs/psrr_load.png
 
 PSRR_LOAD_OUT ?= build/signoff/psrr_load
 PSRR_LOAD_SHARES ?= 0,1,2,3,4,5
 
 .PHONY: psrr-load
 
-# signoff sim exits 1 because the row misses 50 dB beyond 2 pF, so the status is reported and the
-# script instead fails on any share without a figure
+# signoff sim exits 1 because the row misses 50 dB beyond 2 pF, so the status is only reported and
+# the script fails on any share without a figure
 psrr-load:
 	@mkdir -p $(dir $(PSRR_LOAD_OUT))
 	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib

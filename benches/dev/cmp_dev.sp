@@ -1,18 +1,6 @@
 * pt_cmp dev bench: decisions at +-1 mV and +-0.3 mV, delay, kickback on INP, EN-low current
-*
-* Sizing aid only. VPG comes from a stand-in of kit devices that gives VPG as the core does
-* (benches/include/vpg_standin.spice: four diode-connected core mirror units at one core branch's
-* current on res_high_po; valid at the three corners only). The core itself (pt_core, pt_amp,
-* pt_start, pt_trim at code 32 with the 5 pF load) runs beside it, unconnected, so that the bench
-* prints the stand-in's VPG and current next to the core's (vpg_core_v, i_branch_core_ua).
-* INP is VREF: the signal source through 150 kohm (trim string) with 5 pF (gate load).
-* INN is VTST: 0.600 V through a 1 kohm / 10 pF tester-pin model.
-* CLK and EN come through kit buffers, as from the trim logic. Trim timing: 20 us period,
-* the input set 0.5 us into each period, CLK high for the second half.
-*
-* Timeline: EN low 0..10 us (EN-low current 4..9 us), EN high at 10 us;
-* periods at 20, 40, 60, 80 us with INP - INN = +1, -1, +0.3, -0.3 mV, CLK rising at
-* 30, 50, 70, 90 us; EN low again at 105 us (OUT must fall, current again at 112..117 us).
+* Sizing aid only. The VPG stand-in holds at the three corners only, and the core runs beside it
+* unconnected so that their VPG and current can be compared (vpg_core_v, i_branch_core_ua).
 
 VDD vdd 0 {vdd}
 * the comparator's own supply, through an ammeter
@@ -52,9 +40,8 @@ XDUT vddc 0 vpg inp inn clk en out pt_cmp
 * logic input and wiring on OUT
 COUT out 0 10f
 
-* reltol 1e-4: at the default 1e-3 the simulator's tolerance on the StrongARM's nodes
-* (~1.8 mV) exceeds the latch's input at 0.1 mV on INP, and decisions at +-0.1 mV came out
-* at random (tt hand runs, trap and gear alike); at 1e-4 they are right to 0.02 mV.
+* reltol 1e-4, because at the default 1e-3 decisions at +-0.1 mV came out at random (the
+* tolerance on the StrongARM's nodes, ~1.8 mV, exceeds the latch's input)
 .option reltol=1e-4
 
 .control

@@ -1,17 +1,8 @@
-* offset_setup: the trim comparator under the search instrument, as the offset-family decks run it.
-* Hand-written. Included by benches/offset.sp and benches/offset_ramp.sp, so that both build the
-* same circuit in the same instance order, and a run of either draws the same mismatch for the same
-* sample. The deck sets the parameters tclk (clock period), n_bits, span, l_ideal, vtst, lsb and
-* start_on (the instrument's start level), and adds, in this order: the kit buffers xbclk and xben
-* that drive the comparator's cmp_clk and cmp_en, the code source bcode (node vcode) and the DAC
-* bdac (node vdac, l_ideal - span/2 + v(vcode) lsb).
-* pt_cmp is biased by the core (pt_core, pt_amp, pt_start, with pt_trim at code 32 as the core's
-* load), never by an ideal source (R2); INP is node vref, driven from vdac through VREF's own
-* source: the trim string's output resistance at mid-code (eight res_high_po_1p41 L=78.12 units,
-* 18.28 kohm each at tt: body 231.1 ohm/um of R_base's units plus the 221 ohm head, 146.2 kohm in
-* all = R_base + 31.5 Ru, so that it follows the resistor corner as the string does) with VREF's
-* 5 pF gate load (R15). INN is vtst through the tester-pin model. The core starts by 40 us at every
-* corner; rst_n releases at 45 us, start rises at 55 us.
+* Shared by the offset decks so that both build the same instances in the same order and draw the
+* same mismatch for the same sample. The deck must add xbclk, xben, bcode and bdac in that order.
+* The core biases the comparator, never an ideal source. VREF's own source is eight
+* res_high_po_1p41 L=78.12 units (146.2 kohm at tt, R_base + 31.5 Ru) of R_base's width, so that
+* it follows the resistor corner as the trim string does.
 .include $ROOT/benches/include/tester_pin.spice
 .include $ROOT/benches/include/vref_load.spice
 

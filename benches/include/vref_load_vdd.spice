@@ -1,18 +1,8 @@
-* vref_load_vdd: VREF's 5 pF gate load with .param cvdd_pf of it returned to VDD
-* Ten 0.5 pF units. A unit on VSS is an nfet_01v8_lvt W=10 L=7.2 as in vref_load.spice, a unit on
-* VDD a pfet_01v8_lvt W=10 L=7.2 with source, drain and body on VDD (a PMOS input pair's
-* gate-to-well share). The device a unit does not use shrinks to the kit's smallest size, because a
-* zero-width device is invalid. Unit i goes to VDD when 2 cvdd_pf + 0.5 >= i, so the share is
-* cvdd_pf rounded to 0.5 pF.
-* Hand .ac at 1 kHz, VREF 0.6 V, tt / ss_cold / ff_hot:
-*   nfet unit on VSS            0.499 / 0.498 / 0.498 pF
-*   pfet unit on VDD            0.539 / 0.502 / 0.546 pF (sized at ss_cold, where the row is judged)
-*   unused nfet W=0.42 L=0.15   0.5 / 0.4 / 0.5 fF
-*   unused pfet W=0.42 L=0.35   1.2 / 1.2 / 1.2 fF
-*   whole load, cvdd_pf=0       5.01 / 5.00 / 5.00 pF, of which 0.012 pF on VDD
-*   whole load, cvdd_pf=1       5.08 / 5.00 / 5.09 pF, of which 1.09 / 1.01 / 1.10 pF on VDD
-*   whole load, cvdd_pf=5       5.40 / 5.02 / 5.47 pF, of which 5.39 / 5.02 / 5.46 pF on VDD
-* Nodes: vref, vdd.
+* Ten 0.5 pF units, unit i on VDD when 2 cvdd_pf + 0.5 >= i, so the share on VDD is cvdd_pf
+* rounded to 0.5 pF. A unit on VDD is a pfet_01v8_lvt W=10 L=7.2 with source, drain and body on
+* VDD (a PMOS input pair's gate-to-well share), sized at ss_cold, where the row is judged.
+* The unused device shrinks to the kit's smallest size because a zero-width device is invalid
+* (0.5 to 1.2 fF each).
 
 .subckt vref_load_unit vref vdd vss on_vdd=0
 .param n_width={on_vdd ? 0.42 : 10} n_length={on_vdd ? 0.15 : 7.2}
