@@ -1,19 +1,5 @@
 """Peltrim model bench: the model's block runs at the corner, the whole circuit, and their agreement.
 
-Hand-written. The command of bench `model` (signoff/peltrim.toml), row model_agreement. At one corner
-and without mismatch, in $SIGNOFF_DIR, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
-  1. the whole circuit (benches/trim.sp, run again here in this bench's own folder) trims itself at
-     27 C, then holds its code and is read at the corner's supply at eight temperatures, -40 to
-     125 C: the transistors' code, untrimmed VREF, VREF(T) and TC, and the core's VA and VPG;
-  2. block runs (blocks.sp, written here) at the same eight temperatures: a 1p41 unit at R1's and at
-     R_base's length and the 5p73 unit at one and two lengths, so that each width's head and body
-     separate; Q1 (two pnp_05v5 units) and the Q2 bank (sixteen), each fed IQ0 = V_T ln 8 / R1(T)
-     through an R1 unit; Q3 (seven units) fed 3.5 IQ0 from the same unit, which is Q1's current
-     density, for its own VBE(T) at the model's reference current; the error amplifier (pt_amp) held
-     by a servo at the VA and VPG that the whole circuit showed, for its offset VB - VA;
-  3. the .noise estimate (benches/noise.sp, run again here): VREF's noise, 10 Hz to 100 kHz, at code 32;
-  4. the model's parameter set fitted to 2 and 3 (params.toml here), and the model evaluated at the
-     transistors' code against their VREF at the corner's temperature.
 Prints (bench model):
   vref_err_pct       |VREF_model(T, k_tr) - VREF_tr(T)| / VREF_tr(T) in %, T the corner's temperature
   vref_diff_pct      the same, signed
@@ -21,11 +7,10 @@ Prints (bench model):
   model_code, model_trim_err_pct   that result, and the model's trimmed error at 27 C there
   untrimmed_err_pct  (VREF_model(27 C, 31.5) - the transistors' untrimmed VREF) / the latter, in %
   tc_err_ppm         the model's TC at k_tr minus the transistors', box method, same temperatures
-and the fitted values (base_over_ru, vbe0_v, eta, q3_vbe0_v, q3_eta, n_dvbe, vos_mv, noise_uvrms),
-and the model's leg currents (R3a, R3b) at -40, 27 and 125 C.
-Exits non-zero when a simulation fails or a line it needs is missing.
-The comparator's offset is 0 here: the bench runs without mismatch and the comparator is symmetric
-(the offset bench reads +-0.03 mV on the extracted core); its sigma enters `make yield`.
+and the fitted values (base_over_ru, vbe0_v, eta, q3_vbe0_v, q3_eta, n_dvbe, vos_mv, noise_uvrms)
+and the legs' currents at -40, 27 and 125 C. Q3's block run feeds its seven units 3.5 times the PTAT
+current of an R1 unit, which is Q1's current density. The comparator's offset is 0 here: the bench
+runs without mismatch and the comparator is symmetric; its sigma enters `make yield`.
 """
 
 import os

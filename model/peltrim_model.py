@@ -1,6 +1,6 @@
 """Peltrim's model: VREF against temperature, trim code, comparator offset and noise.
 
-Hand-written. Equations (Peltrim architecture, Model), one line for each node of the core:
+Equations, one line for each node of the core:
 
     VREF(T, k)  = m3 I (R_base(T) + k Ru(T))                                   output, M3
     I / (1 + eps_m2) = IQ1 + VA / R2a + (VA - VE3) / R3a                       branch A, M1 into VA
@@ -31,7 +31,7 @@ coefficient) and a body per um of length:
 The model's own constants are counts and geometries (below); everything else is a parameter set
 (Params) that the model's command bench fits to block runs at the corner (model/model_bench.py), or
 that a test types in. R_base / Ru = 362.2 is not a constant here: it follows from the units at
-tt, 27 C, and moves with the corner (Peltrim design review, R18).
+tt, 27 C, and moves with the corner.
 
 The trim search is emulated as the logic runs it (rtl/pt_trim_ctrl.sv): bit 5 down to bit 0, each
 trial code k compared as VREF(k) + V_cos + noise > VTST, which clears the bit under test.

@@ -1,10 +1,4 @@
-"""Tests of Peltrim's model (model/peltrim_model.py) and of its bench's fits (model/model_bench.py).
-
-Known answers from hand-set parameters (the Banba core with its curvature legs open, then the
-legs against an independent solve), the legs' balance at 27 C and a wrong Q3 or copy count that
-breaks it, the worst-case pickers in both orders, the search's emulation, bad input files, and
-R_base / Ru at tt, 27 C from the kit's resistor units.
-"""
+"""Tests of Peltrim's model and of its bench's fits."""
 
 import math
 import os
