@@ -71,7 +71,7 @@ M4Q_RATIO = M4Q_UNITS * M4Q_W / (M2_UNITS * MIRROR_W)   # 1.3125
 BITS = 6
 CODES = 2 ** BITS       # 64 codes, 0..63
 VREF_TARGET = 0.600     # V
-VTST = 0.6008           # the tester's forced level: 0.600 V + 1/2 LSB (architecture, Trim sequence)
+VTST = 0.6008           # the tester's forced level: 0.600 V + 1/2 LSB
 WIDTHS = {"w1p41": 1.41, "w5p73": 5.73}
 
 
@@ -293,7 +293,7 @@ def tc_box(p, code, temps=TC_TEMPS):
     return float(tc) if np.ndim(tc) == 0 else tc
 
 
-# ---- trimmed yield (Peltrim design review, R19): mismatch drawn from the blocks' sigmas
+# ---- trimmed yield: mismatch drawn from the blocks' sigmas
 SIGMA_KEYS = ("eps_r1", "eps_r2", "eps_r2a", "eps_base", "eps_ru", "eps_q", "eps_q1",
               "eps_m2", "eps_m3", "vos0", "vcos")
 
