@@ -6,6 +6,9 @@ SKY130 (1.62 to 1.98 V, -40 to 125 C). It drives the buck and LDO error amplifie
 StrongARM trim comparator and SystemVerilog trim logic) finds the 6-bit trim code in eight 50 kHz
 clocks, against the tester's reference pin VTST, and powers the comparator down. The comparator's
 offset is measured by the same search, as a Verilator instrument in ngspice's d_cosim.
+The core's curvature is corrected by a third PNP group (Q3) on a cascoded copy of the core current,
+at Q1's current density at 27 C, whose VBE difference to Q1 feeds both branches through R3a and R3b,
+and its mirror units are source-degenerated with poly resistors.
 
 Every analog block is hand-written SPICE on the kit's devices (cells/), sized from gm/ID and
 delay tables that the project generates (tools/, tables/). The trim comparator's core is drawn by
@@ -20,13 +23,14 @@ through the stock OpenROAD flow on sky130_fd_sc_hd. The datasheet is docs/datash
 
 ```
  VDD ──┬─────────────────┬──────────────────────────────────────────┬───────────────────┐
-       │                 │ pt_core: cascoded PMOS mirror M1 M2 M3 on VPG                 │
-   pt_start         VA: Q1 ‖ R2      VB: R1 ─ QE ─ 8×Q2, ‖ R2        M3 ──► TOP          │
-   holds VPG low         │                │                            │                 │
-   (and sinks VB)        └──► pt_amp ◄────┘  (native nMOS pair         ▼                 │
-   until V(VB-QE)             ──► VPG        at full VBE)   pt_trim: R_base + 63 Ru,     │
-   shows PTAT current                                       64 taps, 8×8 switch tree     │
-                                                                 │                       │
+       │                 │ pt_core: cascoded PMOS mirror M1 M2 M3 M4Q on VPG,           │
+       │                 │          each branch's sources through res_high_po           │
+   pt_start         VA: 2×Q1 ‖ R2    VB: R1 ─ QE ─ 16×Q2, ‖ R2       M3 ──► TOP          │
+   holds VPG low         │ └─ R3a ─ E3 ─ R3b ─┘ │   E3: 7×Q3 ◄── M4Q   │                 │
+   (sinks VB,            └──► pt_amp ◄────┘  (native nMOS pair         ▼                 │
+   sources VA)                ──► VPG        at full VBE)   pt_trim: R_base + 63 Ru,     │
+   until V(VB-QE)                                           64 taps, 8×8 switch tree     │
+   shows PTAT current                                            │                       │
             TRIM[5:0] = trim_active ? sar_code : otp_code ──────►│──► VREF ──► 5 pF gate load
                                                                          │
    pt_trim_ctrl.sv ◄── CMP_OUT ◄── pt_cmp: SR ◄ StrongARM ◄ preamp ◄─ INP = VREF, INN = VTST

@@ -110,22 +110,22 @@ the load on VDD.
 
 The table gives the rejection at 1 kHz against the share on VDD at ss_cold, code 32, comparator
 off. The figures come from `make psrr-load` (signoff sim signoff/peltrim.toml psrr_vdd --corner
-ss_cold --schematic --samples 0 --at cvdd_pf=0,1,2,3,4,5) on the circuit of commit 341b599, with
-every block as its schematic and no mismatch. With 1 pF on VDD the same bench gives 57.4 dB at tt
-and 58.8 dB at ff_hot.
+ss_cold --schematic --samples 0 --at cvdd_pf=0,1,2,3,4,5) on the circuit of commit 1b56c22, with
+every block as its schematic and no mismatch. With 1 pF on VDD the same bench gives 58.1 dB at tt
+and 60.0 dB at ff_hot.
 
 | Load on VDD (pF of 5) | PSRR at 1 kHz, ss_cold (dB) |
 |---|---|
-| 0 | 65.4 |
-| 1 | 55.6 |
+| 0 | 64.6 |
+| 1 | 55.5 |
 | 2 | 51.1 |
-| 3 | 48.2 |
-| 4 | 46.0 |
+| 3 | 48.1 |
+| 4 | 45.9 |
 | 5 | 44.2 |
 
 The 50 dB limit holds up to 2 pF on VDD, and a load that returns more of its gate capacitance to
-the supply misses it at ss_cold. At 0 pF the figure is 0.2 dB below psrr_1k's because the bench's
-unused minimum-size pfets still place 12 fF on VDD.
+the supply misses it at ss_cold. At 0 pF the figure is within 0.1 dB of psrr_1k's, although the bench's unused
+minimum-size pfets still place 12 fF on VDD.
 
 ![PSRR against the load on VDD](psrr_load.png)
 
