@@ -197,8 +197,8 @@ simulate the extracted comparator and every other block as its schematic.
      - blocks a row (psrr_1k), documentation
      - The datasheet states the load's reference and gives PSRR against the share returned to
        VDD. A bounding row returns 1 pF to VDD at ss_cold (>= 50 dB).
-     - psrr_vdd in CI at ss_cold, FIGURE dB. Datasheet curve of PSRR against the VDD-returned share
-       (0 to 5 pF).
+     - psrr_vdd in CI at ss_cold, 55.4 dB (comparator extracted). ``make psrr-load``: the datasheet's
+       curve of PSRR against the VDD-returned share (0 to 5 pF).
    * - R23 No check sees the layout's matching
      - The kit's mismatch ignores position and extraction is capacitance only, so an unmatched
        pair row passes every check.
@@ -219,26 +219,31 @@ simulate the extracted comparator and every other block as its schematic.
      - documentation
      - The offset bench prints the preamplifier's common mode and gain at each corner's own
        supply and temperature. M4's comment corrected.
-     - offset bench: common mode FIGURE / FIGURE / FIGURE V, gain FIGURE / FIGURE / FIGURE at
-       tt / ss_cold / ff_hot. The README's table.
+     - offset bench in CI (30 samples a corner, comparator extracted): common mode 0.698 / 0.686 /
+       0.705 V, gain 11.6 / 12.6 / 10.0 at tt / ss_cold / ff_hot. The README's table.
    * - R26 Q3's legs compress the curvature correction
      - The legs' current flows in Q3, so VBE1 - VBE3 is 6.3 mV at 125 C, not 9.7 mV. The best TC
        is 14.1 ppm/C and an ideal-formula model misses by 1.15%.
      - design target, blocks a row (model_agreement)
-     - Q3 on a cascoded mirror copy at Q1's current density at 27 C, legs R3a from VA and R3b from
-       VB. The model solves VBE3 at Q3's own current.
-     - trim bench without mismatch: tc_ppm FIGURE / FIGURE / FIGURE ppm/C at tt / ss_cold /
-       ff_hot, Q3's current and VBE1 - VBE3 at -40, 27 and 125 C. model_agreement at three
-       corners, worst FIGURE%.
+     - Q3 seven units on a cascoded mirror copy (1.3125 branches) at the density of Q1's two units at
+       27 C, legs R3a from VA and R3b from VB (two units each), under 8% of Q3's current at 125 C.
+       The model solves VBE3 at Q3's own current.
+     - trim bench without mismatch in CI: tc_ppm 8.20 / 7.27 / 13.78 ppm/C at tt / ss_cold /
+       ff_hot, Q3's current 5.28 / 5.39 / 5.49 uA and VBE1 - VBE3 -4.10 / +0.02 / +7.17 mV at -40
+       / 27 / 125 C at tt. Row q3_density (at most 0.5 mV at 27 C): 0.032 mV worst. model_agreement
+       0.023% worst (tc_err_ppm +2.3 / +1.3 / +0.8).
    * - R27 Slope spread too wide for the TC code
      - ``make mc-long`` puts 15 of 100 parts above 40 ppm/C. The mirror's threshold mismatch gives
        a slope sigma of ~19 ppm/C, which one trim leaves in place.
      - blocks a row (trimmed_tc_stretch)
-     - Mirror units source-degenerated with res_high_po to bring the slope sigma to at most
-       8 ppm/C. Six TC bits follow in the fifth stage.
-     - Sensitivity runs (M2 and M3 against M1): FIGURE and FIGURE ppm/C per mV, slope sigma
-       FIGURE ppm/C. trimmed_tc_stretch at tt in CI (FIGURE of 12 above 40 ppm/C),
-       ``make mc-long`` (FIGURE of 100).
+     - Mirror units source-degenerated with res_high_po (87 mV). Monte Carlo by device family then
+       showed the PNPs ahead of the mirror, because the kit ties each unit's XTI mismatch to its IS
+       mismatch, so Q1 became two units and the bank sixteen. The 8 ppm/C budget is still missed
+       (signoff/pending, slope-spread). Six TC bits follow in the fifth stage.
+     - Trim bench, tt, schematic: 1 mV at M2's gates -11.4 ppm/C (was -28), at M3's +4.4 (was
+       +19), mirror share 6.8 ppm/C sigma by the kit's threshold mismatch. Slope sigma 14.0 /
+       14.2 ppm/C over 100 samples at tt / ss_cold (``make mc-long``), 1 and 1 of 100 above
+       40 ppm/C. trimmed_tc_stretch at tt in CI: 34.8 ppm/C worst of 12 (met).
    * - R28 Two-temperature budget does not close
      - Flicker below the vote window is not averaged, VTST at T2 lacks a half-step offset and b
        carries the model's TC error, so a worst slope ends at 12 to 19 ppm/C.

@@ -13,9 +13,10 @@ and its mirror units are source-degenerated with poly resistors.
 Every analog block is hand-written SPICE on the kit's devices (cells/), sized from gm/ID and
 delay tables that the project generates (tools/, tables/). The trim comparator's core is drawn by
 one gdstk script (layout/pt_cmp.py), clean in Magic's and KLayout's rules and matched by netgen,
-and every whole-circuit figure below is given on the schematic and with the comparator extracted.
+and every whole-circuit figure below is given with the comparator extracted (the datasheet gives
+the schematic beside it).
 A Python model (model/peltrim_model.py, numpy and scipy) is fitted at each corner to block runs of
-the same sign-off run and agrees with the transistors' trimmed VREF within 0.07%; the trim logic
+the same sign-off run and agrees with the transistors' trimmed VREF within 0.03%; the trim logic
 (rtl/pt_trim_ctrl.sv) is checked in Icarus against that model, passes a reset test, and goes
 through the stock OpenROAD flow on sky130_fd_sc_hd. The datasheet is docs/datasheet.md.
 
@@ -47,54 +48,50 @@ comparator at tt both found the same threshold, and the search took 28.2 times l
 (`make offset-vs-ramp`, 2026-12-25: decisions 50.8 times fewer; "Peltrim: review runs", The
 search against a ramp).
 
-The figures below are from runs of the final circuit on 2026-12-25. **Extracted**: the
-sign-off run of `make test` in `bash .ci/run` on a fresh clone, where signoff/peltrim.toml
-simulates pt_cmp as extracted from its layout (capacitance only) and every other block as its
-schematic; figures that are no row (untrimmed VREF, unity gain, the preamplifier's operating
-point) are from `signoff sim signoff/peltrim.toml BENCH --corner tt,ss_cold,ff_hot --samples 0`
-on the same views. **Schematic**: `signoff sim signoff/peltrim.toml trim offset startup
-startup_slow psrr iq noise loop --schematic`, every block as its schematic, with the rows' own
-sample counts (the model's row: `make datasheet-runs`, the same with the model, logic and flow benches). Each cell reads schematic / extracted. tt = typical, 1.80 V, 27 C; ss_cold = slow,
-1.62 V, -40 C, high R and C; ff_hot = fast, 1.98 V, 125 C, low R and C. The trim benches trim at
-27 C and 1.80 V at the corner's process and resistors and read VREF at the corner's supply.
-What is not met or not built stands in signoff/pending; CI prints it.
+The figures below are from the CI run of 2026-12-26 (`bash .ci/run` on a fresh clone of commit
+5f0b140 with an empty HOME): the sign-off run of `make test`, where signoff/peltrim.toml simulates
+pt_cmp as extracted from its layout (capacitance only) and every other block as its schematic.
+The datasheet's table gives the same rows on the schematic beside them. tt = typical, 1.80 V,
+27 C; ss_cold = slow, 1.62 V, -40 C, high R and C; ff_hot = fast, 1.98 V, 125 C, low R and C. The
+trim benches trim at 27 C and 1.80 V at the corner's process and resistors and read VREF at the
+corner's supply. What is not met or not built stands in signoff/pending; CI prints it.
 
-Without mismatch (schematic / extracted):
+Without mismatch (comparator extracted):
 
 | row (limit) | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
-| main_tt, main_corners: trimmed VREF error (<= 1.5%) | 0.020 / 0.020% (code 33) | 0.101 / 0.101% (33) | 0.102 / 0.103% (33) | trim |
-| untrimmed VREF, R12 (no limit) | -0.40 / -0.40% | -0.28 / -0.28% | -0.48 / -0.48% | trim |
-| trimmed TC without mismatch (no row; see trimmed_tc) | 23.6 / 23.6 ppm/C | 23.7 / 23.6 ppm/C | 25.1 / 25.1 ppm/C | trim |
-| preamplifier common mode, gain in the top cell (R14) | 0.682 / 0.682 V, 11.4 / 11.4 | 0.677 / 0.677 V, 11.5 / 11.5 | 0.687 / 0.687 V, 11.3 / 11.3 | trim |
-| psrr_1k (>= 50 dB) | 71.1 / 70.6 dB | 65.7 / 65.3 dB | 73.5 / 73.4 dB | psrr |
-| startup (<= 1%), codes 0 and 63 | 0.0003 / 0.0003% | 0.0003 / 0.0003% | 0.00001 / 0.00009% | startup |
-| startup_slow_ramp (<= 1%), codes 0 and 63 | 0.00004 / 0.00017% | 0.00001 / 0.00003% | 0.00001 / 0.00003% | startup_slow |
-| supply_current (<= 30 uA, at tt) | 19.5 / 19.5 uA | (17.6 uA extracted) | (21.4 uA extracted) | iq |
-| loop_phase_margin (>= 45 deg), comparator off / on | 64.3 / 64.3, 62.3 / 62.3 deg | 73.6 / 73.5, 71.8 / 71.7 deg | 57.6 / 57.6, 55.6 / 55.6 deg | loop |
-| loop_gain_margin (>= 10 dB), comparator off / on | 19.2 / 19.2, 20.1 / 20.1 dB | 14.8 / 14.8, 15.5 / 15.5 dB | 23.6 / 23.6, 24.5 / 24.5 dB | loop |
-| loop unity gain, DC loop gain (no limit) | 254 kHz, 94.9 dB (both) | 328 kHz, 94.9 dB (both) | 188 kHz, 80.2 dB (both) | loop |
-| output_noise, 10 Hz to 100 kHz (estimate from .noise, no limit) | 180.2 / 180.2 uVrms | (158.3 extracted) | (224.4 extracted) | noise |
-| comparator offset, no mismatch (extracted) | -0.03 mV | +0.03 mV | -0.03 mV | offset |
-| model_agreement (<= 0.5%): the model at the transistors' code against their VREF at the corner's supply and temperature | 0.016% / 0.016% | 0.015% / 0.015% | 0.068% / 0.068% | model |
-| the model's own search, untrimmed and TC against the transistors (no limit) | code_diff 0, untrimmed +0.016%, TC +4.0 ppm/C | 0, +0.014%, +2.7 ppm/C | 0, +0.015%, +4.4 ppm/C | model |
+| main_tt, main_corners: trimmed VREF error (<= 1.5%) | 0.089% (code 32) | 0.032% (31) | 0.012% (32) | trim |
+| untrimmed VREF, R12 (no limit) | -0.04% | +0.10% | -0.14% | trim |
+| trimmed TC without mismatch (no row; see trimmed_tc) | 8.20 ppm/C | 7.27 ppm/C | 13.78 ppm/C | trim |
+| q3_density: VBE1 - VBE3 at 27 C (<= 0.5 mV, the project's row) | 0.022 mV | 0.011 mV | 0.032 mV | trim |
+| Q3's current at -40 / 27 / 125 C (no limit) | 5.28 / 5.39 / 5.49 uA | 4.68 / 4.77 / 4.87 uA | 6.13 / 6.26 / 6.38 uA | trim |
+| VBE1 - VBE3 at -40 / 125 C (no limit) | -4.10 / +7.17 mV | -4.11 / +7.15 mV | -4.10 / +7.18 mV | trim |
+| preamplifier common mode, gain at the first strobe of the trim, 27 C and 1.80 V (R14) | 0.693 V, 11.5 | 0.688 V, 11.6 | 0.698 V, 11.4 | trim |
+| preamplifier common mode, gain at the corner's own supply and temperature (R25), mean of 30 samples | 0.698 V, 11.6 | 0.686 V, 12.6 | 0.705 V, 10.0 | offset |
+| psrr_1k (>= 50 dB) | 73.2 dB | 64.6 dB | 69.1 dB | psrr |
+| psrr_vdd: 1 pF of the load on VDD (>= 50 dB, the project's row) | | 55.4 dB | | psrr_vdd |
+| startup (<= 1%), codes 0 and 63 | 0.0002% | 0.0003% | 0.0008% | startup |
+| startup_slow_ramp (<= 1%), codes 0 and 63 | 0.0002% | 0.00002% | 0.00002% | startup_slow |
+| supply_current (<= 30 uA, at tt) | 24.5 uA | | | iq |
+| loop_phase_margin (>= 45 deg), comparator off / on | 79.9 / 79.6 deg | 83.6 / 83.4 deg | 76.9 / 76.6 deg | loop |
+| loop_gain_margin (>= 10 dB), comparator off / on | 32.7 / 33.2 dB | 29.1 / 29.5 dB | 37.0 / 37.7 dB | loop |
+| loop unity gain, DC loop gain (no limit) | 62 kHz, 80.5 dB | 65 kHz, 79.1 dB | 53 kHz, 67.8 dB | loop |
+| output_noise, 10 Hz to 100 kHz (estimate from .noise, no limit) | 330.6 uVrms | | | noise |
+| model_agreement (<= 0.5%): the model at the transistors' code against their VREF at the corner's supply and temperature | 0.014% | 0.009% | 0.023% | model |
+| the model's own search, untrimmed and TC against the transistors (no limit) | code_diff 0, untrimmed +0.014%, TC +2.3 ppm/C | 0, +0.013%, +1.3 ppm/C | 0, +0.005%, +0.8 ppm/C | model |
 
-With mismatch (the rows' own sample counts; schematic / extracted):
+With mismatch (the rows' own sample counts, comparator extracted):
 
 | row (limit) | tt | ss_cold | ff_hot | samples |
 |---|---|---|---|---|
-| trimmed_accuracy (<= 1.5%; stretch 0.75%) | max 0.37 / 0.53% | max 0.43 / 0.53% | max 0.36 / 0.34% | 12 a corner |
-| trimmed_tc (<= 90 ppm/C; stretch 40 at tt) | max 49.2 / 49.0 ppm/C (2 / 2 of 12 above 40) | max 52.7 / 52.5 ppm/C | max 45.9 / 45.8 ppm/C | 12 a corner |
-| codes found | 25 to 37 / 26 to 38 | 24 to 37 / 25 to 38 | 26 to 37 / 27 to 38 | 12 a corner |
-| untrimmed VREF (R12, no limit) | sigma 0.86 / 0.86% | sigma 0.93 / 0.93% | sigma 0.78 / 0.78% | 12 a corner |
-| comparator_offset sigma (<= 2 mV; design target 1.5 mV) | 0.72 / 0.91 mV (mean +0.13 / -0.43) | 0.71 / 0.91 mV (mean +0.14 / -0.42) | 0.74 / 0.93 mV (mean +0.14 / -0.45) | 30 a corner |
-| startup_mismatch (<= 1%), codes 0 and 63 | | max 0.00030 / 0.00035% | | 12 |
-| psrr_1k_mismatch (>= 50 dB, the project's row) | | min 64.5 / 64.3 dB | | 30 |
-
-Trimmed yield, the model's (`make yield`: sigmas from 30 mismatch samples a corner of the blocks
-and of the extracted comparator's offset, 10^5 parts a corner trimmed by the emulated search with
-noise frozen into its decisions): 100.000% within 1.5% at 27 C at every corner; 100.000 / 99.997 /
-99.997% within 0.75% at tt / ss_cold / ff_hot ("Peltrim: review runs", Trimmed yield).
+| trimmed_accuracy (<= 1.5%; stretch 0.75%) | max 0.28% | max 0.27% | max 0.27% | 12 a corner |
+| trimmed_tc (<= 90 ppm/C; stretch 40 at tt) | max 34.8 ppm/C (0 of 12 above 40) | max 35.4 ppm/C | max 32.8 ppm/C | 12 a corner |
+| trimmed slope (end to end), sigma (no row; budget 8 ppm/C) | 13.8 ppm/C | 14.0 ppm/C | 13.7 ppm/C | 12 a corner |
+| codes found | 17 to 39 | 17 to 38 | 18 to 39 | 12 a corner |
+| untrimmed VREF (R12, no limit) | sigma 1.93% | sigma 1.95% | sigma 1.89% | 12 a corner |
+| comparator_offset sigma (<= 2 mV; design target 1.5 mV) | 0.90 mV (mean +0.22) | 0.87 mV (mean +0.22) | 0.95 mV (mean +0.23) | 30 a corner |
+| startup_mismatch (<= 1%), codes 0 and 63 | | max 0.0003% | | 12 |
+| psrr_1k_mismatch (>= 50 dB, the project's row) | | min 58.4 dB | | 30 |
 
 The trim logic (one run, no analog corner bears on it):
 
@@ -107,22 +104,20 @@ The trim logic (one run, no analog corner bears on it):
 | flow_setup_slow / fast (>= 0 ns) | 96.15 / 98.67 ns (ss 1.60 V -40 C / ff 1.95 V -40 C; 100 ns budget for outputs after the rising edge at the 50 kHz clock) | flow |
 | flow_hold_slow / fast (>= 0 ns) | 0.59 / 0.12 ns (the start synchroniser) | flow |
 
-The schematic and the extracted netlist draw different mismatch samples (the extraction has other
-devices: each pair unit is two W=17.5 fingers), so the two offset columns are two sets of 30
-draws, not one draw twice; each set is the same 30 draws at all three corners. Over 100 extracted
-samples at ff_hot the offset's sigma is 0.95 mV, mean -0.14 mV (`make mc-long`). Long runs outside
-CI, in "Peltrim: review runs": `make mc-long` (100 samples at tt and ss_cold: trimmed TC at most
-52.3 / 55.3 ppm/C, trimmed error at most 0.54 / 0.53%, untrimmed sigma 1.08 / 1.15%, extracted
-comparator), `make crossings` (seven crossings of the ranges: every product bench meets its rows).
+Long runs outside CI, in "Peltrim: review runs": `make mc-long` (100 samples at tt and ss_cold:
+trimmed TC at most 42.9 / 43.2 ppm/C, 1 of 100 above 40 at each, trimmed error at most 0.43 /
+0.46%, slope sigma 14.0 / 14.2 ppm/C, untrimmed sigma 1.90 / 1.92%; offset at ff_hot sigma 0.91 mV,
+extracted comparator). The model's trimmed yield (`make yield`) and `make crossings` were last run
+on the third-stage circuit; "Peltrim: review runs" keeps those records with their dates.
 
-CI (`bash .ci/run` on a fresh clone, empty HOME, 2026-12-25, commit 5ae890a; a first run on
-f36791e gave the same figures): pytest 45 passed; signoff/peltrim.toml SIGNOFF PASS:
-22 of 22 rows met and the three faults caught (cmp_inputs_swapped: main_tt 8.37%;
-q2_seven_units: model_agreement 3.07 / 2.38 / 4.05% at tt / ss_cold / ff_hot;
+CI (`bash .ci/run` on a fresh clone, empty HOME, 2026-12-26, commit 5f0b140): pytest 50 passed;
+signoff/peltrim.toml SIGNOFF PASS: 24 of 24 rows met and the three faults caught
+(cmp_inputs_swapped: main_tt 8.04%; q2_seven_units: model_agreement 2.56 to 4.12%;
 logic_decision_inverted: 28,893 failed checks of the logic bench); signoff/pt_cmp.toml SIGNOFF
-PASS (DRC in Magic and KLayout, LVS, extraction, decision time at 0.5 mV 6.2 / 11.4 / 4.8 ns
-against 200 ns, the layout fault caught). make test took 1245 s on 8 cores (1252 s on f36791e). The stretch row
-trimmed_tc_stretch (40 ppm/C at tt) is missed and printed as such (signoff/pending lists it).
+PASS (DRC in Magic and KLayout, LVS, extraction, decision time at 0.5 mV 5.9 / 9.2 / 4.7 ns against
+200 ns, the layout fault caught). make test took 1314 s on 8 cores. The stretch row
+trimmed_tc_stretch (40 ppm/C at tt) is met; the slope-spread, nominal-TC and untrimmed-spread
+budgets are missed and printed in signoff/pending.
 
 The loads: VREF drives 5 pF of MOS gates whose channel is on ground (benches/include/vref_load.spice);
 VTST reaches the comparator through a tester-pin model (benches/include/tester_pin.spice).

@@ -7,6 +7,12 @@ trim temperature an on-chip successive-approximation loop (a StrongARM trim comp
 trim logic pt_trim_ctrl) finds the code against the tester's reference pin in eight clocks of
 50 kHz, then powers the comparator down. The code is fused and selected at every later power-up.
 
+The core's curvature is corrected by a third PNP group (Q3, seven units) on a cascoded copy of the
+core current at the current density of Q1 at 27 C. Its VBE difference to Q1, close to V_T ln(T/T0),
+reaches both branches through R3a and R3b, which leaves a bow of 7 to 14 ppm/C without mismatch
+(box method, -40 to 125 C). The mirror's units are source-degenerated with poly resistors so that
+their threshold mismatch moves the trimmed slope less.
+
 This sheet gives what was run, on which view: **schematic** (every block its hand-written SPICE),
 **extracted** (the trim comparator's core pt_cmp extracted from its layout, capacitance only; the
 other blocks are not drawn and run as their schematics) and **model** (model/peltrim_model.py,
@@ -16,7 +22,7 @@ fitted at each corner to block runs made in the same sign-off run). Every figure
 
 | Pin | Block | Direction | Function |
 |---|---|---|---|
-| VDD, VSS | peltrim | supply | 1.62 to 1.98 V; supply current 19.5 uA at tt with the comparator off |
+| VDD, VSS | peltrim | supply | 1.62 to 1.98 V; supply current 24.5 uA at tt with the comparator off |
 | VREF | peltrim | output | 0.600 V after trim; for MOS gate loads (5 pF), no DC load |
 | VTST | peltrim | input | the tester's forced level during trim, 0.6008 V (0.600 V + 1/2 LSB), into the comparator's input gate (no DC current) |
 | clk | pt_trim_ctrl | input | 50 kHz trim clock from the chip |
@@ -169,4 +175,11 @@ Made by docs/plots.py (`make plots`) from the runs named under each.
 - The trim logic's figures are from Icarus (its bench and reset test) and the stock OpenROAD flow
   on sky130_fd_sc_hd (slow and fast corners, 5% derate); in the analog benches it runs in
   Verilator through ngspice's d_cosim.
+- A single trim at 27 C leaves each part's own slope: the trimmed slope's sigma is about 14 ppm/C
+  under the kit's mismatch (CI, 12 samples a corner; `make mc-long`, 100 at tt and ss_cold), above
+  the 8 ppm/C budget. The PNPs' mismatch leads it, because the kit ties each unit's XTI mismatch to
+  its IS mismatch. The stretch of 40 ppm/C at tt held in CI (34.8 ppm/C worst of 12) and in 99 of
+  100 samples.
+- The curvature legs raise the amplifier's offset and noise at the output: the untrimmed spread is
+  1.9% sigma (the trim's range covers about 4 sigma) and the .noise estimate is 331 uVrms.
 - What is not met stands in signoff/pending, which CI prints.

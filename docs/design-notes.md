@@ -376,3 +376,15 @@ named, or hand runs of the psrr deck with an .op print and an .ac from VDD to in
     the tail was not (cmp_dev: preamplifier common mode 0.35 V, gain 6.6): the tail gained four
     res_high_po_0p69 L=180 from TS to its sources (drawn as four more strips of the load array,
     signoff/pt_cmp.toml PASS), and the VPG stand-in the same four resistors and a new VSG fit.
+60. **What the fourth stage moved, checked again** (CI run of 2026-12-26 on commit 5f0b140,
+    comparator extracted, the rest schematic). The degenerated mirror's lower gm lowered the loop's
+    unity gain from 254 / 328 / 188 kHz to 62 / 65 / 53 kHz at tt / ss_cold / ff_hot; phase margin
+    79.9 / 83.6 / 76.9 deg with the comparator off and 79.6 / 83.4 / 76.6 on, gain margin >= 29.1 dB.
+    The lower loop gain at 1 kHz cost supply rejection: psrr 73.2 / 64.6 / 69.1 dB (was 70.6 / 65.3
+    / 73.4), 58.4 dB worst of 30 samples at ss_cold (was 64.3), psrr_vdd 55.4 dB. Start-up at
+    ss_cold with 12 samples settles within 0.0003%. Headroom at 1.62 V, -40 C (dev deck, ss_cold,
+    schematic): VA 0.795 V, mirror source 87 mV below VDD, mirror VSD 0.216 V, cascode VSD 0.52 V.
+    The comparator's tail still copies one branch: preamplifier common mode 0.693 / 0.688 / 0.698 V
+    and gain 11.5 / 11.6 / 11.4 at the first strobe in the trim bench. Supply current 24.5 uA at tt
+    (was 19.5; Q3's copy adds 5.4 uA). The legs also carry the amplifier's noise: 331 uVrms from
+    10 Hz to 100 kHz at tt (.noise), was 180.

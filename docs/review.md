@@ -52,31 +52,36 @@ apart (their stand-ins hold only at the three corners).
 100 at ff_hot (`signoff sim signoff/peltrim.toml trim|offset --corner C --samples 100`, signoff's
 default seed, comparator extracted, the other blocks schematic; review/mc_summary.py tabulates the
 logs). The trim bench trims at 27 C and 1.80 V at the corner's process and resistors, reads VREF
-there and sweeps -40 to 125 C for TC. Run from about 17:55 to 18:44 on 2026-12-25 on 7 cores, final circuit
-(the core's mirror of four W=16 L=8 units a branch, design notes 49); no sample failed to run.
+there and sweeps -40 to 125 C for TC. Run from about 02:03 to 03:11 on 2026-12-26 on 7 cores, on the
+fourth-stage circuit (commit 688cd83: degenerated mirror, curvature correction, Q1 two units); no
+sample failed to run. The slope is (VREF(125 C) - VREF(-40 C)) / (165 K VREF(27 C)) of each sample,
+read from the same logs.
 
 | figure | tt, 100 samples | ss_cold, 100 samples |
 |---|---|---|
-| trimmed VREF error (main rows <= 1.5%, stretch 0.75%) | worst 0.535%, mean 0.144%, sigma 0.110%; 100 / 100 within 1.5% and within 0.75% | worst 0.530%, mean 0.143%, sigma 0.099%; 100 / 100 within 1.5% and within 0.75% |
-| trimmed TC (<= 90 ppm/C; stretch 40 at tt) | worst 52.3, mean 31.2, sigma 7.0 ppm/C; 0 above 90, 15 above 40 | worst 55.3, mean 32.1, sigma 8.1 ppm/C; 0 above 90, 16 above 40 |
-| untrimmed VREF (R12) | mean -0.40%, sigma 1.08%, -2.63 to +3.03%; 4 sigma 4.33% | mean -0.28%, sigma 1.15%, -2.71 to +3.36%; 4 sigma 4.60% |
-| codes found | 20 to 42 | 19 to 42 |
-| TC against untrimmed VREF | r = -0.29 | r = -0.27 |
+| trimmed VREF error (main rows <= 1.5%, stretch 0.75%) | worst 0.426%, mean 0.151%, sigma 0.097%; 100 / 100 within 1.5% and within 0.75% | worst 0.456%, mean 0.125%, sigma 0.098%; 100 / 100 within 1.5% and within 0.75% |
+| trimmed TC (<= 90 ppm/C; stretch 40 at tt) | worst 42.9, mean 15.1, sigma 7.2 ppm/C; 0 above 90, 1 above 40, 3 above 35 | worst 43.2, mean 14.9, sigma 7.5 ppm/C; 0 above 90, 1 above 40, 4 above 35 |
+| trimmed slope | mean -0.7, sigma 14.0 ppm/C | mean +0.1, sigma 14.2 ppm/C |
+| untrimmed VREF (R12) | mean -0.04%, sigma 1.90%, -4.15 to +4.78%; 4 sigma 7.6% | mean +0.10%, sigma 1.92%, -4.04 to +4.93%; 4 sigma 7.7% |
+| codes found | 13 to 48 | 12 to 48 |
+| without mismatch | code 32, TC 8.2 ppm/C | code 31, TC 7.3 ppm/C |
+
+The worst sample is the same draw at both corners (sample 97: code 41 and 40, untrimmed -2.5%), so
+the tail is the draw's own slope, not a corner effect. The stretch's share is 1 in 100 at each corner
+(15 and 16 in 100 before the fourth stage). The untrimmed spread grew from 1.08% to 1.90% because the
+curvature legs carry the amplifier's offset to the level (design notes 55); the trim's +-8% range
+covers about 4 sigma.
 
 Comparator offset at ff_hot, 100 samples (offset bench, the search instrument, pt_cmp extracted and
-biased by the core): mean -0.14 mV, sigma 0.95 mV (row comparator_offset: sigma <= 2 mV; design
-target 1.5 mV), -2.72 to +1.84 mV; 11 of 100 samples beyond 1.5 mV and 4 beyond 2 mV in magnitude.
+biased by the core): mean +0.07 mV, sigma 0.91 mV (row comparator_offset: sigma <= 2 mV; design
+target 1.5 mV), -1.97 to +1.91 mV.
 
-Before the fix (the core's mirror of two W=16 L=4 units a branch, self-cascoded amplifier, same
-bench and seed, tt, 100 samples; only the tt summary of that run was kept): trimmed TC worst
-99.5 ppm/C (1 of 100 above 90, 31 above 40), mean 36.3, sigma 12.7 ppm/C; trimmed error worst
-0.561%, mean 0.159%; untrimmed mean -0.35%, sigma 1.65%, -5.19 to +2.75%; TC against untrimmed
-VREF r = -0.85. The tail crossed 90 ppm/C, so its cause was found by sensitivity runs (design
-notes 49): the mirror's threshold mismatch between branches (M2 and M3 against M1), a current-ratio
-error that changes with temperature, far ahead of the PNP ratio and the R2 pair. The mirror was
-sized down in mismatch (four times the area at the same W/L); the runs above are after it. The
-untrimmed spread's 4 sigma is now inside the 4.5% budget at tt and 0.1% over it at ss_cold
-(R12: an open design target; the trimmed rows hold with margin).
+Third-stage circuit (mirror of four W=16 L=8 units a branch without degeneration, no curvature
+correction; same bench and seed, run on 2026-12-25): trimmed TC worst 52.3 / 55.3 ppm/C at tt /
+ss_cold, mean 31.2 / 32.1, sigma 7.0 / 8.1 ppm/C, 15 / 16 above 40; trimmed error worst 0.535 /
+0.530%; untrimmed sigma 1.08 / 1.15%; offset at ff_hot mean -0.14 mV, sigma 0.95 mV. Before that,
+with two W=16 L=4 units a branch (tt, 100 samples): trimmed TC worst 99.5 ppm/C, 31 above 40,
+untrimmed sigma 1.65% (design notes 49).
 
 ## The search against a ramp (`make offset-vs-ramp`)
 
@@ -144,21 +149,22 @@ The trim bench trims at 27 C and 1.80 V at each corner's process and resistors a
 the corner's supply. The figures under mismatch are from CI (12 samples a corner), the others from
 runs without mismatch on the same views.
 
-| figure | first cut, tt / ss_cold / ff_hot | final circuit, tt / ss_cold / ff_hot |
-|---|---|---|
-| tc_ppm without mismatch | 25.1 / 24.9 / 26.2 ppm/C | 23.6 / 23.6 / 25.1 ppm/C |
-| tc_ppm, worst of 12 samples a corner | 64.4 / 74.1 / 61.7 ppm/C | 49.0 / 52.5 / 45.8 ppm/C; 2 of 12 above the 40 ppm/C stretch at tt |
-| untrimmed VREF without mismatch (R12) | -0.47 / -0.33 / -0.57% | -0.40 / -0.28 / -0.48% |
-| untrimmed VREF sigma over 12 samples a corner | 1.24 / 1.38 / 1.10% | 0.86 / 0.93 / 0.78% |
-| codes found over 12 samples a corner | not recorded | 26 to 38 / 25 to 38 / 27 to 38 |
-| trimmed VREF error, worst of 12 samples a corner | not recorded | 0.53 / 0.53 / 0.34% |
-| preamplifier common mode and gain at the first strobe (R14) | ~0.35 V, ~6 | 0.682 / 0.677 / 0.687 V, 11.4 / 11.5 / 11.3 |
+| figure | first cut, tt / ss_cold / ff_hot | third stage, tt / ss_cold / ff_hot | fourth stage (CI 2026-12-26), tt / ss_cold / ff_hot |
+|---|---|---|---|
+| tc_ppm without mismatch | 25.1 / 24.9 / 26.2 ppm/C | 23.6 / 23.6 / 25.1 ppm/C | 8.20 / 7.27 / 13.78 ppm/C |
+| tc_ppm, worst of 12 samples a corner | 64.4 / 74.1 / 61.7 ppm/C | 49.0 / 52.5 / 45.8 ppm/C; 2 of 12 above the 40 ppm/C stretch at tt | 34.8 / 35.4 / 32.8 ppm/C; none above 40 |
+| untrimmed VREF without mismatch (R12) | -0.47 / -0.33 / -0.57% | -0.40 / -0.28 / -0.48% | -0.04 / +0.10 / -0.14% |
+| untrimmed VREF sigma over 12 samples a corner | 1.24 / 1.38 / 1.10% | 0.86 / 0.93 / 0.78% | 1.93 / 1.95 / 1.89% |
+| codes found over 12 samples a corner | not recorded | 26 to 38 / 25 to 38 / 27 to 38 | 17 to 39 / 17 to 38 / 18 to 39 |
+| trimmed VREF error, worst of 12 samples a corner | not recorded | 0.53 / 0.53 / 0.34% | 0.28 / 0.27 / 0.27% |
+| preamplifier common mode and gain at the first strobe (R14) | ~0.35 V, ~6 | 0.682 / 0.677 / 0.687 V, 11.4 / 11.5 / 11.3 | 0.693 / 0.688 / 0.698 V, 11.5 / 11.6 / 11.4 |
 
-Over 100 samples (Long Monte Carlo above) the trimmed TC is at most 52.3 / 55.3 ppm/C at tt /
-ss_cold, 15 of 100 miss the stretch at tt, the trimmed error is at most 0.535 / 0.530% (inside the
-0.75% stretch), and the untrimmed sigma is 1.08 / 1.15%, -2.71 to +3.36%. Its 4 sigma, 4.33 /
-4.60% against the budget's 4.5%, is met at tt and 0.1% over at ss_cold. That is an open design
-target, well inside the +-8% range, and the trimmed rows hold.
+Over 100 samples (Long Monte Carlo above) the fourth stage's trimmed TC is at most 42.9 / 43.2
+ppm/C at tt / ss_cold, 1 of 100 misses the stretch at tt (15 in the third stage), the trimmed
+error is at most 0.43 / 0.46%, and the untrimmed sigma is 1.90 / 1.92% (1.08 / 1.15% in the third
+stage), so its 4 sigma of 7.6% misses the budget's 4.5% (signoff/pending). The preamplifier's
+figures at each corner's own supply and temperature come from the offset bench (R25): common mode
+0.698 / 0.686 / 0.705 V, gain 11.6 / 12.6 / 10.0, means of 30 samples a corner in CI.
 
 ### The search with VTST moved (`make r1`, R1)
 
@@ -249,15 +255,22 @@ side, load W=32 L=16).
 | psrr at 1 kHz, first cut | 58.9 dB | 51.6 dB | 60.6 dB |
 | psrr at 1 kHz, self-cascoded pair (comparator extracted) | 70.5 dB | 65.1 dB | 72.7 dB |
 | psrr at 10 Hz, self-cascoded pair (comparator extracted) | 93.6 dB | 80.6 dB | 75.5 dB |
-| psrr at 1 kHz, final circuit (after design notes 49) | 70.6 dB | 65.3 dB | 73.4 dB |
+| psrr at 1 kHz, third stage (after design notes 49) | 70.6 dB | 65.3 dB | 73.4 dB |
 | loop phase margin, comparator off / on, first cut | 71.2 / 70.7 deg | 78.4 / 78.0 deg | 67.3 / 66.8 deg |
-| loop phase margin, comparator off / on, final circuit (CI) | 64.3 / 62.3 deg | 73.5 / 71.7 deg | 57.6 / 55.6 deg |
-| loop gain margin, comparator off, final circuit | 19.2 dB | 14.8 dB | 23.6 dB |
+| loop phase margin, comparator off / on, third stage (CI) | 64.3 / 62.3 deg | 73.5 / 71.7 deg | 57.6 / 55.6 deg |
+| loop gain margin, comparator off, third stage | 19.2 dB | 14.8 dB | 23.6 dB |
+| psrr at 1 kHz, fourth stage (CI 2026-12-26) | 73.2 dB | 64.6 dB | 69.1 dB |
+| psrr at 1 kHz with 1 pF of the load on VDD (psrr_vdd), fourth stage | 58.1 dB (schematic) | 55.4 dB (CI) | 60.0 dB (schematic) |
+| loop phase margin, comparator off / on, fourth stage (CI) | 79.9 / 79.6 deg | 83.6 / 83.4 deg | 76.9 / 76.6 deg |
+| loop gain margin, comparator off, fourth stage (CI) | 32.7 dB | 29.1 dB | 37.0 dB |
+| loop unity gain, fourth stage (CI) | 62 kHz | 65 kHz | 53 kHz |
 
 `make psrr-mc` (30 samples at ss_cold): worst 63.3 dB, mean 64.7 dB, sigma 0.66 dB. The first cut
 read 40.1 to 63.8 dB there, under the locked 50 dB, which the nominal row did not see, so it is now
 a row of its own (psrr_1k_mismatch, 30 samples at ss_cold). Enabling the comparator moves VPG by
-tens of mV (design notes 34), and the trim searches are correct at all three corners.
+tens of mV (design notes 34), and the trim searches are correct at all three corners. In the
+fourth stage psrr_1k_mismatch reads 58.4 dB worst of 30 samples in CI (the degenerated mirror's
+lower loop gain, design notes 60).
 
 ### Comparator bias, logic cells and stand-ins (R14, R17, R21)
 
@@ -342,4 +355,5 @@ bits in 262 samples.
 | run | figures |
 |---|---|
 | first cut, one run each at tt (signoff sim) | trim 38 s, offset 18 s, loop 4 s, psrr 1 s, noise 1 s, iq 4 s, startup 6 s, startup_slow 17 s; `make test` 715 s |
-| final circuit, `bash .ci/run` on a fresh clone with an empty HOME (2026-12-25) | pytest 1.6 s, signoff/peltrim.toml's spec check 1008 s and fault 64 s, signoff/pt_cmp.toml about 12 s; `make test` 1113 s on 8 cores (1134 s one commit earlier), inside the 30 minutes |
+| third stage, `bash .ci/run` on a fresh clone with an empty HOME (2026-12-25) | pytest 1.6 s, signoff/peltrim.toml's spec check 1008 s and fault 64 s, signoff/pt_cmp.toml about 12 s; `make test` 1113 s on 8 cores (1134 s one commit earlier), inside the 30 minutes |
+| fourth stage, `bash .ci/run` on a fresh clone with an empty HOME (2026-12-26, commit 5f0b140) | pytest 5.6 s, signoff/peltrim.toml's spec check 1165 s and faults 103 s, signoff/pt_cmp.toml about 10 s; `make test` 1314 s on 8 cores, inside the 30 minutes |
