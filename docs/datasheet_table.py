@@ -38,14 +38,19 @@ def need(path):
     return path
 
 
+def cells_of(line):
+    """A markdown table line's cells; an escaped pipe (\\|) stays inside its cell."""
+    return [c.strip().replace("\\|", "|") for c in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
+
+
 def table(path):
     """Rows of a signoff table.md, in its order (the configuration's rows, locked file first),
     each a dict of its columns, by row name."""
     lines = need(path).read_text().splitlines()
-    head = [c.strip() for c in lines[0].strip("|").split("|")]
+    head = cells_of(lines[0])
     found = []
     for line in lines[2:]:
-        cells = [c.strip() for c in line.strip("|").split("|")]
+        cells = cells_of(line)
         if len(cells) != len(head):
             sys.exit(f"datasheet_table: {path}: a line that is not a row: {line}")
         found.append(dict(zip(head, cells)))
@@ -125,7 +130,7 @@ def main():
            "|---|---|---|---|---|---|---|"]
     for name in rows():
         r = ext[name]
-        out.append(f"| {name}: {r['Row']} | {r['Limit']} | {r['Unit']} | {cell(sch[name])} | "
+        out.append(f"| {name}: {r['Row'].replace('|', chr(92) + '|')} | {r['Limit']} | {r['Unit']} | {cell(sch[name])} | "
                    f"{cell(r)} | {model_cell(name, mdl, yld)} | {r['Status']} |")
     out += ["", END]
     text = need(SHEET).read_text()

@@ -139,7 +139,8 @@ tables. Longer or review runs, outside CI, their results recorded in "Peltrim: r
 (docs/review.md): `make offset-vs-ramp` (the search against a ramp, five draws), `make crossings`
 (each block's shortest bench at seven crossings of the ranges), `make mc-long` (100 mismatch
 samples of the trim bench at tt and ss_cold and of the offset bench at ff_hot), `make psrr-mc`
-(PSRR over 30 samples at ss_cold), `make r1` (the search with VTST moved, R1), `make r10` (the
+(PSRR over 30 samples at ss_cold), `make psrr-load` (PSRR against the share of the gate load
+returned to VDD, docs/psrr_load.png), `make r1` (the search with VTST moved, R1), `make r10` (the
 amplifier across its input common mode), `make start-trip` (the start-up's release threshold,
 with 30 mismatch samples a corner), `make start-dc` (the DC solution from a zero start, 30
 samples a corner), `make tc-ends` (TC with the code fused at 0, 31 and 63). The model, the logic and the datasheet:
@@ -156,7 +157,8 @@ The project needs `signoff`, the machine's sign-off tool, and `make test` runs i
 configuration in signoff/: signoff/peltrim.toml (kind models: every row of the specification, on
 the schematic blocks and the extracted comparator; it includes the locked limits,
 signoff/peltrim.limits.toml; the faults cmp_inputs_swapped, q2_seven_units and
-logic_decision_inverted) and signoff/pt_cmp.toml (kind analog: the drawn comparator's DRC in
+logic_decision_inverted; the rows include the project's psrr_1k_mismatch, psrr_vdd and q3_density)
+and signoff/pt_cmp.toml (kind analog: the drawn comparator's DRC in
 Magic and KLayout, LVS, extraction, its decision time on a stand-in bias, and the layout fault
 layout_pair_gate_swapped). Each fault is a patch in tests/faults/ that signoff applies to a copy.
 Its last line is the verdict: only SIGNOFF PASS is signed off.

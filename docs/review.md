@@ -114,32 +114,34 @@ and 25.6 (CPU).
 
 ## Trimmed yield (`make yield`)
 
-The model's figures (R19), from `make yield` on 2026-12-25 (final circuit; the offset samples on
-the extracted comparator, the other blocks' samples on their schematics): the model bench's
-parameter set at each corner (no mismatch), the blocks' sigmas from 30 samples a corner of
-benches/model_blocks.sp (resistors, Q1 and the bank, the mirror's three branches at -40, 27 and
-125 C, the amplifier's offset) and of the offset bench, and 10^5 parts a corner drawn by
-model/trim_yield.py (numpy default_rng, seeds 7, 8, 9), each trimmed at 27 C by the emulated
-search with its comparator offset and the .noise estimate (171 to 187 uVrms) frozen into its six
-decisions. Printed to build/yield.txt.
+The model's figures (R19), from `make yield` on 2026-12-26 on the fourth-stage circuit (commit
+5f0b140; the offset samples on the extracted comparator, the other blocks' samples on their
+schematics): the model bench's parameter set at each corner (no mismatch, curvature legs
+included), the blocks' sigmas from 30 samples a corner of benches/model_blocks.sp (resistors, Q1
+and the bank, the mirror's three branches at -40, 27 and 125 C, the amplifier's offset) and of the
+offset bench, and 10^5 parts a corner drawn by model/trim_yield.py (numpy default_rng, seeds 7, 8,
+9), each trimmed at 27 C by the emulated search with its comparator offset and the .noise estimate
+(325 to 331 uVrms) frozen into its six decisions. Printed to build/yield.txt. The block bench still
+biases the third stage's undegenerated mirror units and has no Q3 (R24, fifth stage), so the
+mirror sigma is the old one and Q3's mismatch is left out.
 
 | corner | untrimmed VREF | codes | trimmed error at 27 C, max (99.9th pct) | TC mean / sigma / max | TC above 40 / 90 ppm/C | yield 1.5% / 0.75% at 27 C | yield 0.75% over -40 to 125 C |
 |---|---|---|---|---|---|---|---|
-| tt | mean -0.39%, sigma 1.05% | 15 to 52 | 0.746% (0.589%) | 32.4 / 6.1 / 91.0 ppm/C | 11.6% / 1 in 10^5 | 100.000% / 100.000% | 80.7% |
-| ss_cold | mean -0.27%, sigma 1.08% | 15 to 51 | 0.804% (0.585%) | 33.0 / 7.0 / 87.3 ppm/C | 15.3% / 0 | 100.000% / 99.997% | 79.6% |
-| ff_hot | mean -0.47%, sigma 1.01% | 16 to 53 | 0.770% (0.605%) | 32.3 / 5.5 / 64.7 ppm/C | 9.7% / 0 | 100.000% / 99.997% | 79.6% |
+| tt | mean -0.04%, sigma 1.70% | 4 to 63 (2 in 10^5 at an end) | 0.823% (0.594%) | 16.4 / 7.3 / 70.5 ppm/C | 1.1% / 0 | 100.000% / 99.997% | 99.761% |
+| ss_cold | mean +0.10%, sigma 1.70% | 5 to 63 (1 in 10^5) | 0.730% (0.569%) | 16.9 / 8.3 / 74.8 ppm/C | 1.9% / 0 | 100.000% / 100.000% | 99.749% |
+| ff_hot | mean -0.15%, sigma 1.70% | 5 to 63 (2 in 10^5) | 0.872% (0.612%) | 18.0 / 7.6 / 61.4 ppm/C | 1.5% / 0 | 100.000% / 99.996% | 99.514% |
 
-Sigmas from the 30 samples at tt (relative unless a voltage): R1 0.168%, R2b 0.046%, R2a 0.042%,
-R_base 0.078%, Ru 0.50% a unit (0.089% for a code's mean over about 32 units), Q1's and the bank's
-saturation currents 0.32% and 0.16% (from VBE), M2 / M1 0.76%, M3 / M2 0.53% (at -40 and 125 C
-they scale as (T0 / T)^0.78), amplifier offset 0.82 mV, comparator offset 0.91 mV with a mean of
--0.43 mV. Against the transistors' long Monte Carlo at tt (`make mc-long`, 100 samples, section
-above), the model's untrimmed sigma is 1.05% against 1.08%, its TC mean and sigma 32.4 and 6.1
-against 31.2 and 7.0 ppm/C, and 11.6% of parts above 40 ppm/C against 15 of 100. The model's 10^5
-parts put one at tt above the 90 ppm/C of row 3 (91.0 ppm/C); the transistors' worst over 100 is
-52.3 ppm/C. A trimmed error above 0.75% at 27 C needs a comparator offset beyond about 3.7 sigma
-(the search leaves VREF within one LSB below VTST less the offset); over -40 to 125 C one part in
-five leaves the 0.75% band somewhere in the range (the stretch accuracy is judged at 27 C only).
+Sigmas from the 30 samples at tt (relative unless a voltage): R1 0.150%, R2b 0.059%, R2a 0.042%,
+R_base 0.077%, Ru 0.082% for a code's mean, Q1's and the bank's saturation currents 0.25% and
+0.22% (from VBE), M2 / M1 0.32%, M3 / M2 0.33%, amplifier offset 0.69 mV, comparator offset 0.90 mV
+with a mean of -0.22 mV. Against the transistors' long Monte Carlo (section above) the model's
+untrimmed sigma is 1.70% against 1.90%, its TC mean 16.4 against 15.1 ppm/C, and 1.1% of parts
+above 40 ppm/C against 1 of 100. The curvature correction moved the model's TC mean from 32.4 to
+16.4 ppm/C and the yield within 0.75% over -40 to 125 C from 80.7% to 99.8% at tt.
+
+Third-stage circuit (`make yield` of 2026-12-25): untrimmed sigma 1.05 / 1.08 / 1.01%, TC mean
+32.4 / 33.0 / 32.3 ppm/C, 11.6 / 15.3 / 9.7% above 40, one part at tt above 90 ppm/C (91.0), yield
+within 0.75% over -40 to 125 C 80.7 / 79.6 / 79.6%.
 
 ## Runs behind the findings
 
