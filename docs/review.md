@@ -122,8 +122,8 @@ and the bank, the mirror's three branches at -40, 27 and 125 C, the amplifier's 
 offset bench, and 10^5 parts a corner drawn by model/trim_yield.py (numpy default_rng, seeds 7, 8,
 9), each trimmed at 27 C by the emulated search with its comparator offset and the .noise estimate
 (325 to 331 uVrms) frozen into its six decisions. Printed to build/yield.txt. The block bench still
-biases the third stage's undegenerated mirror units and has no Q3 (R24, fifth stage), so the
-mirror sigma is the old one and Q3's mismatch is left out.
+biases undegenerated mirror units and has no Q3 (R24, fifth stage), so the
+mirror sigma is that of undegenerated units and Q3's mismatch is left out.
 
 | corner | untrimmed VREF | codes | trimmed error at 27 C, max (99.9th pct) | TC mean / sigma / max | TC above 40 / 90 ppm/C | yield 1.5% / 0.75% at 27 C | yield 0.75% over -40 to 125 C |
 |---|---|---|---|---|---|---|---|
