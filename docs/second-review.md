@@ -29,5 +29,5 @@ level restarts the search when the tester holds start high after done.
 ignores it while a search runs, and needs it low before another search; its synchroniser resets to
 1, so a start already high at reset starts nothing. tests/test_trim_ctrl.py holds start high for 40
 clocks after done and checks that the code stays and no strobe follows, and checks a start held
-through reset. The logic's self-checking bench around the model, where this case is to stand as
-well, is not built yet (signoff/pending: logic-bench).
+through reset. The logic's self-checking bench around the model (row logic_bench) covers it as
+well: start held high after done and start during a search.
