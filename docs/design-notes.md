@@ -347,7 +347,12 @@ named, or hand runs of the psrr deck with an .op print and an .ac from VDD to in
     legs carry VBE1 - VBE3 with a gain of R2/R3. The same run on the previous core (no legs) gave
     11.1 ppm/C from the PNPs, so design notes 49 had charged the mirror with part of the PNPs'
     spread. Fix: Q1 two units, the Q2 bank sixteen, Q3 seven (5 x 5 array in the drawn core), the
-    PNPs alone 10.0 ppm/C.
+    PNPs alone 10.0 ppm/C. On the final core (trim bench, tt, schematic) 1 mV at M2's gates moves the trimmed
+    slope by -11.4 ppm/C and the untrimmed VREF by +0.94%, at M3's by +4.4 ppm/C and -0.50%. With
+    the kit's threshold mismatch (0.48 mV a branch of four units) that is 6.8 ppm/C sigma from the
+    mirror; the samples give 13.8 / 14.0 / 13.7 ppm/C (CI, 12 a corner) and 14.0 / 14.2 ppm/C
+    (`make mc-long`, 100 at tt and ss_cold), the PNPs, the amplifier and the resistors adding theirs
+    (signoff/pending, slope-spread).
 55. **The amplifier's offset now reaches the slope through the legs.** R3a and R3b join VA and VB
     at E3, so an offset drives Vos/R3 between the branches where it drove Vos/R2 before: 1 mV of
     offset moved the untrimmed VREF by -2.4% (was -0.97%) and the slope by +13 ppm/C (was < 1),
