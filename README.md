@@ -118,7 +118,8 @@ signoff/peltrim.toml SIGNOFF PASS: 24 of 24 rows met and the three faults caught
 (cmp_inputs_swapped: main_tt 8.04%; q2_seven_units: model_agreement 2.56 to 4.12%;
 logic_decision_inverted: 28,893 failed checks of the logic bench); signoff/pt_cmp.toml SIGNOFF
 PASS (DRC in Magic and KLayout, LVS, extraction, decision time at 0.5 mV 5.9 / 9.2 / 4.7 ns against
-200 ns, the layout fault caught). make test took 1314 s on 8 cores. The stretch row
+200 ns, the layout fault caught). make test took 1314 s on 8 cores; the same run on commit
+34c138d (documents only since) gave the same figures in 1564 s on another 8-core machine. The stretch row
 trimmed_tc_stretch (40 ppm/C at tt) is met; the slope-spread, nominal-TC and untrimmed-spread
 budgets are missed and printed in signoff/pending.
 

@@ -359,3 +359,4 @@ bits in 262 samples.
 | first cut, one run each at tt (signoff sim) | trim 38 s, offset 18 s, loop 4 s, psrr 1 s, noise 1 s, iq 4 s, startup 6 s, startup_slow 17 s; `make test` 715 s |
 | third stage, `bash .ci/run` on a fresh clone with an empty HOME (2026-12-25) | pytest 1.6 s, signoff/peltrim.toml's spec check 1008 s and fault 64 s, signoff/pt_cmp.toml about 12 s; `make test` 1113 s on 8 cores (1134 s one commit earlier), inside the 30 minutes |
 | fourth stage, `bash .ci/run` on a fresh clone with an empty HOME (2026-12-26, commit 5f0b140) | pytest 5.6 s, signoff/peltrim.toml's spec check 1165 s and faults 103 s, signoff/pt_cmp.toml about 10 s; `make test` 1314 s on 8 cores, inside the 30 minutes |
+| fourth stage, the same on commit 34c138d (documents only since 5f0b140; 2026-12-26) | pytest 7.6 s, signoff/peltrim.toml's spec check 1342 s and faults 158 s, signoff/pt_cmp.toml about 16 s; `make test` 1564 s on 8 cores of another machine, inside the 30 minutes; every figure as on 5f0b140 |
