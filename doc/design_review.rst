@@ -212,7 +212,8 @@ simulate the extracted comparator and every other block as its schematic.
      - false pass (yield)
      - Mirror units biased from the top cell's own VPG at each temperature, PNP sigma from
        VBE1 - VBE2.
-     - not yet (fifth stage, the second trim temperature)
+     - not yet (fifth stage, the second trim temperature); the block bench has the core's sizes
+       and degenerated branches on the stand-in's VPG (design notes)
    * - R25 Preamplifier figures under the wrong corners
      - The trim bench trims at 27 C and 1.80 V, yet its preamplifier figures were given as ss_cold
        and ff_hot. pt_core's comment gave M4 ~1 uA for half a unit's W/L.
@@ -264,7 +265,8 @@ simulate the extracted comparator and every other block as its schematic.
      - blocks the build (pt_core DRC)
      - 6.44 um pitch with the rings abutting, R3 ladders as their own segments with matched
        dummies.
-     - not yet (sixth stage, the core drawn)
+     - not yet (the R3 ladder in the fifth stage, the second trim temperature; the array in the
+       sixth, the core drawn)
    * - Second review, case 1: start-up release threshold
      - The first-planned pair released at 30 mV of VB - QE at ss_cold against 42 mV running, and a
        late release is invisible to the startup rows.

@@ -107,10 +107,10 @@ The trim logic (one run, no analog corner bears on it):
 Long runs outside CI, in "Peltrim: review runs": `make mc-long` (100 samples at tt and ss_cold:
 trimmed TC at most 42.9 / 43.2 ppm/C, 1 of 100 above 40 at each, trimmed error at most 0.43 /
 0.46%, slope sigma 14.0 / 14.2 ppm/C, untrimmed sigma 1.90 / 1.92%; offset at ff_hot sigma 0.91 mV,
-extracted comparator). The model's trimmed yield (`make yield`, 2026-12-26): 100.000% within 1.5% at 27 C at
-every corner, 99.996% within 0.75% at 27 C and 99.514% over -40 to 125 C at the worst corner
-(ff_hot), 1.1 to 1.9% of parts above 40 ppm/C; its block bench still biases undegenerated mirror
-units (R24, the fifth stage). `make crossings` was last run on the third-stage circuit; "Peltrim:
+extracted comparator). The model's trimmed yield (`make yield`, 2026-12-26, commit 34c138d's
+circuit): 100.000% within 1.5% at 27 C at every corner, 99.992% within 0.75% at 27 C and 99.608%
+over -40 to 125 C at the worst corner (ff_hot), 0.43 to 0.84% of parts above 40 ppm/C; the model
+does not yet draw Q3's, the legs' or the PNPs' XTI mismatch (R24, the fifth stage). `make crossings` was last run on the third-stage circuit; "Peltrim:
 review runs" keeps its record with its date.
 
 CI (`bash .ci/run` on a fresh clone, empty HOME, 2026-12-26, commit 5f0b140): pytest 50 passed;

@@ -393,3 +393,13 @@ named, or hand runs of the psrr deck with an .op print and an .ac from VDD to in
     and gain 11.5 / 11.6 / 11.4 at the first strobe in the trim bench. Supply current 24.5 uA at tt
     (was 19.5; Q3's copy adds 5.4 uA). The legs also carry the amplifier's noise: 331 uVrms from
     10 Hz to 100 kHz at tt (.noise), was 180.
+61. **The yield's block bench kept the third stage's sizes** (benches/model_blocks.sp, read against
+    cells/pt_core.spice): R1 and R2 units at L=130.4 where the core has 152.1 and 112.8, and the
+    mirror units' sources on VDD while the stand-in's VPG is set for degenerated units, so each
+    unit ran with 87 mV more VSG than in the core. Cause: the core's sizes were changed in the cell
+    and the model's constants, and the bench's own instance list was not. Fix: the bench's
+    resistors at the core's lengths and in-circuit currents (1.5 and 2.6 uA), and each mirror branch
+    on four res_high_po_0p69 L=180 as in the core (4.01 uA a branch at tt, 27 C). `make yield`
+    again: M2 / M1 0.26% (was 0.32%), TC above 40 ppm/C 0.43 / 0.77 / 0.84% (was 1.1 / 1.9 /
+    1.5%), within 0.75% over temperature 99.836 / 99.836 / 99.608% (was 99.761 / 99.749 / 99.514%)
+    at tt / ss_cold / ff_hot (the model's).

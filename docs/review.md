@@ -115,29 +115,37 @@ and 25.6 (CPU).
 ## Trimmed yield (`make yield`)
 
 The model's figures (R19), from `make yield` on 2026-12-26 on the fourth-stage circuit (commit
-5f0b140; the offset samples on the extracted comparator, the other blocks' samples on their
-schematics): the model bench's parameter set at each corner (no mismatch, curvature legs
-included), the blocks' sigmas from 30 samples a corner of benches/model_blocks.sp (resistors, Q1
-and the bank, the mirror's three branches at -40, 27 and 125 C, the amplifier's offset) and of the
-offset bench, and 10^5 parts a corner drawn by model/trim_yield.py (numpy default_rng, seeds 7, 8,
-9), each trimmed at 27 C by the emulated search with its comparator offset and the .noise estimate
-(325 to 331 uVrms) frozen into its six decisions. Printed to build/yield.txt. The block bench still
-biases undegenerated mirror units and has no Q3 (R24, fifth stage), so the
-mirror sigma is that of undegenerated units and Q3's mismatch is left out.
+34c138d's circuit, with benches/model_blocks.sp brought to the core's own sizes: R1 one L=152.1
+unit, R2a and R2b ten L=112.8 units, Q1 two units and the bank sixteen, each mirror branch four
+units on four res_high_po_0p69 L=180; the offset samples on the extracted comparator, the other
+blocks' samples on their schematics): the model bench's parameter set at each corner (no
+mismatch, curvature legs included), the blocks' sigmas from 30 samples a corner of that bench
+(resistors, Q1 and the bank, the mirror's three branches at -40, 27 and 125 C, the amplifier's
+offset) and of the offset bench, and 10^5 parts a corner drawn by model/trim_yield.py (numpy
+default_rng, seeds 7, 8, 9), each trimmed at 27 C by the emulated search with its comparator offset
+and the .noise estimate (325 to 331 uVrms) frozen into its six decisions. Printed to
+build/yield.txt. Not in the model yet (R24, the fifth stage): Q3, its copy and the R3 legs'
+mismatch, the PNPs' XTI mismatch (the kit ties it to IS), and the mirror biased from the top
+cell's own VPG at each temperature rather than the stand-in's.
 
 | corner | untrimmed VREF | codes | trimmed error at 27 C, max (99.9th pct) | TC mean / sigma / max | TC above 40 / 90 ppm/C | yield 1.5% / 0.75% at 27 C | yield 0.75% over -40 to 125 C |
 |---|---|---|---|---|---|---|---|
-| tt | mean -0.04%, sigma 1.70% | 4 to 63 (2 in 10^5 at an end) | 0.823% (0.594%) | 16.4 / 7.3 / 70.5 ppm/C | 1.1% / 0 | 100.000% / 99.997% | 99.761% |
-| ss_cold | mean +0.10%, sigma 1.70% | 5 to 63 (1 in 10^5) | 0.730% (0.569%) | 16.9 / 8.3 / 74.8 ppm/C | 1.9% / 0 | 100.000% / 100.000% | 99.749% |
-| ff_hot | mean -0.15%, sigma 1.70% | 5 to 63 (2 in 10^5) | 0.872% (0.612%) | 18.0 / 7.6 / 61.4 ppm/C | 1.5% / 0 | 100.000% / 99.996% | 99.514% |
+| tt | mean -0.04%, sigma 1.71% | 4 to 63 (2 in 10^5 at an end) | 0.806% (0.591%) | 15.4 / 6.4 / 63.5 ppm/C | 0.43% / 0 | 100.000% / 99.997% | 99.836% |
+| ss_cold | mean +0.10%, sigma 1.71% | 5 to 63 (1 in 10^5) | 0.731% (0.572%) | 15.5 / 7.0 / 69.7 ppm/C | 0.77% / 0 | 100.000% / 100.000% | 99.836% |
+| ff_hot | mean -0.15%, sigma 1.70% | 5 to 63 (2 in 10^5) | 0.855% (0.607%) | 17.4 / 7.0 / 56.9 ppm/C | 0.84% / 0 | 100.000% / 99.992% | 99.608% |
 
-Sigmas from the 30 samples at tt (relative unless a voltage): R1 0.150%, R2b 0.059%, R2a 0.042%,
-R_base 0.077%, Ru 0.082% for a code's mean, Q1's and the bank's saturation currents 0.25% and
-0.22% (from VBE), M2 / M1 0.32%, M3 / M2 0.33%, amplifier offset 0.69 mV, comparator offset 0.90 mV
-with a mean of -0.22 mV. Against the transistors' long Monte Carlo (section above) the model's
-untrimmed sigma is 1.70% against 1.90%, its TC mean 16.4 against 15.1 ppm/C, and 1.1% of parts
-above 40 ppm/C against 1 of 100. The curvature correction moved the model's TC mean from 32.4 to
-16.4 ppm/C and the yield within 0.75% over -40 to 125 C from 80.7% to 99.8% at tt.
+Sigmas from the 30 samples at tt (relative unless a voltage): R1 0.139%, R2b 0.064%, R2a 0.045%,
+R_base 0.077%, Ru 0.082% for a code's mean, Q1's and the bank's saturation currents 0.24% and
+0.21% (from VBE), M2 / M1 0.26%, M3 / M2 0.30% (m_tc 0.80), amplifier offset 0.70 mV, comparator
+offset 0.90 mV with a mean of -0.22 mV. Against the transistors' long Monte Carlo (section above)
+the model's untrimmed sigma is 1.71% against 1.90%, its TC mean 15.4 against 15.1 ppm/C, its TC
+sigma 6.4 against 7.2 ppm/C, and 0.43% of parts above 40 ppm/C against 1 of 100.
+
+The same target on the same circuit with the block bench still at the third stage's sizes (R1 and
+R2 units L=130.4, mirror units without source resistors, biased by the degenerated stand-in's VPG)
+had given M2 / M1 0.32%, M3 / M2 0.33%, untrimmed sigma 1.70%, TC mean 16.4 / 16.9 / 18.0 ppm/C,
+1.1 / 1.9 / 1.5% above 40 and 99.761 / 99.749 / 99.514% within 0.75% over temperature (design
+notes). The curvature correction had moved the model's TC mean from 32.4 to 16.4 ppm/C.
 
 Third-stage circuit (`make yield` of 2026-12-25): untrimmed sigma 1.05 / 1.08 / 1.01%, TC mean
 32.4 / 33.0 / 32.3 ppm/C, 11.6 / 15.3 / 9.7% above 40, one part at tt above 90 ppm/C (91.0), yield
