@@ -9,8 +9,15 @@ Peltrim offset: the trim comparator's input offset, found by the successive-appr
 * v(c) + span/2^(N+1). A code at either end is a failed search, and the deck then prints no
 * figure and exits with an error.
 * INP is driven through VREF's own source and gate load, so that kickback and its settling belong
-* in the offset. The 10 us half period is ~12 time constants of that source.
-.param tclk = 20u
+* in the offset. The 6 us half period is 8.2 time constants of that source (0.73 us), which settles
+* a 32 mV step to 9 uV. The transient starts from the running state's operating point; the search
+* starts at the second clock edge (14 us) and is done twelve clocks later (158 us).
+.param tclk = 12u t_clk0 = 2u t_rst = 1u t_start = 3u ns = 1 tmax = 1u
+.param t_stop = {t_clk0 + 13*tclk + 4u}
+.csparam t_stop = {t_stop}
+.csparam t_end = {t_stop - 1u}
+.csparam t_run = {t_start}
+.csparam tmax = {tmax}
 .param n_bits = 10 span = 0.064 l_ideal = 0.6 vtst = 0.6
 .param lsb = {span / 2**n_bits}
 .csparam lsb = {lsb}
@@ -28,11 +35,11 @@ bdac vdac 0 v = l_ideal - span/2 + v(vcode) * lsb
 .control
 set num_threads=1
 save vref vrefc vcode vdone vfail cmp_clk vtst xcmp.oa xcmp.ob
-tran 20n 330u uic
-meas tran m_code find v(vcode) at=328u
-meas tran m_done find v(vdone) at=328u
-meas tran m_fail find v(vfail) at=328u
-meas tran m_vref find v(vrefc) at=50u
+tran 20n $&t_stop 0 $&tmax
+meas tran m_code find v(vcode) at=$&t_end
+meas tran m_done find v(vdone) at=$&t_end
+meas tran m_fail find v(vfail) at=$&t_end
+meas tran m_vref find v(vrefc) at=$&t_run
 if m_done lt 0.81
   echo "offset: ERROR: no result: the search's done is low at the end of the run"
   quit 2

@@ -34,7 +34,7 @@ Peltrim offset_ramp: the trim comparator's offset by the search instrument, then
 * time of the phase's analysis (the reset starts a new count), the step in "Total elapsed time
 * (seconds)" its wall time (phase 2's includes the reset's new netlist); review/offset_vs_ramp.py
 * collects them.
-.param tclk = 20u
+.param tclk = 20u t_clk0 = 10u t_rst = 45u t_start = 55u ns = 0
 .param n_bits = 10 span = 0.064 l_ideal = 0.6 vtst = 0.6
 .param lsb = {span / 2**n_bits}
 * phase switch: 0 search (phase 1), 1 ramp (phase 2); start_on is the instrument's start level

@@ -1,12 +1,16 @@
 * Shared by the offset decks so that both build the same instances in the same order and draw the
-* same mismatch for the same sample. The deck must add xbclk, xben, bcode and bdac in that order.
+* same mismatch for the same sample. The deck must add xbclk, xben, bcode and bdac in that order,
+* and sets tclk (the instrument's clock period), t_clk0 (its first rising edge), t_rst and t_start
+* (rst_n and start rise) and ns (1: VDD stands at {vdd} from t = 0 and the nodesets below start
+* the transient's operating point; 0: VDD ramps from 0 V in 10 us in a uic transient, which takes
+* nodesets as initial conditions).
 * The core biases the comparator, never an ideal source. VREF's own source is eight
 * res_high_po_1p41 L=78.12 units (146.2 kohm at tt, R_base + 31.5 Ru) of R_base's width, so that
 * it follows the resistor corner as the trim string does.
 .include $ROOT/benches/include/tester_pin.spice
 .include $ROOT/benches/include/vref_load.spice
 
-vsup vdd 0 pwl(0 0 10u {vdd})
+vsup vdd 0 pwl(0 {ns*vdd} 10u {vdd})
 * the core that biases the comparator, its trim network at code 32 as its load
 xcore  vdd 0 vpg va vb qe top pt_core
 xamp   vdd 0 vb va vpg pt_amp
@@ -20,9 +24,9 @@ xtrim  vdd 0 top vrefc t5 t0 t0 t0 t0 t0 pt_trim
 xcmp   vdd 0 vpg vref vtst cmp_clk cmp_en cmp_out pt_cmp
 
 * the search instrument: clock, reset and start as 0/1 V levels with 100 ns edges
-vclk aclk 0 pulse(0 1 {tclk/2} 100n 100n {tclk/2 - 100n} {tclk})
-vrst arst 0 pwl(0 0 45u 0 45.1u 1)
-vstart astart 0 pwl(0 0 55u 0 55.1u {start_on})
+vclk aclk 0 pulse(0 1 {t_clk0} 100n 100n {tclk/2 - 100n} {tclk})
+vrst arst 0 pwl(0 0 {t_rst} 0 {t_rst + 0.1u} 1)
+vstart astart 0 pwl(0 0 {t_start} 0 {t_start + 0.1u} {start_on})
 ain [aclk arst astart] [dclk drst_n dstart] os_tobits
 .model os_tobits adc_bridge in_low=0.5 in_high=0.5
 acmpin [cmp_out] [dcmp] os_cmpbits
@@ -43,3 +47,8 @@ xrs5 rs4 rs5 0 sky130_fd_pr__res_high_po_1p41 L=78.12
 xrs6 rs5 rs6 0 sky130_fd_pr__res_high_po_1p41 L=78.12
 xrs7 rs6 rs7 0 sky130_fd_pr__res_high_po_1p41 L=78.12
 xrs8 rs7 vref 0 sky130_fd_pr__res_high_po_1p41 L=78.12
+
+* the running state, for the operating point (ns = 1)
+.nodeset v(va)={0.7*ns} v(vb)={0.7*ns} v(qe)={0.645*ns} v(vpg)={(vdd-0.6)*ns} v(top)={0.65*ns}
++ v(vrefc)={0.6*ns} v(xstart.s)=0 v(xamp.x)={(vdd-0.7)*ns} v(xamp.d)={(vdd-0.7)*ns}
++ v(xamp.nb)={0.65*ns} v(xamp.t)={0.62*ns} v(xcore.vcp)={(vdd-1.05)*ns} v(xstart.d)={(vdd-0.7)*ns}
