@@ -17,9 +17,11 @@
 #                                the flow's final layout and SPEF).
 #   HOLD_SLACK_MARGIN = 0.1 ns   hold repair aims 100 ps past zero, so that the final timing on
 #                                extracted wiring, which the repair does not see, stays positive.
-#   DIE_AREA / CORE_AREA         60 um square: synthesis gives about 90 cells; the size holds
-#                                two met4 and two met5 power straps of the platform's grid
-#                                (pitch about 27 um) and the 20 pins at their spacing.
+#   DIE_AREA / CORE_AREA         80 um square: synthesis gives about 200 cells (2,110 um^2 on
+#                                the typical library, half of it the 43 flops), so the 69 x 68 um
+#                                core starts near 45% full; the size holds the platform's met4
+#                                and met5 power straps (pitch about 27 um) and the 39 pins at
+#                                their spacing.
 #   OR_SEED = 42                 the flow's one random seed (detailed routing), fixed.
 #   POST_FINAL_REPORT_TCL        flow/corner_slack.tcl: the final report gives the worst slack over
 #                                both corners only; the hook writes each corner's in the same
@@ -45,8 +47,8 @@ export FAST_LIB_FILES = $(PT_SC_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 export HOLD_SLACK_MARGIN = 0.1
 
-export DIE_AREA  = 0 0 60 60
-export CORE_AREA = 5.52 5.44 54.74 54.4
+export DIE_AREA  = 0 0 80 80
+export CORE_AREA = 5.52 5.44 74.52 73.44
 
 export OR_SEED = 42
 

@@ -9,8 +9,9 @@
 # own folder. The `--` matters: without it ngspice takes Verilator's -GN=12 as its own options and
 # drops them, and the library is silently built with the default N. vlnggen can also end with
 # status 0 after a failed Verilator or g++ step, so the recipe removes the old library first, fails
-# when no new one appears (its log is kept beside the library), and checks the width of the
-# search's output vector (N + 4 bits) in the port list vlnggen generated.
+# when no new one appears (its log is kept beside the library), and checks the widths of the
+# vectors in the port lists vlnggen generated: the trim logic's 20 inputs and 19 outputs, the
+# search's 5 inputs and N + 4 outputs.
 
 PT_ROOT        := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 PT_RTL         := $(PT_ROOT)/rtl
@@ -38,11 +39,16 @@ build: $(PT_TRIM_SO) $(PT_SEARCH_SOS)
 
 $(PT_TRIM_SO): $(PT_RTL)/pt_trim_ctrl_cosim.v $(PT_RTL)/pt_trim_ctrl.sv $(PT_BUILD_MK)
 	$(call pt_vlnggen,$(@D),$@,$(PT_RTL)/pt_trim_ctrl_cosim.v $(PT_RTL)/pt_trim_ctrl.sv)
+	@grep -q 'VL_DATA([0-9]*,in,19,0)' $(@D)/pt_trim_ctrl_cosim_obj_dir/inputs.h && \
+	    grep -q 'VL_DATA([0-9]*,out,18,0)' $(@D)/pt_trim_ctrl_cosim_obj_dir/outputs.h || \
+	    { rm -f $@; echo "build.mk: $@ does not have 20 inputs and 19 outputs" >&2; exit 1; }
 
 $(PT_COSIM)/pt_search_n%/pt_search_cosim.so: $(PT_RTL)/pt_search_cosim.v $(PT_RTL)/pt_search.sv $(PT_BUILD_MK)
 	$(call pt_vlnggen,$(@D),$@,-GN=$* $(PT_RTL)/pt_search_cosim.v $(PT_RTL)/pt_search.sv)
 	@grep -q 'VL_DATA([0-9]*,out,$(shell expr $* + 3),0)' $(@D)/pt_search_cosim_obj_dir/outputs.h || \
 	    { rm -f $@; echo "build.mk: $@ was not built with N = $*" >&2; exit 1; }
+	@grep -q 'VL_DATA([0-9]*,in,4,0)' $(@D)/pt_search_cosim_obj_dir/inputs.h || \
+	    { rm -f $@; echo "build.mk: $@ does not have 5 inputs" >&2; exit 1; }
 
 clean-build:
 	rm -rf $(PT_COSIM)

@@ -14,6 +14,10 @@
 //   settles for the first half period, cmp_clk is high for the second half (the comparator decides
 //   when it rises and holds its decision), and the next rising edge reads cmp:
 //   cmp = 1 (input above threshold) clears the bit; the same edge sets the next bit.
+//   A compare period steps (reads cmp, clears or sets bits, counts the decision) only on a rising
+//   edge with valid = 1; bias clocks count every clock. Tied high, every compare period decides
+//   as above. In the tester's search of VTST, valid is the trim logic's one-clock strobe that
+//   comes with each majority decision of compare mode.
 //   After the last decision: done = 1, cmp_en = 0, code held.
 //   fail = 1 with done when the final code is 0 or 2^N - 1: a code at either end means the
 //   threshold lies outside the span (or the comparator never answered), a failed search, not a
@@ -35,6 +39,7 @@ module pt_search #(
     input  logic         rst_n,     // asynchronous, active low
     input  logic         start,
     input  logic         cmp,       // comparator decision: 1 when the input is above threshold
+    input  logic         valid,     // compare periods step only on edges with valid = 1
     output logic [N-1:0] code,      // DAC code
     output logic         cmp_clk,   // comparator strobe, high in the second half of a compare period
     output logic         cmp_en,    // comparator enable
@@ -89,7 +94,7 @@ module pt_search #(
                         bias_cnt <= bias_cnt + 4'd1;
                         if (bias_cnt == BIAS_END) state <= S_CMP;
                     end
-                    S_CMP: begin
+                    S_CMP: if (valid) begin
                         code <= decided | (mask >> 1);
                         mask <= mask >> 1;
                         if (mask[0]) begin

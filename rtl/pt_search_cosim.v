@@ -7,10 +7,10 @@
 //
 // In a d_cosim instance the first node listed on a port is the vector's highest bit, so the nodes
 // are listed in the order below, top bit first:
-//   in  [3:0]:   in[3] clk, in[2] rst_n, in[1] start, in[0] cmp
+//   in  [4:0]:   in[4] clk, in[3] rst_n, in[2] start, in[1] cmp, in[0] valid
 //   out [N+3:0]: out[N+3:4] code[N-1:0], out[3] cmp_clk, out[2] cmp_en, out[1] done, out[0] fail
 // Instance for N = 10:
-//   asearch [clk rst_n start cmp]
+//   asearch [clk rst_n start cmp valid]
 //   +       [c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 cmp_clk cmp_en done fail] search
 //   .model search d_cosim simulation="build/cosim/pt_search_n10/pt_search_cosim.so"
 // N + 4 <= 31: vlnggen's interface moves a port of at most 31 bits.
@@ -20,15 +20,16 @@ module pt_search_cosim #(
     parameter N    = 10,
     parameter BIAS = 2
 ) (
-    input  wire [3:0]   in,
+    input  wire [4:0]   in,
     output wire [N+3:0] out
 );
 
     pt_search #(.N(N), .BIAS(BIAS)) u_search (
-        .clk     (in[3]),
-        .rst_n   (in[2]),
-        .start   (in[1]),
-        .cmp     (in[0]),
+        .clk     (in[4]),
+        .rst_n   (in[3]),
+        .start   (in[2]),
+        .cmp     (in[1]),
+        .valid   (in[0]),
         .code    (out[N+3:4]),
         .cmp_clk (out[3]),
         .cmp_en  (out[2]),

@@ -11,6 +11,8 @@ The thresholds -505.7, 111.2 and 477.3 mV on a 2 V span with 12 steps are the be
 of "Closed-loop Simulation Method for Evaluation of Static Offset in Discrete-Time Comparators",
 section IV.A, whose accuracy of about 0.49 mV is one LSB (span/2^12); the bin centre puts the
 result within LSB/2 = 0.244 mV. An 11-step search must miss that bound on at least one of them.
+The instrument steps only on clock edges with valid high; the valid cases strobe the comparator
+with a wrong threshold before each edge where valid is low.
 """
 
 import math
@@ -39,7 +41,7 @@ def built_libraries():
     build_cosim([library(n) for n in (10, 11, 12)], "the instrument")
 
 
-def render(n, span, l_ideal, thr, so=None):
+def render(n, span, l_ideal, thr, so=None, valid="0 1", dither="0 0", clocks=None):
     """The deck for an n-step search; settings are strings, written into the deck as given."""
     bits = list(reversed(range(n)))
     fields = {
@@ -51,6 +53,9 @@ def render(n, span, l_ideal, thr, so=None):
         "CODE_NODES": " ".join(f"c{i}" for i in bits),
         "CODE_VOLTS": " ".join(f"vc{i}" for i in bits),
         "CODE_SUM": " + ".join(f"{2 ** i}*v(vc{i})" for i in bits),
+        "VALID_PWL": valid,
+        "DITHER_PWL": dither,
+        "CLOCKS": str(n + 8 if clocks is None else clocks),
     }
     text = TEMPLATE.read_text()
     for key, value in fields.items():
@@ -82,9 +87,9 @@ def bin_centre_mv(n, span_v, l_ideal_v, code):
     return float(1000 * (l_ideal - span / 2 + code * span / 2 ** n + span / 2 ** (n + 1)))
 
 
-def search(tmp_path, n, thr_mv, span="2", l_ideal="0"):
+def search(tmp_path, n, thr_mv, span="2", l_ideal="0", **deck):
     thr_v = str(Fraction(thr_mv) / 1000)
-    rc, out, fig = run_deck(render(n, span, l_ideal, f"{float(Fraction(thr_mv) / 1000)!r}"),
+    rc, out, fig = run_deck(render(n, span, l_ideal, f"{float(Fraction(thr_mv) / 1000)!r}", **deck),
                             tmp_path)
     assert rc == 0, f"deck failed (status {rc}):\n{out[-3000:]}"
     assert {"code", "result_mv", "error_mv"} <= fig.keys(), f"no figures printed:\n{out[-3000:]}"
@@ -176,4 +181,61 @@ def test_missing_library_fails(tmp_path):
     rc, out, fig = run_deck(render(12, "2", "0", "0.1112", so=tmp_path / "absent.so"), tmp_path)
     assert rc != 0
     assert "pt_search: ERROR" in out
+    assert "result_mv" not in fig
+
+
+# ---- valid: compare periods step only on rising edges with valid = 1
+# Clock edges at (k + 1/2) us; start is seen at 3.5 us, the two bias clocks end at 5.5 us, and
+# the first compare edge is at 6.5 us, reading the strobe at 6.0 us.
+FIRST_EDGE = 6.5
+
+
+def pulses(times, high, low, width=0.25):
+    """PWL list (seconds, us given) at level low with level high for +-width us about each time."""
+    out = ["0", low]
+    for t in times:
+        for u, v in ((t - width, low), (t - width + 1e-3, high), (t + width, high),
+                     (t + width + 1e-3, low)):
+            out += [f"{u * 1e-6:.9g}", v]
+    return " ".join(out)
+
+
+def gated_deck(n, every):
+    """valid high on every `every`-th compare edge only; before each other edge the comparator's
+    strobe sees its threshold raised by 3 V (it answers 0 whatever the code)."""
+    edges = [FIRST_EDGE + k for k in range(every * n)]
+    used = edges[every - 1::every]
+    skipped = [t for t in edges if t not in used]
+    return dict(valid=pulses(used, "1", "0"),
+                dither=pulses([t - 0.5 for t in skipped], "3", "0"),
+                clocks=every * n + 8)
+
+
+@pytest.mark.parametrize("every", (2, 3))
+def test_valid_gates_the_steps(tmp_path, every):
+    """valid high on every second (third) compare edge: the wrong answers strobed before the
+    other edges are never read, and the search ends on the exact code."""
+    n, thr_mv = 12, "111.2"
+    code, fig, want = search(tmp_path, n, thr_mv, **gated_deck(n, every))
+    assert code == want, f"valid every {every}: code {code}, expected {want}"
+    assert abs(fig["result_mv"] - float(thr_mv)) <= 1000 * 2 / 2 ** n / 2
+
+
+def test_valid_tied_high_reads_every_strobe(tmp_path):
+    """The same wrong strobes with valid tied high are read, and the code is wrong: the gated
+    cases above pass because of valid, not because the strobes did not matter."""
+    n, thr_mv = 12, "111.2"
+    deck = gated_deck(n, 2)
+    deck["valid"] = "0 1"
+    rc, out, fig = run_deck(render(n, "2", "0", "0.1112", **deck), tmp_path)
+    want = expected_code(n, "2", "0", "0.1112")
+    assert "code" in fig, out[-2000:]
+    assert round(fig["code"]) != want, f"the wrong strobes were not read: code {fig['code']}"
+
+
+def test_valid_low_takes_no_step(tmp_path):
+    """valid low through the compare phase: no decision is taken and done never rises."""
+    rc, out, fig = run_deck(render(12, "2", "0", "0.1112", valid="0 0", clocks=40), tmp_path)
+    assert rc == 2, f"status {rc}:\n{out[-2000:]}"
+    assert "pt_search: ERROR: no result" in out
     assert "result_mv" not in fig

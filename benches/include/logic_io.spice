@@ -1,21 +1,30 @@
 * logic_io: the trim logic (pt_trim_ctrl in d_cosim) and its drivers, for the decks.
 * Hand-written. Included by benches that run the logic with the transistors.
 * The deck provides: nodes vdd, aclk (50 kHz clock, 0/1 V, real edges), arst (rst_n), astart
-* (start), aotp5..aotp0 (fused code, 0/1 V), and instantiates peltrim with the nodes
-*   trim5..trim0 cmp_en cmp_clk cmp_out.
+* (start), amode1 amode0 (mode), avotes1 avotes0 (votes), aotp5..aotp0 (fused trim code) and
+* aotc5..aotc0 (fused TC code), all 0/1 V, and instantiates peltrim with the nodes
+*   trim5..trim0 tc5..tc0 cmp_en cmp_clk cmp_out.
 * Logic inputs enter through adc_bridges; logic outputs leave through dac_bridges (1 ns edges)
 * into sky130_fd_sc_hd__buf_2 cells on VDD, so every analog input sees a kit driver and its edge.
-ain [aclk arst astart aotp5 aotp4 aotp3 aotp2 aotp1 aotp0]
-+   [dclk drst_n dstart dotp5 dotp4 dotp3 dotp2 dotp1 dotp0] lio_tobits
+* done, trim_active, tc_active, decision and valid come back as 0/1.62 V nodes; ddecision, dvalid,
+* dclk and drst_n are digital nodes for a tester-side d_cosim instance.
+ain [aclk arst astart amode1 amode0 avotes1 avotes0 aotp5 aotp4 aotp3 aotp2 aotp1 aotp0
++    aotc5 aotc4 aotc3 aotc2 aotc1 aotc0]
++   [dclk drst_n dstart dmode1 dmode0 dvotes1 dvotes0 dotp5 dotp4 dotp3 dotp2 dotp1 dotp0
++    dotc5 dotc4 dotc3 dotc2 dotc1 dotc0] lio_tobits
 .model lio_tobits adc_bridge in_low=0.5 in_high=0.5
 * CMP_OUT is a full-swing CMOS output on VDD: threshold at 0.7 V (below 1.62/2)
 acmpin [cmp_out] [dcmp_out] lio_cmpbits
 .model lio_cmpbits adc_bridge in_low=0.7 in_high=0.7
-actrl [dclk drst_n dstart dcmp_out dotp5 dotp4 dotp3 dotp2 dotp1 dotp0]
-+     [dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dcmp_en dcmp_clk ddone dtrim_active] lio_ctrl
+actrl [dclk drst_n dstart dcmp_out dmode1 dmode0 dvotes1 dvotes0
++      dotp5 dotp4 dotp3 dotp2 dotp1 dotp0 dotc5 dotc4 dotc3 dotc2 dotc1 dotc0]
++     [dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dtc5 dtc4 dtc3 dtc2 dtc1 dtc0
++      dcmp_en dcmp_clk ddone dtrim_active dtc_active ddecision dvalid] lio_ctrl
 .model lio_ctrl d_cosim simulation="$ROOT/build/cosim/pt_trim_ctrl_cosim.so"
-aout [dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dcmp_en dcmp_clk ddone dtrim_active]
-+    [ltrim5 ltrim4 ltrim3 ltrim2 ltrim1 ltrim0 lcmp_en lcmp_clk done trim_active] lio_tovolts
+aout [dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dtc5 dtc4 dtc3 dtc2 dtc1 dtc0
++     dcmp_en dcmp_clk ddone dtrim_active dtc_active ddecision dvalid]
++    [ltrim5 ltrim4 ltrim3 ltrim2 ltrim1 ltrim0 ltc5 ltc4 ltc3 ltc2 ltc1 ltc0
++     lcmp_en lcmp_clk done trim_active tc_active decision valid] lio_tovolts
 .model lio_tovolts dac_bridge out_low=0 out_high=1.62 t_rise=1n t_fall=1n
 * kit buffers on VDD: the logic's output drivers; the bridge's 1.62 V high level passes their
 * threshold (~VDD/2) at every supply from 1.62 to 1.98 V
@@ -27,3 +36,9 @@ xb1 ltrim1 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
 xb0 ltrim0 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
 xben lcmp_en 0 0 vdd vdd cmp_en sky130_fd_sc_hd__buf_2
 xbclk lcmp_clk 0 0 vdd vdd cmp_clk sky130_fd_sc_hd__buf_2
+xbt5 ltc5 0 0 vdd vdd tc5 sky130_fd_sc_hd__buf_2
+xbt4 ltc4 0 0 vdd vdd tc4 sky130_fd_sc_hd__buf_2
+xbt3 ltc3 0 0 vdd vdd tc3 sky130_fd_sc_hd__buf_2
+xbt2 ltc2 0 0 vdd vdd tc2 sky130_fd_sc_hd__buf_2
+xbt1 ltc1 0 0 vdd vdd tc1 sky130_fd_sc_hd__buf_2
+xbt0 ltc0 0 0 vdd vdd tc0 sky130_fd_sc_hd__buf_2

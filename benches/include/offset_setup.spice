@@ -23,11 +23,13 @@ xcmp   vdd 0 vpg vref vtst cmp_clk cmp_en cmp_out pt_cmp
 vclk aclk 0 pulse(0 1 {tclk/2} 100n 100n {tclk/2 - 100n} {tclk})
 vrst arst 0 pwl(0 0 45u 0 45.1u 1)
 vstart astart 0 pwl(0 0 55u 0 55.1u {start_on})
-ain [aclk arst astart] [dclk drst_n dstart] os_tobits
+* valid tied high: every compare period decides
+vvalid avalid 0 dc 1
+ain [aclk arst astart avalid] [dclk drst_n dstart dvalid] os_tobits
 .model os_tobits adc_bridge in_low=0.5 in_high=0.5
 acmpin [cmp_out] [dcmp] os_cmpbits
 .model os_cmpbits adc_bridge in_low=0.7 in_high=0.7
-asearch [dclk drst_n dstart dcmp]
+asearch [dclk drst_n dstart dcmp dvalid]
 +       [c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 dcmp_clk dcmp_en ddone dfail] os_search
 .model os_search d_cosim simulation="$ROOT/build/cosim/pt_search_n10/pt_search_cosim.so"
 aout [c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 dcmp_clk dcmp_en ddone dfail]

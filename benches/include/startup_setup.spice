@@ -32,6 +32,17 @@ votp3 aotp3 0 dc {fused}
 votp2 aotp2 0 dc {fused}
 votp1 aotp1 0 dc {fused}
 votp0 aotp0 0 dc {fused}
+* magnitude search, one strobe a decision, blank TC fuses
+vmode1 amode1 0 dc 0
+vmode0 amode0 0 dc 0
+vvotes1 avotes1 0 dc 0
+vvotes0 avotes0 0 dc 0
+votc5 aotc5 0 dc 0
+votc4 aotc4 0 dc 0
+votc3 aotc3 0 dc 0
+votc2 aotc2 0 dc 0
+votc1 aotc1 0 dc 0
+votc0 aotc0 0 dc 0
 rl5 trim5 ptrim5 1
 rl4 trim4 ptrim4 1
 rl3 trim3 ptrim3 1

@@ -19,3 +19,14 @@ votp3 aotp3 0 dc {otp3}
 votp2 aotp2 0 dc {otp2}
 votp1 aotp1 0 dc {otp1}
 votp0 aotp0 0 dc {otp0}
+* magnitude search, one strobe a decision, blank TC fuses
+vmode1 amode1 0 dc 0
+vmode0 amode0 0 dc 0
+vvotes1 avotes1 0 dc 0
+vvotes0 avotes0 0 dc 0
+votc5 aotc5 0 dc 0
+votc4 aotc4 0 dc 0
+votc3 aotc3 0 dc 0
+votc2 aotc2 0 dc 0
+votc1 aotc1 0 dc 0
+votc0 aotc0 0 dc 0

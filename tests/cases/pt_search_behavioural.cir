@@ -7,6 +7,9 @@ pt_search: offset search instrument against a behavioural discrete-time comparat
 *   LIDEAL  ideal threshold, V (the DAC's centre)
 *   THR     the behavioural comparator's threshold, V
 *   CODE_NODES, CODE_VOLTS, CODE_SUM  the N code bits (digital, as volts, weighted sum), top first
+*   VALID_PWL   the instrument's valid input as a 0/1 V PWL list (tied high: "0 1")
+*   DITHER_PWL  a PWL list added to the comparator's threshold, V ("0 0": none)
+*   CLOCKS      clocks simulated (N + 8 with valid tied high)
 * Prints code, result_mv (the final bin's centre), error_mv (result - threshold), or a line
 * starting "pt_search: ERROR" and exit status 2.
 
@@ -16,8 +19,9 @@ pt_search: offset search instrument against a behavioural discrete-time comparat
 .param thr = @THR@
 .param tclk = 1u
 .param lsb = {span / 2**n_bits}
-* stop two clocks after done: start at 3.2 clocks, edge at 3.5, 2 bias clocks, N decisions
-.param tstop = {(n_bits + 8) * tclk}
+* with valid tied high, N + 8 clocks stop two clocks after done: start at 3.2 clocks, edge at 3.5,
+* 2 bias clocks, N decisions
+.param tstop = {@CLOCKS@ * tclk}
 .csparam n_bits = {n_bits}
 .csparam span = {span}
 .csparam l_ideal = {l_ideal}
@@ -30,12 +34,13 @@ pt_search: offset search instrument against a behavioural discrete-time comparat
 vclk aclk 0 pulse(0 1 {tclk/2} 1n 1n {tclk/2 - 1n} {tclk})
 vrst arst 0 pwl(0 0 {1.2*tclk} 0 {1.2*tclk + 1n} 1)
 vstart astart 0 pwl(0 0 {3.2*tclk} 0 {3.2*tclk + 1n} 1)
-ain [aclk arst astart] [clk rst_n start] tobits
+vvalid avalid 0 pwl(@VALID_PWL@)
+ain [aclk arst astart avalid] [clk rst_n start valid] tobits
 .model tobits adc_bridge in_low=0.5 in_high=0.5
 
-* the instrument: one input vector [clk rst_n start cmp], one output vector [code cmp_clk cmp_en
-* done fail], top bit first
-asearch [clk rst_n start cmp] [@CODE_NODES@ cmp_clk cmp_en done fail] search
+* the instrument: one input vector [clk rst_n start cmp valid], one output vector [code cmp_clk
+* cmp_en done fail], top bit first
+asearch [clk rst_n start cmp valid] [@CODE_NODES@ cmp_clk cmp_en done fail] search
 .model search d_cosim simulation="@SO@"
 
 * the bench's ideal DAC: v(c) = l_ideal - span/2 + c span/2^N
@@ -46,7 +51,8 @@ bdac vdac 0 v = l_ideal - span/2 + v(vcode) * lsb
 
 * behavioural comparator under test: decides 1 above thr when cmp_clk rises, holds the decision
 * until the next strobe, reads 0 while cmp_en is low
-vthr vthr 0 dc {thr}
+vdither dither 0 pwl(@DITHER_PWL@)
+bthr vthr 0 v = thr + v(dither)
 acmp_decide [%vd(vdac vthr)] [above] decide
 .model decide adc_bridge in_low=0 in_high=0
 acmp_latch above cmp_clk null null held nheld latch
