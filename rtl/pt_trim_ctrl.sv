@@ -114,7 +114,8 @@ module pt_trim_ctrl (
                 case (state)
                     S_BIAS: begin
                         bias_cnt <= 1'b1;
-                        if (bias_cnt) state <= (mode_q == M_MAGNITUDE) ? S_STROBE : S_SETTLE;
+                        if (bias_cnt && mode_q == M_MAGNITUDE) state <= S_STROBE;
+                        else if (bias_cnt)                     state <= S_SETTLE;
                     end
 
                     S_SETTLE: state <= S_STROBE;

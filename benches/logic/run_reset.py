@@ -19,6 +19,7 @@ import icarus  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "logic" / "tb_reset.sv"
+SOURCES = [ROOT / "rtl" / "pt_trim_ctrl.sv"]
 VVP_TIMEOUT_S = 300
 FIGURES = ("samples", "sampled_bits", "trim_while_otp_unknown", "unknown_outputs")
 
@@ -30,9 +31,9 @@ def fail(msg):
 
 def main():
     t0 = time.monotonic()
-    work = icarus.work_dir(BENCH, fail)
+    work = icarus.work_dir(BENCH, SOURCES, fail)
 
-    status, out = icarus.run(BENCH, work, "reset", [], VVP_TIMEOUT_S, fail)
+    status, out = icarus.run(BENCH, SOURCES, work, "reset", [], VVP_TIMEOUT_S, fail)
     if status != 0:
         fail(f"vvp ended with status {status}:\n{out[-3000:]}")
     values = {}

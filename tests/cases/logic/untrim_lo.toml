@@ -12,7 +12,7 @@ n_dvbe = 1.01260
 vos0 = -7.80214e-03
 vos_tc = -8.49e-08
 vcos = 0.0
-noise_vrms = 1.80e-04
+noise_vrms = 3.31e-04
 source = "typed in for the logic bench: tt with vos0 for an untrimmed VREF 8% low"
 
 [w1p41]
@@ -30,3 +30,11 @@ head_tc2 = 2.3857e-07
 body_per_um = 56.6421
 body_tc1 = 5.0751e-04
 body_tc2 = 1.2212e-06
+
+# VREF's noise at a strobe: 331 uVrms over 10 Hz to 100 kHz, the noise bench's .noise estimate
+# at tt (every set takes tt's figure), split as in Peltrim design review, R28: about 66 uVrms of
+# flicker below a 15-strobe window, held for a whole window, and the rest white, drawn for each
+# strobe (sqrt(331^2 - 66^2) = 324 uVrms)
+[noise]
+white_vrms = 3.244e-04
+flicker_vrms = 6.6e-05
