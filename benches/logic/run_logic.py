@@ -222,7 +222,8 @@ def make_set_cases(cases, set_i, p, white, flicker, rng, b_tt):
             bits |= majority(vref[fused], d["vcos"], nz[i * n:(i + 1) * n], vtsts[i]) << i
         pins_at, pins_to = (-1, 0) if pins is None else pins
         name = (f"{p.name} compare votes {n}: {what}, {done_windows} decisions, start seen low "
-                f"at E{stop_at}, vcos = {1e3 * d['vcos']:+.3f} mV: expected {bits:0{max(done_windows, 1)}b}")
+                f"at E{stop_at}, vcos = {1e3 * d['vcos']:+.3f} mV: "
+                f"expected {bits:0{max(done_windows, 1)}b}")
         cases.add("compare", name, set_i, mode=1, votes=votes, otp=fused, otc=d["otc"],
                   ph1=d["ph1"], ph2=d["ph2"], aux=stop_at - 3, aux2=done_windows,
                   pins_at=pins_at, pins_to=pins_to, t_trim=t_trim, t_tc=t_tc, expect=bits,
@@ -429,8 +430,8 @@ def main(argv=None):
         vref, t2 = set_tables
         mid = float(p.vref(pm.T0_C, 31.5))
         print(f"set {p.name}: VREF(0) = {vref[0]:.6f} V, VREF(31.5) = {mid:.6f} V "
-              f"({100 * (mid / pm.VREF_TARGET - 1):+.2f}% of 0.600 V), VREF(63) = {vref[63]:.6f} V, "
-              f"LSB {1e3 * np.diff(vref).mean():.4f} mV; fused code M = {info['fused']}; "
+              f"({100 * (mid / pm.VREF_TARGET - 1):+.2f}% of 0.600 V), "
+              f"VREF(63) = {vref[63]:.6f} V, LSB {1e3 * np.diff(vref).mean():.4f} mV; fused code M = {info['fused']}; "
               f"VREF(T2, M) {t2[0]:.6f} to {t2[63]:.6f} V, TC step {1e6 * info['step']:.1f} uV")
         print(f"set {p.name}: {len(cases.lines) - n0} cases; magnitude searches end on "
               f"{len(info['codes'])} of 64 codes (noise moved {info['moved']}), TC searches on "

@@ -3,9 +3,10 @@
 The command of bench `reset` (signoff/peltrim.toml), row logic_reset. Compiles
 benches/logic/tb_reset.sv with the logic (iverilog -g2012), runs it (vvp) in $SIGNOFF_DIR and
 prints its figures: unknown_outputs (output bits found X or Z after the reset, over every sample,
-while the reset is asserted, after it and through a search), samples and sampled_bits, and the
-search's result line. Exits non-zero only when it cannot run: SIGNOFF_DIR unset, a missing tool
-or file, a compile error, a crash or time-out, or a figure missing from the bench's output.
+while the reset is asserted, after it and through a magnitude search, a TC search and compare
+mode), samples and sampled_bits, and the searches' result line. Exits non-zero only when it
+cannot run: SIGNOFF_DIR unset, a missing tool or file, a compile error, a crash or time-out, or a
+figure missing from the bench's output.
 """
 
 import re
@@ -21,7 +22,7 @@ ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "logic" / "tb_reset.sv"
 SOURCES = [ROOT / "rtl" / "pt_trim_ctrl.sv"]
 VVP_TIMEOUT_S = 300
-FIGURES = ("samples", "sampled_bits", "trim_while_otp_unknown", "unknown_outputs")
+FIGURES = ("samples", "sampled_bits", "codes_while_otp_unknown", "unknown_outputs")
 
 
 def fail(msg):

@@ -404,8 +404,10 @@ module tb_pt_trim_ctrl;
                         check(near(t_valid_fall, e[p + 3]),
                               $sformatf("valid did not fall at E%0d", p));
                     if (p == p_end && h == 0) begin
-                        check(near(t_done_rise, e[p + 3]), $sformatf("done did not rise at E%0d", p));
-                        check(near(t_en_fall, e[p + 3]), $sformatf("cmp_en did not fall at E%0d", p));
+                        check(near(t_done_rise, e[p + 3]),
+                              $sformatf("done did not rise at E%0d", p));
+                        check(near(t_en_fall, e[p + 3]),
+                              $sformatf("cmp_en did not fall at E%0d", p));
                     end
                 end
             end
