@@ -17,9 +17,9 @@
 #                                the flow's final layout and SPEF).
 #   HOLD_SLACK_MARGIN = 0.1 ns   hold repair aims 100 ps past zero, so that the final timing on
 #                                extracted wiring, which the repair does not see, stays positive.
-#   DIE_AREA / CORE_AREA         80 um square: synthesis gives 212 cells (2,230 um^2, about
+#   DIE_AREA / CORE_AREA         80 um square: synthesis gives 229 cells (2,285 um^2, about
 #                                half of it the 43 flops), and the routed core of 69 x 68 um is
-#                                62% full with taps and buffers; the 60 um square of the
+#                                64% full with taps and buffers; the 60 um square of the
 #                                magnitude search alone would have started near 90%. The size
 #                                holds the platform's met4 and met5 power straps (pitch about
 #                                27 um) and the 39 pins at their spacing.

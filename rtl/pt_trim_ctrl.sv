@@ -56,7 +56,7 @@ module pt_trim_ctrl (
     wire       majority    = ones_next >= (4'd1 << votes_q);
     wire       window_end  = (state == S_STROBE) && (strobe_cnt == last_strobe);
 
-    // BIT UPDATE: a majority of 1 clears the bit under test, the next bit is set
+    // BIT UPDATE
     wire [5:0] code_under_test = (mode_q == M_TC) ? sar_tc : sar_code;
     wire [5:0] code_decided    = (majority ? (code_under_test & ~mask) : code_under_test)
                                  | (mask >> 1);
