@@ -31,6 +31,8 @@ Peltrim cmp_decide: the trim comparator's decision time at 0.5 mV overdrive, pt_
 *   vpg_v, i_standin_ua  the stand-in's VPG and current, EN high, before the first decision
 .param vtst = 0.6
 .include $ROOT/benches/include/tester_pin.spice
+vforce tp_f 0 dc {vtst}
+xpin tp_f vtst tester_pin
 .include $ROOT/benches/include/vref_load.spice
 
 VDD vdd 0 {vdd}

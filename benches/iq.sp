@@ -17,6 +17,8 @@ Peltrim iq: supply current with the comparator powered down, from a transient
 .include $ROOT/benches/include/logic_io.spice
 .include $ROOT/benches/include/vref_load.spice
 .include $ROOT/benches/include/tester_pin.spice
+vforce tp_f 0 dc {vtst}
+xpin tp_f vtst tester_pin
 
 vsup vdd 0 pwl(0 0 10u {vdd})
 xdut vdd 0 vref vtst trim5 trim4 trim3 trim2 trim1 trim0 cmp_en cmp_clk cmp_out peltrim

@@ -13,6 +13,8 @@ Peltrim loop: loop gain of the core's loop broken at VPG (Middlebrook), comparat
 .param en_on=0 vtst=0.6008
 .include $ROOT/benches/include/vref_load.spice
 .include $ROOT/benches/include/tester_pin.spice
+vforce tp_f 0 dc {vtst}
+xpin tp_f vtst tester_pin
 
 vsup vdd 0 dc {vdd}
 xcore  vdd 0 vpgl va vb qe top pt_core

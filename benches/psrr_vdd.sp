@@ -9,6 +9,8 @@ Peltrim psrr_vdd: supply rejection at VREF with cvdd_pf of the 5 pF gate load on
 .include $ROOT/cells/peltrim.spice
 .include $ROOT/benches/include/vref_load_vdd.spice
 .include $ROOT/benches/include/tester_pin.spice
+vforce tp_f 0 dc {vtst}
+xpin tp_f vtst tester_pin
 xdut vdd 0 vref vtst trim5 trim4 trim3 trim2 trim1 trim0 cmp_en cmp_clk cmp_out peltrim
 vhi ahi 0 dc {vdd}
 vlo alo 0 dc 0

@@ -12,6 +12,10 @@
 # when no new one appears (its log is kept beside the library), and checks the widths of the
 # vectors in the port lists vlnggen generated: the trim logic's 20 inputs and 19 outputs, the
 # search's 5 inputs and N + 4 outputs.
+# vlnggen names every model class Vlng and d_cosim opens each library with RTLD_GLOBAL, so in a
+# deck with two libraries (the trim deck's logic and its tester's search) the second one's shim
+# would run the first one's model. The recipe links each library again from vlnggen's objects with
+# -Wl,-Bsymbolic, which binds a library's own references to its own definitions.
 
 PT_ROOT        := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 PT_RTL         := $(PT_ROOT)/rtl
@@ -31,6 +35,9 @@ define pt_vlnggen
 	@cd $(1) && $(PT_NGSPICE) -- vlnggen $(3) </dev/null >vlnggen.log 2>&1 || true
 	@test -f $(2) || { tail -n 30 $(1)/vlnggen.log; \
 	    echo "build.mk: vlnggen made no $(2); log: $(1)/vlnggen.log" >&2; exit 1; }
+	@cd $(1)/$(basename $(notdir $(2)))_obj_dir && rm -f $(2) && \
+	    g++ --shared -Wl,-Bsymbolic verilator_shim.o verilated.o verilated_threads.o Vlng__ALL.a \
+	    -pthread -lpthread -o $(2) || { echo "build.mk: relinking $(2) failed" >&2; exit 1; }
 endef
 
 .PHONY: build clean-build

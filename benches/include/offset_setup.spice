@@ -8,6 +8,8 @@
 * res_high_po_1p41 L=78.12 units (146.2 kohm at tt, R_base + 31.5 Ru) of R_base's width, so that
 * it follows the resistor corner as the trim string does.
 .include $ROOT/benches/include/tester_pin.spice
+vforce tp_f 0 dc {vtst}
+xpin tp_f vtst tester_pin
 .include $ROOT/benches/include/vref_load.spice
 
 vsup vdd 0 pwl(0 {ns*vdd} 10u {vdd})

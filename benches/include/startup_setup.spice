@@ -5,6 +5,8 @@
 .include $ROOT/cells/peltrim.spice
 .include $ROOT/benches/include/vref_load.spice
 .include $ROOT/benches/include/tester_pin.spice
+vforce tp_f 0 dc {vtst}
+xpin tp_f vtst tester_pin
 
 * The DUT's TRIM pins (ptrim5..0) reach either the trim logic's buffers (trim5..0, logic_io) or
 * kit buffers held at the fused code (htrim5..0), through 1 ohm on the side in use and 1 Tohm on
