@@ -17,9 +17,12 @@ Peltrim iq: supply current with the comparator powered down, from a transient
 .include $ROOT/benches/include/logic_io.spice
 .include $ROOT/benches/include/vref_load.spice
 .include $ROOT/benches/include/tester_pin.spice
+* the TC pins held at code 32 by kit buffers, until the logic drives tc5..tc0
+.include $ROOT/benches/include/tc_held.spice
 
 vsup vdd 0 pwl(0 0 10u {vdd})
-xdut vdd 0 vref vtst trim5 trim4 trim3 trim2 trim1 trim0 cmp_en cmp_clk cmp_out peltrim
+xdut vdd 0 vref vtst trim5 trim4 trim3 trim2 trim1 trim0 tc5 tc4 tc3 tc2 tc1 tc0
++ cmp_en cmp_clk cmp_out peltrim
 * the logic input on CMP_OUT and its wire
 cout cmp_out 0 10f
 * logic inputs, 0/1 V levels with 100 ns edges: 50 kHz clock from 1 us, rst_n released at 11 us,

@@ -13,9 +13,10 @@ Peltrim loop: loop gain of the core's loop broken at VPG (Middlebrook), comparat
 .param en_on=0 vtst=0.6008
 .include $ROOT/benches/include/vref_load.spice
 .include $ROOT/benches/include/tester_pin.spice
+.include $ROOT/benches/include/tc_held.spice
 
 vsup vdd 0 dc {vdd}
-xcore  vdd 0 vpgl va vb qe top pt_core
+xcore  vdd 0 vpgl va vb qe top tc5 tc4 tc3 tc2 tc1 tc0 pt_core
 xamp   vdd 0 vb va vpga pt_amp
 xstart vdd 0 vpgl va vb qe pt_start
 xtrim  vdd 0 top vref trim5 trim4 trim3 trim2 trim1 trim0 pt_trim

@@ -9,7 +9,9 @@ Peltrim psrr_vdd: supply rejection at VREF with cvdd_pf of the 5 pF gate load on
 .include $ROOT/cells/peltrim.spice
 .include $ROOT/benches/include/vref_load_vdd.spice
 .include $ROOT/benches/include/tester_pin.spice
-xdut vdd 0 vref vtst trim5 trim4 trim3 trim2 trim1 trim0 cmp_en cmp_clk cmp_out peltrim
+.include $ROOT/benches/include/tc_held.spice
+xdut vdd 0 vref vtst trim5 trim4 trim3 trim2 trim1 trim0 tc5 tc4 tc3 tc2 tc1 tc0
++ cmp_en cmp_clk cmp_out peltrim
 vhi ahi 0 dc {vdd}
 vlo alo 0 dc 0
 xb5 ahi 0 0 vdd vdd trim5 sky130_fd_sc_hd__buf_2

@@ -11,7 +11,8 @@ VIC vdd vddc 0
 
 * ---- the core, for comparison only (not connected to the comparator)
 VCS vdd vddk 0
-xcore vddk 0 vpgk vak vbk qek topk pt_core
+.include $ROOT/benches/include/tc_held.spice
+xcore vddk 0 vpgk vak vbk qek topk tc5 tc4 tc3 tc2 tc1 tc0 pt_core
 xamp  vddk 0 vbk vak vpgk pt_amp
 xstart vddk 0 vpgk vak vbk qek pt_start
 VIT topk topt 0

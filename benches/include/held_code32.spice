@@ -1,12 +1,15 @@
-* held_code32: the whole circuit at trim code 32 with the comparator off, no logic.
-* Hand-written. Included by benches/psrr.sp, noise.sp and start_dc.sp, which provide the supply
-* source on node vdd and .param vtst. TRIM5 high and TRIM4..0, EN and CLK low come from kit buffers
-* on VDD (sky130_fd_sc_hd__buf_2, as the trim logic's drivers), so their levels follow VDD as on the
-* chip. VREF carries its gate load, VTST the tester-pin model, CMP_OUT its wire to the logic.
+* held_code32: the whole circuit at trim code 32 and TC code 32 with the comparator off, no logic.
+* Hand-written. Included by benches/psrr.sp, noise.sp, start_dc.sp and tc_range.sp, which provide
+* the supply source on node vdd and .param vtst. TRIM5 high and TRIM4..0, EN and CLK low come from
+* kit buffers on VDD (sky130_fd_sc_hd__buf_2, as the trim logic's drivers), so their levels follow
+* VDD as on the chip; the TC code comes from tc_held (.param tc_code). VREF carries its gate load,
+* VTST the tester-pin model, CMP_OUT its wire to the logic.
 .include $ROOT/cells/peltrim.spice
 .include $ROOT/benches/include/vref_load.spice
 .include $ROOT/benches/include/tester_pin.spice
-xdut vdd 0 vref vtst trim5 trim4 trim3 trim2 trim1 trim0 cmp_en cmp_clk cmp_out peltrim
+.include $ROOT/benches/include/tc_held.spice
+xdut vdd 0 vref vtst trim5 trim4 trim3 trim2 trim1 trim0 tc5 tc4 tc3 tc2 tc1 tc0
++ cmp_en cmp_clk cmp_out peltrim
 vhi ahi 0 dc {vdd}
 vlo alo 0 dc 0
 xb5 ahi 0 0 vdd vdd trim5 sky130_fd_sc_hd__buf_2

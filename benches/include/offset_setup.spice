@@ -5,10 +5,11 @@
 * it follows the resistor corner as the trim string does.
 .include $ROOT/benches/include/tester_pin.spice
 .include $ROOT/benches/include/vref_load.spice
+.include $ROOT/benches/include/tc_held.spice
 
 vsup vdd 0 pwl(0 0 10u {vdd})
 * the core that biases the comparator, its trim network at code 32 as its load
-xcore  vdd 0 vpg va vb qe top pt_core
+xcore  vdd 0 vpg va vb qe top tc5 tc4 tc3 tc2 tc1 tc0 pt_core
 xamp   vdd 0 vb va vpg pt_amp
 xstart vdd 0 vpg va vb qe pt_start
 vt5 lt5 0 dc 1.62

@@ -5,6 +5,8 @@
 .include $ROOT/cells/peltrim.spice
 .include $ROOT/benches/include/vref_load.spice
 .include $ROOT/benches/include/tester_pin.spice
+* the TC pins held at code 32 by kit buffers, until the logic drives tc5..tc0
+.include $ROOT/benches/include/tc_held.spice
 
 * The DUT's TRIM pins (ptrim5..0) reach either the trim logic's buffers (trim5..0, logic_io) or
 * kit buffers held at the fused code (htrim5..0), through 1 ohm on the side in use and 1 Tohm on
@@ -14,7 +16,8 @@
 * rst_n and start low the logic gives the same levels in the transient (trim_active cleared,
 * TRIM = otp_code). CMP_EN and CMP_CLK come from the logic in both: 0 at the operating point, and
 * 0 with start low.
-xdut vdd 0 vref vtst ptrim5 ptrim4 ptrim3 ptrim2 ptrim1 ptrim0 cmp_en cmp_clk cmp_out peltrim
+xdut vdd 0 vref vtst ptrim5 ptrim4 ptrim3 ptrim2 ptrim1 ptrim0 tc5 tc4 tc3 tc2 tc1 tc0
++ cmp_en cmp_clk cmp_out peltrim
 * the logic input on CMP_OUT and its wire
 cout cmp_out 0 10f
 

@@ -7,8 +7,11 @@
 .include $ROOT/benches/include/logic_io.spice
 .include $ROOT/benches/include/vref_load.spice
 .include $ROOT/benches/include/tester_pin.spice
+* the TC pins held at code 32 by kit buffers, until the logic drives tc5..tc0
+.include $ROOT/benches/include/tc_held.spice
 vsup vdd 0 pwl(0 0 10u 1.8 {t_sw} 1.8 {t_sw + 10u} {vdd})
-xdut vdd 0 vref vtst trim5 trim4 trim3 trim2 trim1 trim0 cmp_en cmp_clk cmp_out peltrim
+xdut vdd 0 vref vtst trim5 trim4 trim3 trim2 trim1 trim0 tc5 tc4 tc3 tc2 tc1 tc0
++ cmp_en cmp_clk cmp_out peltrim
 * chip clock and power-on reset, 0/1 V logic levels with 100 ns edges into the logic's bridges
 vclk aclk 0 pulse(0 1 10u 100n 100n 9.9u 20u)
 vrst arst 0 pwl(0 0 40u 0 40.1u 1)
