@@ -4,7 +4,7 @@
 R3a is two legs in parallel from VA to E3, each a fixed base and tapped strings,
 the taps reaching E3 through native nMOS switches:
     main leg  VA - R_mb (2 units) - TM0 - S1 .. S7 - TM7; switch TM(c) to E3
-    fine leg  VA - R_fb (8 units) - TF0 - P1 .. P7 - TF7; a three-level tree
+    fine leg  VA - R_fb (4 units) - TF0 - P1 .. P7 - TF7; a three-level tree
               from TF(f) to TG0, TG0 - G1 .. G7 - TG7; switch TG(c) to E3
 with c = TC[5:3] and f = TC[2:0]. The coarse code moves a tap in both legs,
 so that a fine step keeps the same share of R3a's conductance in every coarse
@@ -12,8 +12,10 @@ group; the tree's levels are switched by TC0..TC2 and their complements, so
 the fine leg needs no decoder. The resistances are fitted (least squares) to
 ln R3a(s) = ln R32 + STEP_LN (s - 32), since the core's slope follows ln R3a
 (about 559 ppm/C a unit at every corner, tc_range), with the fine leg carrying
-FINE_SHARE of R3a's current at code 32; R32 is the landed R3a, two
-res_high_po_1p41 L=70 units, and the switches' on-resistance is counted in.
+FINE_SHARE of R3a's current at code 32, the share at which the three strings'
+segments come out equally long, so that their heads weigh alike at every
+temperature. R32 is the landed R3a, two res_high_po_1p41 L=70 units, and the
+switches' on-resistance is counted in.
 
 The unit lengths come from the kit's res_high_po model at tt, 27 C: a head of
 345.8312/(W_eff + 0.1558) ohm, which has no temperature coefficient, and a body
