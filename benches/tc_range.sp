@@ -21,6 +21,10 @@ Peltrim tc_range: the TC code's slope range and step, and VREF(27 C) across the 
 *   r3a_tc0_ohm .. r3a_tc63_ohm       R3a at 27 C at codes 0, 32 and 63, from each element on the
 *                                     on path (p / i^2 of every resistor body and head, 1/gds of
 *                                     the on switches), so that a leg current of a few nA is enough
+* Figures (signoff sim signoff/peltrim.toml tc_range --corner tt / ss_cold / ff_hot --samples 0,
+* comparator extracted, the rest schematic): range_up_ppm 61.09 / 60.83 / 61.42, range_down_ppm
+* 62.95 / 62.67 / 63.32, step_ppm 1.969 / 1.960 / 1.980, step_max_ppm 2.005 / 2.005 / 2.016 (a carry),
+* step_min_ppm 1.946 / 1.936 / 1.958, shift27_1mv_pct 0.087 / 0.090 / 0.086, ron_pct 0.33 / 0.34 / 0.34.
 .param vtst=0.6008
 .csparam vdd_v = {vdd}
 .include $ROOT/benches/include/held_code32.spice
