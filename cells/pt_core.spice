@@ -199,7 +199,8 @@ XR3GD1 VSS VSS VSS sky130_fd_pr__res_high_po_1p41 L=5.8
 XR3GD2 VSS VSS VSS sky130_fd_pr__res_high_po_1p41 L=6.42
 XR3PD1 VSS VSS VSS sky130_fd_pr__res_high_po_1p41 L=5.03
 XR3PD2 VSS VSS VSS sky130_fd_pr__res_high_po_1p41 L=5.92
-* coarse switches: TM(c) and TG(c) onto E3, gates on coarse decode DTC(c)
+* coarse switches: TM(c) and TG(c) onto E3, gates on coarse decode DTC(c). TM: W=40, half of
+* its resistance counts in R3a; TG: W=20, in series with the tree, a twelfth counts
 XMTM0 E3 DTC0 TM0 VSS sky130_fd_pr__nfet_03v3_nvt W=40 L=0.7 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMTM1 E3 DTC1 TM1 VSS sky130_fd_pr__nfet_03v3_nvt W=40 L=0.7 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMTM2 E3 DTC2 TM2 VSS sky130_fd_pr__nfet_03v3_nvt W=40 L=0.7 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -217,7 +218,8 @@ XMTG5 E3 DTC5 TG5 VSS sky130_fd_pr__nfet_03v3_nvt W=20 L=0.7 ad=5.8 as=5.8 pd=40
 XMTG6 E3 DTC6 TG6 VSS sky130_fd_pr__nfet_03v3_nvt W=20 L=0.7 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMTG7 E3 DTC7 TG7 VSS sky130_fd_pr__nfet_03v3_nvt W=20 L=0.7 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * fine tree: TF(2k), TF(2k+1) onto FA(k) on TC0; FA(2j), FA(2j+1) onto FB(j) on TC1;
-* FB0, FB1 onto TG0 on TC2; NTF0..NTF2 are the complements
+* FB0, FB1 onto TG0 on TC2; NTF0..NTF2 are the complements. W=30: three in series, so that
+* the fine leg's path stays under 800 ohm at ss, 1.62 V, 125 C
 XMTF10 FA0 NTF0 TF0 VSS sky130_fd_pr__nfet_03v3_nvt W=30 L=0.7 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMTF11 FA0 TC0 TF1 VSS sky130_fd_pr__nfet_03v3_nvt W=30 L=0.7 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMTF12 FA1 NTF0 TF2 VSS sky130_fd_pr__nfet_03v3_nvt W=30 L=0.7 ad=8.7 as=8.7 pd=60.58 ps=60.58

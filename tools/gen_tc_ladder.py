@@ -148,13 +148,15 @@ def block():
     for name, segs in (("S", seg_s), ("G", seg_g), ("P", seg_p)):
         out.append(f"XR3{name}D1 VSS VSS VSS {RES_CELL} L={segs[0]:g}")
         out.append(f"XR3{name}D2 VSS VSS VSS {RES_CELL} L={segs[-1]:g}")
-    out.append("* coarse switches: TM(c) and TG(c) onto E3, gates on coarse decode DTC(c)")
+    out.append("* coarse switches: TM(c) and TG(c) onto E3, gates on coarse decode DTC(c). TM: W=40, half of")
+    out.append("* its resistance counts in R3a; TG: W=20, in series with the tree, a twelfth counts")
     for c in range(STEPS + 1):
         out.append(mos(f"XMTM{c}", "E3", f"DTC{c}", f"TM{c}", *SW_MAIN))
     for c in range(STEPS + 1):
         out.append(mos(f"XMTG{c}", "E3", f"DTC{c}", f"TG{c}", *SW_GROUP))
     out.append("* fine tree: TF(2k), TF(2k+1) onto FA(k) on TC0; FA(2j), FA(2j+1) onto FB(j) on TC1;")
-    out.append("* FB0, FB1 onto TG0 on TC2; NTF0..NTF2 are the complements")
+    out.append("* FB0, FB1 onto TG0 on TC2; NTF0..NTF2 are the complements. W=30: three in series, so that")
+    out.append("* the fine leg's path stays under 800 ohm at ss, 1.62 V, 125 C")
     for k in range(8):
         gate = "TC0" if k % 2 else "NTF0"
         out.append(mos(f"XMTF1{k}", f"FA{k // 2}", gate, f"TF{k}", *SW_TREE))
