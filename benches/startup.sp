@@ -39,6 +39,8 @@ foreach f 0 1
   foreach b 0 1 2 3 4 5
     alter rl$b = 1e12
     alter rh$b = 1
+    alter rlt$b = 1e12
+    alter rht$b = 1
   end
   op
   set pop = $curplot

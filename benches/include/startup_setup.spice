@@ -8,15 +8,16 @@
 vforce tp_f 0 dc {vtst}
 xpin tp_f vtst tester_pin
 
-* The DUT's TRIM pins (ptrim5..0) reach either the trim logic's buffers (trim5..0, logic_io) or
-* kit buffers held at the fused code (htrim5..0), through 1 ohm on the side in use and 1 Tohm on
-* the other (alter before the operating point; reset restores them): the operating point uses the
-* held buffers, the start-up the logic. The d_cosim outputs are not evaluated in an operating
+* The DUT's TRIM and TC pins (ptrim5..0, ptc5..0) reach either the trim logic's buffers (trim5..0,
+* tc5..0, logic_io) or kit buffers held at the fused codes (htrim5..0, htc5..0: the blank TC code
+* 32), through 1 ohm on the side in use and 1 Tohm on the other (alter before the operating point;
+* reset restores them): the operating point uses the held buffers, the start-up the logic. The d_cosim outputs are not evaluated in an operating
 * point (they read 0 there), so the held buffers give the operating point the fused code; with
 * rst_n and start low the logic gives the same levels in the transient (trim_active cleared,
 * TRIM = otp_code). CMP_EN and CMP_CLK come from the logic in both: 0 at the operating point, and
 * 0 with start low.
-xdut vdd 0 vref vtst ptrim5 ptrim4 ptrim3 ptrim2 ptrim1 ptrim0 cmp_en cmp_clk cmp_out peltrim
+xdut vdd 0 vref vtst ptrim5 ptrim4 ptrim3 ptrim2 ptrim1 ptrim0 ptc5 ptc4 ptc3 ptc2 ptc1 ptc0
++ cmp_en cmp_clk cmp_out peltrim
 * the logic input on CMP_OUT and its wire
 cout cmp_out 0 10f
 
@@ -66,6 +67,26 @@ rh3 htrim3 ptrim3 1e12
 rh2 htrim2 ptrim2 1e12
 rh1 htrim1 ptrim1 1e12
 rh0 htrim0 ptrim0 1e12
+rlt5 tc5 ptc5 1
+rlt4 tc4 ptc4 1
+rlt3 tc3 ptc3 1
+rlt2 tc2 ptc2 1
+rlt1 tc1 ptc1 1
+rlt0 tc0 ptc0 1
+vtch atch 0 dc {vdd}
+vtcl atcl 0 dc 0
+xht5 atch 0 0 vdd vdd htc5 sky130_fd_sc_hd__buf_2
+xht4 atcl 0 0 vdd vdd htc4 sky130_fd_sc_hd__buf_2
+xht3 atcl 0 0 vdd vdd htc3 sky130_fd_sc_hd__buf_2
+xht2 atcl 0 0 vdd vdd htc2 sky130_fd_sc_hd__buf_2
+xht1 atcl 0 0 vdd vdd htc1 sky130_fd_sc_hd__buf_2
+xht0 atcl 0 0 vdd vdd htc0 sky130_fd_sc_hd__buf_2
+rht5 htc5 ptc5 1e12
+rht4 htc4 ptc4 1e12
+rht3 htc3 ptc3 1e12
+rht2 htc2 ptc2 1e12
+rht1 htc1 ptc1 1e12
+rht0 htc0 ptc0 1e12
 
 * the running state, roughly, for the operating point (ns = 1), the amplifier's and the start-up's
 * inner nodes included. (Before the amplifier's release clamp, one mismatch sample at ss_cold found
