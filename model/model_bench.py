@@ -3,14 +3,18 @@
 Prints (bench model):
   vref_err_pct       |VREF_model(T, k_tr) - VREF_tr(T)| / VREF_tr(T) in %, T the corner's temperature
   vref_diff_pct      the same, signed
+  ratio_err_ppm      |ratio_model / ratio_tr - 1| in ppm, ratio = VREF(T2) / VREF(27 C) at k_tr,
+                     T2 = 100 C: exactly what the TC search pins
+  ratio_diff_ppm     the same, signed
   code_diff          the model's own search result (no offset, no noise) minus the transistors' code
   model_code, model_trim_err_pct   that result, and the model's trimmed error at 27 C there
   untrimmed_err_pct  (VREF_model(27 C, 31.5) - the transistors' untrimmed VREF) / the latter, in %
   tc_err_ppm         the model's TC at k_tr minus the transistors', box method, same temperatures
-and the fitted values (base_over_ru, vbe0_v, eta, q3_vbe0_v, q3_eta, n_dvbe, vos_mv, noise_uvrms)
-and the legs' currents at -40, 27 and 125 C. Q3's block run feeds its seven units 3.5 times the PTAT
-current of an R1 unit, which is Q1's current density. The comparator's offset is 0 here: the bench
-runs without mismatch and the comparator is symmetric; its sigma enters `make yield`.
+and the fitted values (base_over_ru, vbe0_v, eta, q3_vbe0_v, q3_eta, n_dvbe, n at -40 and 125 C,
+vos_mv, g_out, the switches' leakage at 125 C, noise_uvrms) and the legs' currents at -40, 27 and
+125 C. Q3's block run feeds its seven units 3.5 times the PTAT current of an R1 unit, which is Q1's
+current density. The comparator's offset is 0 here: the bench runs without mismatch and the
+comparator is symmetric; its sigma enters `make yield`.
 """
 
 import os
@@ -43,6 +47,9 @@ RES_RUNS = [  # (name, kit device, width key, L, current)
     ("ru2", "sky130_fd_pr__res_high_po_5p73", "w5p73", 2 * pm.RU_L, 4.1e-6),
 ]
 PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
+T2 = 100.0              # the second trim temperature of ratio_err_ppm
+TOP_SWING = 0.1         # M3's drain held at VB -+ this for its output conductance (V)
+JUNCTION_V = 0.6        # the trim switches' drains and sources, held for their leakage (V)
 
 
 class BenchError(RuntimeError):
@@ -165,26 +172,63 @@ def amp_lines():
     ]
 
 
+def mirror_lines():
+    return [
+        "* the core with VPG, VA and VB held at the whole circuit's, and M3's drain (TOP) held at",
+        "* VB -+ TOP_SWING: M3's output conductance through its cascode",
+        "vmpg mpg 0 dc {vdd-0.6}",
+        "vma ma 0 dc 0.65",
+        "vmb mb 0 dc 0.65",
+        "vmtop mtop 0 dc 0.65",
+        "xmcore vdd 0 mpg ma mb mqe mtop pt_core",
+    ]
+
+
+def junction_lines():
+    lines = ["* one fine and one coarse trim switch, gate at VSS, drain and source held together:",
+             "* the leakage of their two junctions"]
+    for name, sw in (("fine", pm.FINE_SWITCH), ("coarse", pm.COARSE_SWITCH)):
+        lines += [f"vj{name} nj{name} 0 dc {JUNCTION_V}",
+                  f"xj{name} nj{name} 0 nj{name} 0 sky130_fd_pr__nfet_01v8 W={sw['W']} L={sw['L']} "
+                  f"ad={sw['area']} as={sw['area']} pd={sw['perimeter']} ps={sw['perimeter']}"]
+    return lines
+
+
 def control(op=None):
-    """One operating point at each temperature of TEMPS; op = {T: [VA, VPG]} sets the amplifier's."""
+    """One operating point at each temperature of TEMPS; op = {T: [VA, VPG]} sets the amplifier's
+    and the mirror's."""
     lines = [".control", "set num_threads=1"]
     for t in TEMPS:
         lines.append(f"option temp = {t}")
         if op is not None:
             va, vpg = op[t]
-            lines += [f"alter vinn dc = {va:.6f}", f"alter vtgt dc = {vpg:.6f}"]
+            lines += [f"alter vinn dc = {va:.6f}", f"alter vtgt dc = {vpg:.6f}",
+                      f"alter vmpg dc = {vpg:.6f}", f"alter vma dc = {va:.6f}",
+                      f"alter vmb dc = {va:.6f}", f"alter vmtop dc = {va - TOP_SWING:.6f}", "op",
+                      f'echo "mirror_low_a = $&i(vmtop) at {t} C"',
+                      f"alter vmtop dc = {va + TOP_SWING:.6f}"]
         lines.append("op")
         res = " ".join(f"$&v(n{name})" for name, *_ in RES_RUNS)
         lines.append(f'echo "res_v = {res} at {t} C"')
         if op is not None:
-            lines.append(f'echo "pnp_v = $&v(eq1) $&v(eq2) $&v(eq3) $&i(vsns) at {t} C"')
-            lines.append(f'echo "amp_v = $&v(inp) $&v(inn) $&v(out) at {t} C"')
+            lines += ["let dvbe_uv = 1e6*(v(eq1) - v(eq2))",
+                      "let dvbe13_uv = 1e6*(v(eq1) - v(eq3))",
+                      "let vos_uv = 1e6*(v(inp) - v(inn))",
+                      "let leak_fine = -i(vjfine)/2",
+                      "let leak_coarse = -i(vjcoarse)/2",
+                      f'echo "pnp_v = $&v(eq1) $&v(eq2) $&v(eq3) $&i(vsns) at {t} C"',
+                      f'echo "pnp_uv = $&dvbe_uv $&dvbe13_uv at {t} C"',
+                      f'echo "amp_v = $&v(inp) $&v(inn) $&v(out) at {t} C"',
+                      f'echo "amp_uv = $&vos_uv at {t} C"',
+                      f'echo "mirror_high_a = $&i(vmtop) at {t} C"',
+                      f'echo "leak_a = $&leak_fine $&leak_coarse at {t} C"']
     return lines + [".endc"]
 
 
 def blocks_body(op):
     """Deck body of the block runs; op = {T: [VA, VPG]} from the whole circuit."""
-    return "\n".join(res_lines() + pnp_lines() + amp_lines() + control(op))
+    return "\n".join(res_lines() + pnp_lines() + amp_lines() + mirror_lines() + junction_lines()
+                     + control(op))
 
 
 def resistors(workdir, header):
@@ -205,13 +249,36 @@ def blocks(workdir, header, netlist, op):
         if abs(amp[t][2] - vpg) > 1e-3:
             raise BenchError(f"blocks: the amplifier's servo missed VPG at {t} C "
                              f"({amp[t][2]:.4f} V against {vpg:.4f} V)")
-    return res, pnp, amp
+    extra = {name: per_temp(text, name, "blocks", 2) for name in ("pnp_uv", "leak_a")}
+    extra["amp_uv"] = per_temp(text, "amp_uv", "blocks", 1)
+    low, high = (per_temp(text, f"mirror_{end}_a", "blocks", 1) for end in ("low", "high"))
+    extra["mirror_a"] = {t: low[t] + high[t] for t in TEMPS}
+    for t in TEMPS:
+        low, high = extra["mirror_a"][t]
+        if not 1e-6 < high < low < 1.1 * high:
+            raise BenchError(f"blocks: M3's current at {t} C is {low:.4g} A with TOP low and "
+                             f"{high:.4g} A with TOP high: not a cascoded mirror's")
+        if min(extra["leak_a"][t]) <= 0:
+            raise BenchError(f"blocks: no junction leakage out of the switches at {t} C")
+    return res, pnp, amp, extra
 
 
 # ---- 3. the noise estimate
 def noise(workdir, header, netlist):
-    text = rerun(workdir, "noise", "noise.sp", header, netlist)
-    return figure(text, "vref_uvrms", "noise") * 1e-6
+    """The noise deck again at 27 C, its spectrum written out: (rms over the band, frequencies in
+    Hz, densities in V/rtHz)."""
+    body = inline(ROOT / "benches" / "noise.sp").split("\n", 1)[1].rsplit(".endc", 1)[0]
+    body += "setplot noise1\nwrdata noise_spectrum.txt onoise_spectrum\n.endc\n"
+    text = run_deck(workdir, "noise", "Peltrim model bench: benches/noise.sp at 27 C, spectrum kept",
+                    header_at(header, 27), netlist, body)
+    total = figure(text, "vref_uvrms", "noise") * 1e-6
+    try:
+        freq, density = np.loadtxt(workdir / "noise_spectrum.txt", usecols=(0, 1), unpack=True)
+    except (OSError, ValueError) as err:
+        raise BenchError(f"noise: no spectrum written ({err})") from err
+    if len(freq) < 10 or np.any(density <= 0) or np.any(np.diff(freq) <= 0):
+        raise BenchError("noise: the spectrum is short, not positive or not in rising frequency")
+    return total, [float(f) for f in freq], [float(d) for d in density]
 
 
 # ---- 4. the fits
@@ -250,27 +317,57 @@ def fit_vbe(temps, vbe):
     return vbe0, float(vg0), float(eta), resid
 
 
-def fit_params(corner, res, pnp, amp, noise_vrms):
+def emission(temps, dvbe):
+    """n at 27 C and n(T) / n(27 C) - 1 at temps, from dVBE(T) of Q1 and the bank at equal currents."""
+    n = np.asarray(dvbe) / (pm.vt(temps) * np.log(pm.N_Q2))
+    n27 = float(n[list(temps).index(pm.T0_C)])
+    return n27, [float(v / n27 - 1) for v in n]
+
+
+def fit_output_conductance(temps, mirror, swing=TOP_SWING):
+    """M3's output conductance over its current, g(T) = g27 + g_tc dT, from its current with TOP
+    held at VB - swing and VB + swing."""
+    g = np.array([(mirror[t][0] - mirror[t][1]) / (2 * swing) / (0.5 * (mirror[t][0] + mirror[t][1]))
+                  for t in temps])
+    slope, g27 = np.polyfit(np.asarray(temps, dtype=float) - pm.T0_C, g, 1)
+    return float(g27), float(slope)
+
+
+def fit_params(corner, res, pnp, amp, extra, noise_vrms, noise_freq=None, noise_density=None):
     temps = list(TEMPS)
     w1, w5 = fit_resistors(res)
     vbe = np.array([pnp[t][0] for t in temps])
     vbe3 = np.array([pnp[t][2] for t in temps])
-    dvbe = np.array([pnp[t][0] - pnp[t][1] for t in temps])
-    vbe0, vg0, eta, resid = fit_vbe(temps, vbe)
-    q3_vbe0, q3_vg0, q3_eta, q3_resid = fit_vbe(temps, vbe3)
-    n_dvbe = float(np.mean(dvbe / (pm.vt(temps) * np.log(pm.N_Q2))))
-    vos = np.array([amp[t][0] - amp[t][1] for t in temps])
-    slope, vos0 = np.polyfit(np.asarray(temps, float) - pm.T0_C, vos, 1)
-    p = pm.Params(f"{corner}", vbe0, vg0, eta, n_dvbe, w1, w5, vos0=float(vos0),
-                  vos_tc=float(slope), noise_vrms=noise_vrms,
+    dvbe = np.array([1e-6 * extra["pnp_uv"][t][0] for t in temps])
+    n27, n_drift = emission(temps, dvbe)
+
+    # the fits are of VBE at a current proportional to T: R1's own TC is taken out first
+    shape = pm.Params(corner, 0.0, 0.0, 1.0, n27, w1, w5, n_drift=n_drift)
+    r1_drift = np.array([float(shape.r1_drift(t)) for t in temps])
+    vbe0, vg0, eta, resid = fit_vbe(temps, vbe + r1_drift)
+    q3_vbe0, q3_vg0, q3_eta, q3_resid = fit_vbe(temps, vbe3 + r1_drift)
+    vos = np.array([1e-6 * extra["amp_uv"][t][0] for t in temps])
+    vos0 = float(vos[temps.index(pm.T0_C)])
+    g27, g_tc = fit_output_conductance(temps, extra["mirror_a"])
+    p = pm.Params(f"{corner}", vbe0, vg0, eta, n27, w1, w5, n_drift=n_drift,
+                  vos0=vos0, vos_drift=[float(v - vos0) for v in vos], g_out=g27, g_out_tc=g_tc,
+                  leak_fine=[extra["leak_a"][t][0] for t in temps],
+                  leak_coarse=[extra["leak_a"][t][1] for t in temps],
+                  noise_vrms=noise_vrms, noise_freq=noise_freq, noise_density=noise_density,
                   q3_vbe0=q3_vbe0, q3_vg0=q3_vg0, q3_eta=q3_eta,
                   source=f"model bench (model/model_bench.py) block runs at {corner}, no mismatch")
+    slope = np.polyfit(np.asarray(temps, float) - pm.T0_C, vos, 1)[0]
     fit = {"vbe_fit_resid_mv": 1e3 * resid,
            "q3_vbe_fit_resid_mv": 1e3 * q3_resid,
-           "vbe1_minus_vbe3_mv": 1e3 * float(np.max(np.abs(vbe - vbe3))),
-           "dvbe_spread": float(np.ptp(dvbe / (pm.vt(temps) * np.log(pm.N_Q2)))),
-           "vos_fit_resid_mv": 1e3 * float(np.max(np.abs(vos0 + slope * (np.asarray(temps) - pm.T0_C) - vos)))}
+           "vbe1_minus_vbe3_mv": 1e-3 * float(np.max(np.abs([extra["pnp_uv"][t][1] for t in temps]))),
+           "vos_slope_uv_per_k": 1e6 * float(slope)}
     return p, fit
+
+
+def ratio_diff_ppm(p, code, vref_tr, t2=T2):
+    """The model's VREF(T2) / VREF(27 C) at code against the transistors' {T: VREF}, in ppm."""
+    model = float(p.vref(t2, code)) / float(p.vref(pm.T0_C, code))
+    return 1e6 * (model / (vref_tr[t2] / vref_tr[pm.T0_C]) - 1)
 
 
 def main():
@@ -287,8 +384,8 @@ def main():
     (workdir / ".spiceinit").write_text(SPICEINIT)
 
     tr = whole_circuit(workdir, header, netlist)
-    res, pnp, amp = blocks(workdir, header, netlist, tr["op"])
-    p, fit = fit_params(corner, res, pnp, amp, noise(workdir, header, netlist))
+    res, pnp, amp, extra = blocks(workdir, header, netlist, tr["op"])
+    p, fit = fit_params(corner, res, pnp, amp, extra, *noise(workdir, header, netlist))
     (workdir / "params.toml").write_text(p.dumps(
         f"Peltrim model parameter set at {corner}: generated by model/model_bench.py from its block\n"
         "runs (no mismatch); `make model-cases` copies it to tests/cases/model/. Not hand-written."))
@@ -301,6 +398,11 @@ def main():
           f" transistors' code {k}, VREF {v_tr:.6f} V; model {v_model:.6f} V")
     print(f"vref_err_pct = {abs(diff):.4f}")
     print(f"vref_diff_pct = {diff:.4f}")
+    ratio = ratio_diff_ppm(p, k, tr["vref"])
+    print(f"ratio_err_ppm = {abs(ratio):.1f}")
+    print(f"ratio_diff_ppm = {ratio:.1f}")
+    print(f"b_tr_ppm = {1e6 * (tr['vref'][T2] / tr['vref'][pm.T0_C] - 1):.1f}")
+    print(f"b_model_ppm = {1e6 * (float(p.vref(T2, k) / p.vref(pm.T0_C, k)) - 1):.1f}")
     k_model = pm.trim(p)
     print(f"code_diff = {k_model - k}")
     print(f"model_code = {k_model}")
@@ -316,8 +418,19 @@ def main():
     print(f"q3_vg0_v = {p.q3_vg0:.5f}")
     print(f"q3_eta = {p.q3_eta:.4f}")
     print(f"n_dvbe = {p.n_dvbe:.5f}")
+    print(f"n_m40 = {float(p.n(-40)):.5f}")
+    print(f"n_125 = {float(p.n(125)):.5f}")
     print(f"vos_mv = {1e3 * p.vos0:.4f}")
+    print(f"vos_125_mv = {1e3 * float(p.vos(125)):.4f}")
+    print(f"g_out_ppm_per_v = {1e6 * p.g_out:.1f}")
+    print(f"g_out_125_ppm_per_v = {1e6 * (p.g_out + 98 * p.g_out_tc):.1f}")
+    print(f"leak_fine_125_pa = {1e12 * p.leak_fine[-1]:.3f}")
+    print(f"leak_coarse_125_pa = {1e12 * p.leak_coarse[-1]:.3f}")
     print(f"noise_uvrms = {1e6 * p.noise_vrms:.2f}")
+    print(f"noise_spectrum_uvrms = {1e6 * pm.band_noise(p, *pm.NOISE_BAND):.2f}")
+    slow, fast = pm.noise_split(p, pm.VOTES)
+    print(f"noise_slow_uvrms = {1e6 * slow:.2f}")
+    print(f"noise_fast_uvrms = {1e6 * fast:.2f}")
     for key, val in fit.items():
         print(f"{key} = {val:.5f}")
     for t, label in ((-40, "m40"), (27, "27"), (125, "125")):

@@ -20,7 +20,8 @@ T0 = 300.15
 BODY1 = 230.0               # ohm/um of the 1.41 um body in the typed sets
 R1 = 152.1 * BODY1
 R2 = 10 * 112.8 * BODY1
-R3 = 2 * 70.0 * BODY1
+R3 = 2 * 70.0 * BODY1          # R3b
+R3A = (2 * 62.02 + 32 * 0.4984) * BODY1     # R3a at TC code 32: fixed part and 32 segments
 COPY = 5 * 16.8 / (4 * 16.0)    # M4Q over one branch, 1.3125
 N3 = 7 / 2                      # Q3 units over Q1 units
 LEG_ZERO_A = 1e-12          # "no leg current": 1 pA against ~200 nA at 125 C
@@ -40,6 +41,7 @@ def ideal_params(vbe0=0.65, body1=BODY1, body5=56.64):
 def legs_open(monkeypatch):
     """The core without its curvature legs (R3a and R3b open), for the Banba core's known answers."""
     monkeypatch.setattr(pm, "R3_UNITS", math.inf)
+    monkeypatch.setattr(pm, "R3A_FIXED_UNITS", math.inf)
 
 
 def test_vref_at_nulled_slope_is_bandgap_times_ratio(legs_open):
@@ -86,8 +88,8 @@ def test_amplifier_offset_solves_every_node(monkeypatch):
     # unequal currents. The node equations are solved here on their own (scipy's fsolve) and must
     # give the model's I and leg currents:
     #   IQ2 R1 = V_T ln(8 IQ1 / IQ2) + Vos,   VA = VBE(T) + V_T ln(IQ1 / IQ0), IQ0 = V_T ln 8 / R1
-    #   IQ1 + VA / R2 + (VA - VE3) / R3 = IQ2 + VB / R2 + (VB - VE3) / R3 = I,   VB = VA + Vos
-    #   VE3 = VBE(T) + V_T ln(IQ3 / (3.5 IQ0)),   IQ3 = 1.3125 I + (VA - VE3) / R3 + (VB - VE3) / R3
+    #   IQ1 + VA / R2 + (VA - VE3) / R3a = IQ2 + VB / R2 + (VB - VE3) / R3 = I,   VB = VA + Vos
+    #   VE3 = VBE(T) + V_T ln(IQ3 / (3.5 IQ0)),   IQ3 = 1.3125 I + (VA - VE3) / R3a + (VB - VE3) / R3
     from scipy.optimize import fsolve
     p, _ = ideal_params()
     v0 = float(p.vref(27.0, 31.5))
@@ -102,22 +104,23 @@ def test_amplifier_offset_solves_every_node(monkeypatch):
         va = p.vbe0 + vt * math.log(iq1 / iq0)
         vb = va + vos
         i = iq2 + vb / R2 + (vb - ve3) / R3
-        iq3 = COPY * i + (va - ve3) / R3 + (vb - ve3) / R3
+        iq3 = COPY * i + (va - ve3) / R3A + (vb - ve3) / R3
         return [(iq2 * R1 - vt * math.log(8 * iq1 / iq2) - vos) * 1e3,
-                (iq1 + va / R2 + (va - ve3) / R3 - i) * 1e9,
+                (iq1 + va / R2 + (va - ve3) / R3A - i) * 1e9,
                 (p.vbe0 + vt * math.log(iq3 / (N3 * iq0)) - ve3) * 1e3]
     x = fsolve(nodes, [iq0 * 1e6, iq0 * 1e6, p.vbe0], xtol=1e-13)
     iq1, iq2, ve3 = x[0] * 1e-6, x[1] * 1e-6, x[2]
     va = p.vbe0 + vt * math.log(iq1 / iq0)
     core = p.solve(27.0)
     assert float(core.i) == pytest.approx(iq2 + (va + vos) / R2 + (va + vos - ve3) / R3, rel=1e-7)
-    assert float(core.leg_a) == pytest.approx((va - ve3) / R3, rel=1e-5)
+    assert float(core.leg_a) == pytest.approx((va - ve3) / R3A, rel=1e-5)
     assert float(core.leg_b) == pytest.approx((va + vos - ve3) / R3, rel=1e-5)
     # The legs give the offset a second path, VB through E3 to VA, so 1 mV moves VREF by ~2.4%
     # against ~0.9% with them open. The trim bench read 0.97% for 1 mV in series with the
     # amplifier's input on the core without legs (design notes, the mirror's matching).
     with_legs = float(p.vref(27.0, 31.5)) / v0 - 1
     monkeypatch.setattr(pm, "R3_UNITS", math.inf)
+    monkeypatch.setattr(pm, "R3A_FIXED_UNITS", math.inf)
     p.vos0 = 0.0
     v0 = float(p.vref(27.0, 31.5))
     p.vos0 = vos
@@ -174,7 +177,7 @@ def test_box_tc_picks_max_minus_min_in_both_orders():
     up, down = [0.600, 0.601, 0.6005], [0.6005, 0.601, 0.600]
     for values in (up, down, up[::-1]):
         class Fake:
-            def vref(self, t, k, v=values):
+            def vref(self, t, k, s=32, v=values):
                 return {-40: v[0], 27: v[1], 125: v[2]}[t]
         got = pm.tc_box(Fake(), 0, temps=(-40, 27, 125))
         assert got == pytest.approx(1e6 * 0.001 / (0.601 * 165), rel=1e-9)
@@ -244,3 +247,288 @@ def test_base_over_ru_is_362_2_at_tt_27c(tmp_path):
     assert p.base_over_ru(27.0) == pytest.approx(362.2, abs=0.2)
     # and the two TCs differ, so the ratio is no constant over temperature
     assert abs(p.base_over_ru(125.0) / p.base_over_ru(27.0) - 1) > 1e-3
+
+
+# ---- the PNPs' emission coefficient, the amplifier's drift, M3's drain and the switches' leakage
+TEMPS = (-40, -15, 10, 27, 50, 75, 100, 125)
+
+
+def test_emission_coefficient_scales_every_log_term(legs_open):
+    # PTAT alone (V_BE0 = V_G0 = 0) with n = 1.012: the bank carries n V_T ln 8 / R1, 1.2% above the
+    # n = 1 answer, and so does Q1, which then sits n V_T ln n above its fit's reference current IQ0
+    flat1 = pm.Resistor(0.0, 0.0, 0.0, 230.0, 0.0, 0.0)
+    flat5 = pm.Resistor(0.0, 0.0, 0.0, 56.64, 0.0, 0.0)
+    p = pm.Params("ptat", 1e-30, 1e-30, 1.0, 1.012, flat1, flat5)
+    vt, n = K_OVER_Q * T0, 1.012
+    core = p.solve(27.0)
+    assert float(core.iq2) == pytest.approx(n * vt * math.log(8) / R1, rel=1e-6)
+    assert float(core.va) == pytest.approx(n * vt * math.log(n), rel=1e-6)
+    assert float(core.i) == pytest.approx(n * vt * math.log(8) / R1 + n * vt * math.log(n) / R2, rel=1e-6)
+
+
+def test_legs_carry_n_vt_ln_of_q3_density():
+    # VA - VE3 = n V_T ln(3.5 IQ1 / IQ3) at every temperature, and n(T) follows the table given at
+    # the bench's temperatures, linear between them
+    p = balanced_params()
+    p.n_dvbe = 1.0120
+    p.n_drift = [-0.0002, -0.0001, -0.00012, 0.0, 0.0002, 0.0005, 0.0008, 0.0012]
+    assert float(p.n(88.0)) == pytest.approx(1.0120 * (1 + 0.0005 + 0.0003 * 13 / 25), rel=1e-12)
+    for t in (-40.0, 100.0, 125.0):
+        core = p.solve(t)
+        vt = K_OVER_Q * (t + 273.15)
+        want = float(p.n(t)) * vt * math.log(N3 * float(core.iq1) / float(core.iq3))
+        assert float(core.va - core.ve3) == pytest.approx(want, rel=1e-9)
+
+
+def test_vbe_takes_r1s_own_tc_out():
+    # VBE at V_T ln 8 / R1(T): the fit's form less n V_T ln(R1(T) / R1(T0))
+    p, _ = ideal_params()
+    p.w1p41 = pm.Resistor(300.0, 1e-4, 0.0, 230.0, 5e-4, 0.0)
+    r1 = lambda t: 300.0 * (1 + 1e-4 * (t - 27)) + 152.1 * 230.0 * (1 + 5e-4 * (t - 27))  # noqa: E731
+    want = pm.vbe_fit(125.0, p.vbe0, p.vg0, p.eta) - K_OVER_Q * 398.15 * math.log(r1(125.0) / r1(27.0))
+    assert float(p.vbe(125.0)) == pytest.approx(want, abs=1e-9)
+    assert float(p.vbe(27.0)) == pytest.approx(p.vbe0, abs=1e-12)
+
+
+def test_amplifier_drift_is_the_block_runs_table():
+    p, _ = ideal_params()
+    p.vos0, p.vos_tc = -13e-6, 1e-6          # vos_tc is ignored once there is a table
+    p.vos_drift = [3e-6, 2e-6, 1e-6, 0.0, -2e-6, -4e-6, -7e-6, -64e-6]
+    assert float(p.vos(125.0)) == pytest.approx(-77e-6, abs=1e-12)
+    assert float(p.vos(112.5)) == pytest.approx(-13e-6 - 35.5e-6, abs=1e-12)
+    p.vos_drift = None
+    assert float(p.vos(127.0)) == pytest.approx(-13e-6 + 100e-6, abs=1e-12)
+
+
+def test_m3_output_conductance_against_top():
+    # I_out = m3 I (1 + g (VB - TOP)) with TOP = I_out R(63), solved for I_out
+    p, _ = ideal_params()
+    p.g_out, p.g_out_tc = 700e-6, -1.5e-6
+    t = 100.0
+    core = p.solve(t)
+    g = 700e-6 - 1.5e-6 * 73
+    i_out = float(p.i_out(t))
+    top = i_out * (8 * 71.78 * 230.0 + 63 * 5.27 * 56.64)
+    assert i_out == pytest.approx(float(core.i) * (1 + g * (float(core.vb) - top)), rel=1e-12)
+    # VB below TOP (hot): M3 gives less than M2, by ~60 ppm here
+    assert -200e-6 < i_out / float(core.i) - 1 < -20e-6
+
+
+@pytest.mark.parametrize("code", [0, 5, 31, 32, 40, 63])
+def test_leakage_drop_against_a_tap_by_tap_sum(code):
+    # every tap's own fine source; a bus of eight fine drains and a coarse source shared by its taps
+    # when its group is off; at the selected tap its bus and the eight coarse drains on VREF
+    p, _ = ideal_params()
+    fine, coarse = 10e-12, 19e-12
+    p.leak_fine = [fine] * 8
+    p.leak_coarse = [coarse] * 8
+    rb, ru = 8 * 71.78 * 230.0, 5.27 * 56.64
+    bus = 8 * fine + coarse
+    want = 0.0
+    for m in range(64):
+        i_m = fine + (0.0 if m // 8 == code // 8 else bus / 8) + (bus + 8 * coarse if m == code else 0.0)
+        want += i_m * (rb + min(m, code) * ru)
+    assert float(p.leakage_drop(125.0, code)) == pytest.approx(want, rel=1e-12)
+    assert float(p.vref(125.0, code)) == pytest.approx(float(p.i_out(125.0)) * (rb + code * ru) - want,
+                                                       rel=1e-12)
+
+
+def test_leakage_is_log_interpolated():
+    p, _ = ideal_params()
+    p.leak_fine = [1e-15, 1e-15, 1e-15, 1e-15, 1e-14, 1e-13, 1e-12, 1e-11]
+    p.leak_coarse = p.leak_fine
+    assert float(pm.measured(112.5, p.leak_fine, log=True)) == pytest.approx(10 ** -11.5, rel=1e-9)
+
+
+# ---- the TC ladder
+def tt_like():
+    p, _ = ideal_params()
+    p.w1p41 = pm.Resistor(277.9, 1.03e-4, 0.0, 230.3, 5.07e-4, 0.0)
+    return p
+
+
+def test_r3a_ladder_at_blank_code_is_two_l70_units_and_a_step_is_035pct():
+    p = tt_like()
+    two_units = 2 * (277.9 + 70.0 * 230.3)
+    assert float(p.r3a(27.0, 32)) == pytest.approx(two_units, rel=2e-4)
+    step = float(p.r3a(27.0, 33) - p.r3a(27.0, 32)) / float(p.r3a(27.0, 32))
+    assert step == pytest.approx(0.0035, abs=0.0001)
+    assert float(p.r3a(27.0, 0)) < float(p.r3a(27.0, 63))
+    assert float(p.r3a(27.0)) == float(p.r3a(27.0, 32))
+    assert float(p.r3b(27.0)) == pytest.approx(two_units, rel=1e-12)
+
+
+def test_tc_code_raises_the_slope_and_leaves_27c_alone():
+    p = pm.Params.load(ROOT / "tests/cases/model/tt.toml")
+    ratio = [float(p.vref(100.0, 32, s) / p.vref(27.0, 32, s)) for s in (0, 32, 63)]
+    assert ratio[0] < ratio[1] < ratio[2]
+    slope_per_step = 1e6 * (ratio[2] - ratio[0]) / 63 / 73
+    assert 1.0 < slope_per_step < 3.0
+    assert abs(float(p.vref(27.0, 32, 63) / p.vref(27.0, 32, 0)) - 1) < 5e-4
+
+
+# ---- the two-temperature trim
+class Tilted(pm.Params):
+    """A part whose VREF carries a pure linear slope error S (per C) on top of the nominal's."""
+    slope = 0.0
+
+    def vref(self, t, k, s=pm.TC_BLANK):
+        return super().vref(t, k, s) * (1 + self.slope * (np.asarray(t, dtype=float) - 27.0))
+
+
+def tilted(slope_ppm):
+    """The tt set without noise, and a part of it tilted by slope_ppm (ppm/C)."""
+    p = pm.Params.load(ROOT / "tests/cases/model/tt.toml")
+    p.noise_vrms = 0.0
+    q = Tilted(**{f: getattr(p, f) for f in p.__dataclass_fields__})
+    q.slope = slope_ppm * 1e-6
+    return p, q
+
+
+@pytest.mark.parametrize("slope_ppm", [-30.0, -8.0, 8.0, 30.0])
+def test_two_insertions_take_out_a_linear_slope_error(slope_ppm):
+    nominal, part = tilted(slope_ppm)
+    b, half = pm.datasheet_constants(nominal)
+    rng = np.random.default_rng(1)
+    code, s, v27, failed = pm.two_temperature_trim(part, np.zeros(6), 0.0, 0.0, b, half, rng)
+    assert not failed
+    # the part's VREF(T2) lands within half a TC step of V27 (1 + b), less the tester's quantisation
+    lsb = (pm.VTST_HIGH - pm.VTST_LOW) / 2 ** pm.VTST_BITS
+    target = float(part.vref(27.0, code)) * (1 + b)
+    assert abs(float(part.vref(100.0, code, s)) - target) <= half + lsb
+    # VREF high at T2 needs less slope: below 32; low, above
+    assert (s < 32) if slope_ppm > 0 else (s > 32)
+    # and the slope left is within a step (~2 ppm/C) of the nominal part's at 27 to 100 C
+    left = 1e6 * (float(part.vref(100.0, code, s) / part.vref(27.0, code, s)) - 1 - b) / 73
+    assert abs(left) < 2.2
+
+
+def test_two_insertions_cancel_an_offset_that_does_not_drift():
+    nominal, part = tilted(0.0)
+    b, half = pm.datasheet_constants(nominal)
+    got = []
+    for vcos in (0.0, 2e-3, -2e-3):
+        code, s, _, _ = pm.two_temperature_trim(part, np.zeros(6), vcos, vcos, b, half,
+                                                np.random.default_rng(2))
+        got.append(int(s))
+    assert got[1] == got[0] == got[2]
+    # an offset that drifts by +1 mV from 27 C to T2 reads VREF(T2) high: about 23 ppm/C less slope
+    _, s_drift, _, _ = pm.two_temperature_trim(part, np.zeros(6), 0.0, 1e-3, b, half,
+                                               np.random.default_rng(2))
+    assert got[0] - 14 <= int(s_drift) <= got[0] - 9
+
+
+def test_majority_of_votes_against_the_binomial():
+    from scipy.stats import binom, norm
+    rng = np.random.default_rng(3)
+    n, fast, level = 200_000, 1e-3, 0.3e-3
+    for votes in (1, 15):
+        got = np.mean(pm.decide(np.full(n, 0.6 + level), 0.6, 0.0, 0.0, fast, votes, rng))
+        p = norm.cdf(level / fast)
+        want = binom.sf(votes // 2, votes, p)
+        assert got == pytest.approx(want, abs=0.005)
+    # slow noise is frozen into a decision: votes do not average it
+    got = np.mean(pm.decide(np.full(n, 0.6 + level), 0.6, 0.0, 1e-3, 0.0, 15, rng))
+    assert got == pytest.approx(norm.cdf(0.3), abs=0.005)
+
+
+def test_even_or_no_votes_fail():
+    rng = np.random.default_rng(4)
+    for votes in (0, 2, 14):
+        with pytest.raises(ValueError):
+            pm.decide(0.6, 0.6, 0.0, 0.0, 1e-4, votes, rng)
+
+
+def test_tester_search_finds_vref_plus_offset_and_fails_at_the_ends():
+    rng = np.random.default_rng(5)
+    lsb = (pm.VTST_HIGH - pm.VTST_LOW) / 2 ** pm.VTST_BITS
+    vref = np.array([0.5931, 0.600123, 0.6071, 0.59, 0.61])
+    v27, failed = pm.tester_search(vref, 0.4e-3, 0.0, 0.0, 15, rng)
+    assert np.all(np.abs(v27[:3] - (vref[:3] + 0.4e-3)) <= lsb / 2 + 1e-12)
+    assert list(failed) == [False, False, False, True, True]
+
+
+def test_noise_split_keeps_the_total_and_freezes_the_flicker():
+    p, _ = ideal_params()
+    p.noise_vrms = 331e-6
+    assert pm.noise_split(p, 15) == (331e-6, 0.0)         # no spectrum: all frozen, as one strobe
+    freq = np.geomspace(10, 1e5, 81)
+    p.noise_freq = list(freq)
+    p.noise_density = list(1e-6 * np.sqrt(1 + 1000 / freq))   # 1 uV/rtHz white, corner at 1 kHz
+    total = float(np.sqrt(1e-12 * ((1e5 - 10) + 1000 * math.log(1e4))))
+    assert pm.band_noise(p, 10, 1e5) == pytest.approx(total, rel=2e-3)
+    slow15, fast15 = pm.noise_split(p, 15)
+    assert slow15 ** 2 + fast15 ** 2 == pytest.approx(331e-6 ** 2, rel=1e-3)
+    window = 50e3 / 15
+    want = 331e-6 / total * math.sqrt(1e-12 * ((window - 10) + 1000 * math.log(window / 10)))
+    assert slow15 == pytest.approx(want, rel=5e-3)
+    assert pm.noise_split(p, 3)[0] > slow15
+
+
+def test_judge_marks_failed_searches():
+    p = pm.Params.load(ROOT / "tests/cases/model/tt.toml")
+    parts = pm.Params(**{f: getattr(p, f) for f in p.__dataclass_fields__})
+    parts.eps_m2 = np.array([0.0, 0.002])
+    tc, over_t, shift = pm.judge(parts, np.array([32, 32]), np.array([32, 40]), np.array([False, True]))
+    assert np.isfinite(tc[0]) and np.isinf(tc[1]) and np.isinf(over_t[1])
+    assert shift[0] == pytest.approx(0.0, abs=1e-12)
+
+
+# ---- the bench's and the yield's readings
+def test_ratio_diff_ppm_is_model_over_transistors():
+    class Fake:
+        def vref(self, t, k):
+            return {27.0: 0.600, 100.0: 0.600 * (1 - 300e-6)}[t]
+    tr = {27.0: 0.6005, 100.0: 0.6005 * (1 - 200e-6)}
+    got = mb.ratio_diff_ppm(Fake(), 32, tr)
+    assert got == pytest.approx(1e6 * ((1 - 300e-6) / (1 - 200e-6) - 1), rel=1e-9)
+    assert got < 0
+
+
+def test_emission_from_dvbe():
+    temps = list(TEMPS)
+    n = [1.0120, 1.0118, 1.0118, 1.0119, 1.0121, 1.0124, 1.0128, 1.0131]
+    dvbe = [ni * K_OVER_Q * (t + 273.15) * math.log(8) for ni, t in zip(n, temps)]
+    n27, drift = mb.emission(temps, dvbe)
+    assert n27 == pytest.approx(1.0119, rel=1e-6)
+    assert drift[-1] == pytest.approx(1.0131 / 1.0119 - 1, rel=1e-6)
+
+
+def test_output_conductance_from_two_drain_voltages():
+    g = {t: (700e-6 - 1.5e-6 * (t - 27)) for t in TEMPS}
+    mirror = {t: [4e-6 * (1 + 0.1 * g[t]), 4e-6 * (1 - 0.1 * g[t])] for t in TEMPS}
+    g27, g_tc = mb.fit_output_conductance(list(TEMPS), mirror, swing=0.1)
+    assert g27 == pytest.approx(700e-6, rel=1e-9)
+    assert g_tc == pytest.approx(-1.5e-6, rel=1e-9)
+
+
+def test_yield_pnp_sigmas_from_pairwise_differences():
+    import trim_yield as ty
+    rng = np.random.default_rng(6)
+    q1, q2, q3 = rng.normal(0, 1e-4, 200_000), rng.normal(0, 2e-4, 200_000), rng.normal(0, 3e-4, 200_000)
+    shared = rng.normal(0, 5e-4, 200_000)        # the R1 unit's error, in every VBE
+    got = ty.pnp_sigmas((q1 + shared) - (q2 + shared), (q1 + shared) - (q3 + shared))
+    assert got == pytest.approx((1e-4, 2e-4, 3e-4), rel=0.02)
+    # the growth of a VBE mismatch with ln(T/T0)
+    at27 = rng.normal(0, 1e-4, 30)
+    at125 = at27 * (398.15 / 300.15) * (1 + 2.5 * math.log(398.15 / 300.15))
+    assert ty.growth(at27, at125, 125.0) == pytest.approx(2.5, rel=1e-6)
+
+
+def test_yield_refuses_missing_or_short_samples(tmp_path):
+    import trim_yield as ty
+    folder = tmp_path / "spec" / "offset"
+    for i in range(1, 30):
+        run = folder / f"tt_temp_27.0_vdd_1.8_sample_{i}"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text(f"offset_mv = {0.01 * i}\n")
+    with pytest.raises(ty.YieldError):
+        ty.samples(folder, "tt", ["offset_mv"])          # 29 of 30
+    run = folder / "tt_temp_27.0_vdd_1.8_sample_30"
+    run.mkdir()
+    (run / "run.log").write_text("offset_mv = garbled\n")
+    with pytest.raises(ty.YieldError):
+        ty.samples(folder, "tt", ["offset_mv"])          # a figure that does not read
+    (run / "run.log").write_text("offset_mv = 0.3\n")
+    got = ty.samples(folder, "tt", ["offset_mv"])["offset_mv"]
+    assert got[0] == pytest.approx(0.01) and got[-1] == pytest.approx(0.3) and got[9] == pytest.approx(0.1)
