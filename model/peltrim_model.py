@@ -10,7 +10,7 @@ Equations, one line for each node of the core:
     VA          = VBE(T) + n V_T ln(IQ1 / IQ0) - dV(eps_q1),   IQ0 = V_T ln N / R1(T)
     IQ2 R1      = dVBE(T) + n V_T ln(IQ1 / IQ2) + Vos                              R1 into the bank
     VE3         = VBE3(T) + n V_T ln(IQ3 / (n3 IQ0)) - dV(eps_q3),   n3 = Q3 units / Q1 units
-    dVBE(T)     = n V_T ln N + dV(eps_q) - dV(eps_q1),   dV(eps) = V_T ln(1 + eps) (1 + q_tc ln(T/T0))
+    dVBE(T)     = n V_T ln N + dV(eps_q) - dV(eps_q1),   dV(eps) = V_T (ln(1 + eps) + eps_tc ln(T/T0))
     VBE(T)      = V_G0 - (V_G0 - V_BE0) T/T0 - (eta - 1) V_T ln(T/T0) - n V_T ln(R1(T) / R1(T0))
 
 I is one mirror branch's current, m3 the output mirror's ratio (times 1 + eps_m3), m4q the ratio of
@@ -40,8 +40,8 @@ bus and the eight coarse drains on VREF, which reach VSS through the closed swit
 A threshold mismatch between mirror units gives a current error gm/ID dVth, and gm/ID falls as the
 temperature rises, so the mirrors' errors scale as eps(T) = eps (T0 / T)^m_tc (T in kelvin;
 m_tc = 1 in weak inversion, fitted by `make yield` from its block runs). The kit ties each PNP's
-XTI mismatch to its IS mismatch, so a PNP's VBE error dV(eps) grows with ln(T/T0) (q_tc, fitted
-by `make yield` too). Every resistor is made of units of its geometry, and each unit of a head
+XTI mismatch to its IS mismatch and gives it a beta mismatch of its own, so a PNP's VBE error has a
+part of its own in V_T ln(T/T0), eps_tc, drawn with eps (dV above). Every resistor is made of units of its geometry, and each unit of a head
 (contacts and ends, with their own temperature coefficient) and a body per um of length:
 
     R_unit(T) = H0 (1 + h1 dT + h2 dT^2) + L B0 (1 + b1 dT + b2 dT^2),   dT = T - 27 C
@@ -191,6 +191,9 @@ class Params:
     eps_q: float = 0.0     # Q2 bank's saturation current error against N units
     eps_q1: float = 0.0    # Q1's saturation current error
     eps_q3: float = 0.0    # Q3's
+    eps_q_tc: float = 0.0  # the bank's VBE error in V_T ln(T/T0)
+    eps_q1_tc: float = 0.0     # Q1's
+    eps_q3_tc: float = 0.0     # Q3's
     eps_r1: float = 0.0    # R1 error against its geometry
     eps_r2: float = 0.0    # R2b error
     eps_r2a: float = 0.0   # R2a error
@@ -199,7 +202,6 @@ class Params:
     eps_base: float = 0.0  # R_base error
     eps_ru: float = 0.0    # error of the Ru units, all together (R_base / Ru)
     m_tc: float = 1.0      # temperature exponent of the mirrors' errors
-    q_tc: float = 0.0      # growth of the PNPs' VBE errors with ln(T/T0)
     q3_vbe0: float | None = None   # Q3's VBE at 27 C at N_Q3 IQ0 (V); a set without Q3 takes Q1's fit
     q3_vg0: float | None = None
     q3_eta: float | None = None
@@ -249,14 +251,15 @@ class Params:
             return self.n_dvbe + 0.0 * np.asarray(t, dtype=float)
         return self.n_dvbe * (1 + measured(t, self.n_drift))
 
-    def pnp_error(self, t, eps):
-        """A PNP's VBE error for a saturation current error eps (V, positive for a lower VBE)."""
+    def pnp_error(self, t, eps, eps_tc):
+        """dV: a PNP's VBE error (V, positive for a lower VBE) for its errors eps and eps_tc."""
         tk = np.asarray(t, dtype=float) + KELVIN
-        return vt(t) * np.log(1 + eps) * (1 + self.q_tc * np.log(tk / (T0_C + KELVIN)))
+        return vt(t) * (np.log(1 + eps) + eps_tc * np.log(tk / (T0_C + KELVIN)))
 
     def dvbe(self, t):
         return (self.n(t) * vt(t) * math.log(N_Q2)
-                + self.pnp_error(t, self.eps_q) - self.pnp_error(t, self.eps_q1))
+                + self.pnp_error(t, self.eps_q, self.eps_q_tc)
+                - self.pnp_error(t, self.eps_q1, self.eps_q1_tc))
 
     def vos(self, t):
         if self.vos_drift is None:
@@ -278,13 +281,14 @@ class Params:
         ve3 = vbe3 + nvt * np.log(m4q * i / (N_Q3 * iq0))
 
         for _ in range(iterations):
-            va = vbe + nvt * np.log(iq1 / iq0) - self.pnp_error(t, self.eps_q1)
+            va = vbe + nvt * np.log(iq1 / iq0) - self.pnp_error(t, self.eps_q1, self.eps_q1_tc)
             vb = va + vos
             leg_a, leg_b = (va - ve3) / r3a, (vb - ve3) / r3b
             iq2 = (dvbe + nvt * np.log(iq1 / iq2) + vos) / r1
             i = iq2 + vb / r2b + leg_b
             iq3 = m4q * i + leg_a + leg_b
-            ve3 = vbe3 + nvt * np.log(iq3 / (N_Q3 * iq0)) - self.pnp_error(t, self.eps_q3)
+            ve3 = (vbe3 + nvt * np.log(iq3 / (N_Q3 * iq0))
+                   - self.pnp_error(t, self.eps_q3, self.eps_q3_tc))
             iq1 = i / m2 - va / r2a - leg_a
         return Core(i, iq1, iq2, iq3, va, vb, ve3, leg_a, leg_b)
 
@@ -511,18 +515,22 @@ SIGMA_KEYS = ("eps_r1", "eps_r2", "eps_r2a", "eps_r3a", "eps_r3b", "eps_base", "
               "eps_q1", "eps_q3", "eps_m2", "eps_m3", "eps_m4q", "vos0", "vcos")
 
 
-def draw(p, sigma, n, seed, vcos_mean=0.0):
+def draw(p, sigma, n, seed, vcos_mean=0.0, pairs=None):
     """n parts of the set p with mismatch: each key of sigma (SIGMA_KEYS) a normal draw about p's
-    own value (vcos about vcos_mean, the comparator's mean offset under mismatch), and the .noise
-    estimate frozen into each part's six decisions. Returns (parts, noise of shape (6, n))."""
+    own value (vcos about vcos_mean, the comparator's mean offset under mismatch), each pair of
+    keys in pairs ({(key, key): 2 x 2 covariance}) drawn together, and the .noise estimate frozen
+    into each part's six decisions. Returns (parts, noise of shape (6, n))."""
     rng = np.random.default_rng(seed)
     fields = {}
     for key in SIGMA_KEYS:
         centre = vcos_mean if key == "vcos" else getattr(p, key)
         fields[key] = centre + sigma.get(key, 0.0) * rng.standard_normal(n)
-    for key in ("m_tc", "q_tc"):
-        if key in sigma:
-            fields[key] = sigma[key]
+    for keys, cov in (pairs or {}).items():
+        both = rng.multivariate_normal(np.zeros(2), cov, size=n)
+        for j, key in enumerate(keys):
+            fields[key] = getattr(p, key) + both[:, j]
+    if "m_tc" in sigma:
+        fields["m_tc"] = sigma["m_tc"]
     noise = p.noise_vrms * rng.standard_normal((BITS, n))
     return replace(p, **fields), noise
 

@@ -13,10 +13,11 @@ Sigmas from the samples (relative for resistors and mirrors, in V for offsets):
   eps_r1, eps_r2, eps_r2a, eps_r3a, eps_r3b, eps_base   sigma / mean of R1, R2b, R2a, R3a, R3b, R_base
   eps_ru                    sigma / mean of one Ru unit, over sqrt(32): a code's R_tap takes the mean
                             of its units (about half the string at mid-code)
-  eps_q1, eps_q, eps_q3     Q1's, the bank's and Q3's VBE sigma over V_T, from the variances of
-                            VBE1 - VBE2, VBE1 - VBE3 and VBE2 - VBE3 of each sample (one R1 unit
-                            feeds all three, so its own error drops out); q_tc from the same
-                            differences at -40 and 125 C against 27 C
+  eps_q1, eps_q, eps_q3     Q1's, the bank's and Q3's VBE errors over V_T, each a pair (eps,
+  and their _tc             eps_tc: dV = V_T (eps + eps_tc ln(T/T0))) fitted to each sample's
+                            VBE1 - VBE2, VBE1 - VBE3 and VBE2 - VBE3 at -40, 27 and 125 C; one R1
+                            unit feeds all three, so its own error drops out, and the three
+                            differences' covariances give each PNP's
   eps_m2, eps_m3, eps_m4q   sigma of I2/I1, I3/I2 and I4/I2, the units biased by the top cell's own
                             VPG; m_tc from their sigmas at -40 and 125 C against 27 C
   vos0                      sigma of the amplifier's offset
@@ -86,22 +87,28 @@ def samples(folder, corner, names):
     return {n: np.array(col) for n, col in zip(names, np.array(rows).T)}
 
 
-def pnp_sigmas(d12, d13):
-    """Sigmas of Q1's, the bank's and Q3's VBE (V) from the pairwise differences of each sample:
-    var(1-2) = a + b, var(1-3) = a + c, var(2-3) = b + c. A variance that 30 samples put below
-    zero is taken as zero."""
-    v12, v13, v23 = np.var(d12, ddof=1), np.var(d13, ddof=1), np.var(d13 - d12, ddof=1)
-    each = ((v12 + v13 - v23) / 2, (v12 + v23 - v13) / 2, (v13 + v23 - v12) / 2)
-    return tuple(float(np.sqrt(max(v, 0.0))) for v in each)
+def pair_covariance(temps, diff):
+    """Covariance (2 x 2) of (eps, eps_tc) over the samples, each sample's {T: difference of two
+    VBEs (V)} fitted as V_T (eps + eps_tc ln(T/T0)) about the samples' mean."""
+    temps = np.asarray(temps, dtype=float)
+    y = np.array([(diff[t] - np.mean(diff[t])) / pm.vt(t) for t in temps])
+    basis = np.stack([np.ones_like(temps), np.log((temps + pm.KELVIN) / (pm.T0_C + pm.KELVIN))], axis=1)
+    coef, *_ = np.linalg.lstsq(basis, y, rcond=None)
+    return np.cov(coef)
 
 
-def growth(at27, at_t, temp_c):
-    """How a mismatch seen at 27 C and at temp_c grows with ln(T/T0): the samples' spread at
-    temp_c regressed on theirs at 27 C, each over V_T, less 1, over ln(T/T0)."""
-    x = (at27 - np.mean(at27)) / pm.vt(pm.T0_C)
-    y = (at_t - np.mean(at_t)) / pm.vt(temp_c)
-    ratio = float(np.sum(x * y) / np.sum(x * x))
-    return (ratio - 1) / np.log((temp_c + pm.KELVIN) / (pm.T0_C + pm.KELVIN))
+def pnp_covariances(temps, d12, d13):
+    """Q1's, the bank's and Q3's (eps, eps_tc) covariances from the differences of each sample
+    ({T: array}): C(1-2) = C1 + C2, C(1-3) = C1 + C3, C(2-3) = C2 + C3. What 30 samples put below
+    zero (a negative eigenvalue) is taken as zero."""
+    c12 = pair_covariance(temps, d12)
+    c13 = pair_covariance(temps, d13)
+    c23 = pair_covariance(temps, {t: d13[t] - d12[t] for t in temps})
+    out = []
+    for c in ((c12 + c13 - c23) / 2, (c12 + c23 - c13) / 2, (c13 + c23 - c12) / 2):
+        val, vec = np.linalg.eigh(c)
+        out.append(vec @ np.diag(np.clip(val, 0.0, None)) @ vec.T)
+    return tuple(out)
 
 
 def sigmas(runs, corner):
@@ -113,27 +120,25 @@ def sigmas(runs, corner):
     b = samples(runs / "yield_blocks" / "spec" / "model_blocks", corner, names)
     rel = lambda x: float(np.std(x, ddof=1) / np.mean(x))  # noqa: E731
     sd = lambda x: float(np.std(x, ddof=1))  # noqa: E731
-    vt27 = float(pm.vt(pm.T0_C))
-    q1, q2, q3 = pnp_sigmas(1e-6 * b["dvbe12_uv"], 1e-6 * b["dvbe13_uv"])
+    temps = {"": 27.0, "_m40": -40.0, "_125": 125.0}
+    d12, d13 = ({t: 1e-6 * b[f"{d}{suffix}"] for suffix, t in temps.items()}
+                for d in ("dvbe12_uv", "dvbe13_uv"))
+    c1, c2, c3 = pnp_covariances(list(temps.values()), d12, d13)
+    pairs = {("eps_q1", "eps_q1_tc"): c1, ("eps_q", "eps_q_tc"): c2, ("eps_q3", "eps_q3_tc"): c3}
     s = {"eps_r1": rel(b["r1_ohm"]), "eps_r2": rel(b["r2b_ohm"]), "eps_r2a": rel(b["r2a_ohm"]),
          "eps_r3a": rel(b["r3a_ohm"]), "eps_r3b": rel(b["r3b_ohm"]),
          "eps_base": rel(b["rbase_ohm"]), "eps_ru": rel(b["ru_ohm"]) / np.sqrt(32),
-         "eps_q1": q1 / vt27, "eps_q": q2 / vt27, "eps_q3": q3 / vt27,
          "eps_m2": sd(b["i2_ua"] / b["i1_ua"]), "eps_m3": sd(b["i3_ua"] / b["i2_ua"]),
          "eps_m4q": sd(b["i4_ua"] / b["i2_ua"]), "vos0": 1e-3 * sd(b["vos_amp_mv"])}
-    m, q = [], []
+    m = []
     for suffix, t in (("_m40", -40.0), ("_125", 125.0)):
-        ratio = np.concatenate([b[f"i2_ua{suffix}"] / b[f"i1_ua{suffix}"],
-                                b[f"i3_ua{suffix}"] / b[f"i2_ua{suffix}"],
-                                b[f"i4_ua{suffix}"] / b[f"i2_ua{suffix}"]])
-        at27 = np.concatenate([b["i2_ua"] / b["i1_ua"], b["i3_ua"] / b["i2_ua"],
-                               b["i4_ua"] / b["i2_ua"]])
-        m.append(np.log(sd(ratio) / sd(at27)) / np.log((27 + pm.KELVIN) / (t + pm.KELVIN)))
-        for d in ("dvbe12_uv", "dvbe13_uv"):
-            q.append(growth(1e-6 * b[d], 1e-6 * b[f"{d}{suffix}"], t))
-    s["m_tc"], s["q_tc"] = float(np.mean(m)), float(np.mean(q))
+        for num, den in ((2, 1), (3, 2), (4, 2)):
+            ratio = b[f"i{num}_ua{suffix}"] / b[f"i{den}_ua{suffix}"]
+            at27 = b[f"i{num}_ua"] / b[f"i{den}_ua"]
+            m.append(np.log(rel(ratio) / rel(at27)) / np.log((27 + pm.KELVIN) / (t + pm.KELVIN)))
+    s["m_tc"] = float(np.mean(m))
     vpg = {t: b[f"vpg_v{suffix}"] for suffix, t in (("", 27), ("_m40", -40), ("_125", 125))}
-    return s, vpg
+    return s, pairs, vpg
 
 
 def offsets(runs, corner):
@@ -151,9 +156,9 @@ def vcos_pairs(mean, cov, n, rng, t2, t2_measured):
     return v[:, 0], v[:, 0] + scale * (v[:, 1] - v[:, 0])
 
 
-def corner_yield(p, s, offset_stats, seed, constants, t2, t2_measured, votes):
+def corner_yield(p, s, pairs, offset_stats, seed, constants, t2, t2_measured, votes):
     """Single and two-temperature trims of PARTS parts of one corner: a dict of figures."""
-    parts, noise = pm.draw(p, {**s, "vcos": 0.0}, PARTS, seed=seed)
+    parts, noise = pm.draw(p, {**s, "vcos": 0.0}, PARTS, seed=seed, pairs=pairs)
     rng = np.random.default_rng(seed + 1000)
     vcos27, vcos2 = vcos_pairs(*offset_stats, PARTS, rng, t2, t2_measured)
     parts.vcos = vcos27
@@ -203,13 +208,17 @@ def main(argv=None):
     results = {}
     for i, corner in enumerate(CORNERS):
         p = params[corner]
-        (s, vpg), offset_stats = inputs[corner]
-        y = corner_yield(p, s, offset_stats, 7 + i, constants[args.t2], args.t2, args.t2, args.votes)
+        (s, pairs, vpg), offset_stats = inputs[corner]
+        y = corner_yield(p, s, pairs, offset_stats, 7 + i, constants[args.t2], args.t2, args.t2,
+                         args.votes)
         results[corner] = y
         single = y["single"]
         slow, fast = pm.noise_split(p, args.votes)
         print(f"---- {corner}: {PARTS} parts, {SAMPLES} samples a block")
         print("  sigmas: " + ", ".join(f"{k} {v:.3g}" for k, v in s.items()))
+        print("  PNPs (sigma of eps, of eps_tc, correlation): " + ", ".join(
+            f"{keys[0]} {np.sqrt(c[0, 0]):.3g}, {np.sqrt(c[1, 1]):.3g}, "
+            f"{c[0, 1] / np.sqrt(c[0, 0] * c[1, 1] + 1e-300):+.2f}" for keys, c in pairs.items()))
         mean, cov = offset_stats
         print(f"  comparator offset (vcos) mean {1e3 * mean[0]:+.3f} / {1e3 * mean[1]:+.3f} mV, "
               f"sigma {1e3 * np.sqrt(cov[0, 0]):.3f} / {1e3 * np.sqrt(cov[1, 1]):.3f} mV at 27 C / "
@@ -245,9 +254,9 @@ def main(argv=None):
     for t2 in T2_STUDY:
         row = []
         for i, corner in enumerate(CORNERS):
-            (s, _), offset_stats = inputs[corner]
-            y = corner_yield(params[corner], s, offset_stats, 7 + i, constants[t2], t2, args.t2,
-                             args.votes)
+            (s, pairs, _), offset_stats = inputs[corner]
+            y = corner_yield(params[corner], s, pairs, offset_stats, 7 + i, constants[t2], t2,
+                             args.t2, args.votes)
             row.append(f"{corner} {100 * y['tc2_10']:.2f} / {100 * y['tc2_15']:.2f}%")
         print(f"  T2 {t2:5.1f} C, b {1e6 * constants[t2][0]:7.1f} ppm: " + ", ".join(row))
 

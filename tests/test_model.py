@@ -502,17 +502,44 @@ def test_output_conductance_from_two_drain_voltages():
     assert g_tc == pytest.approx(-1.5e-6, rel=1e-9)
 
 
-def test_yield_pnp_sigmas_from_pairwise_differences():
+def test_yield_pnp_covariances_from_pairwise_differences():
+    # three PNPs with known (eps, eps_tc) spreads, all fed one current whose own error is in every
+    # VBE: the differences at -40, 27 and 125 C give back each PNP's covariance
     import trim_yield as ty
     rng = np.random.default_rng(6)
-    q1, q2, q3 = rng.normal(0, 1e-4, 200_000), rng.normal(0, 2e-4, 200_000), rng.normal(0, 3e-4, 200_000)
-    shared = rng.normal(0, 5e-4, 200_000)        # the R1 unit's error, in every VBE
-    got = ty.pnp_sigmas((q1 + shared) - (q2 + shared), (q1 + shared) - (q3 + shared))
-    assert got == pytest.approx((1e-4, 2e-4, 3e-4), rel=0.02)
-    # the growth of a VBE mismatch with ln(T/T0)
-    at27 = rng.normal(0, 1e-4, 30)
-    at125 = at27 * (398.15 / 300.15) * (1 + 2.5 * math.log(398.15 / 300.15))
-    assert ty.growth(at27, at125, 125.0) == pytest.approx(2.5, rel=1e-6)
+    n, temps = 300_000, (-40.0, 27.0, 125.0)
+    want = [np.array([[1.0, 0.3], [0.3, 4.0]]) * 1e-6, np.array([[0.25, 0.0], [0.0, 1.0]]) * 1e-6,
+            np.array([[2.0, -1.0], [-1.0, 9.0]]) * 1e-6]
+    errors = [rng.multivariate_normal([0, 0], c, size=n) for c in want]
+    shared = rng.normal(0, 5e-4, n)
+
+    def vbe(j, t):
+        log_t = math.log((t + 273.15) / 300.15)
+        return -K_OVER_Q * (t + 273.15) * (errors[j][:, 0] + errors[j][:, 1] * log_t) + shared * (1 + t / 100)
+    d12 = {t: vbe(0, t) - vbe(1, t) for t in temps}
+    d13 = {t: vbe(0, t) - vbe(2, t) for t in temps}
+    for got, c in zip(ty.pnp_covariances(temps, d12, d13), want):
+        assert got == pytest.approx(c, abs=0.08e-6)         # 1% of the largest variance
+    # a PNP whose share comes out negative gets none
+    d12 = {t: d12[t] * 0.2 for t in temps}
+    got = ty.pnp_covariances(temps, d12, d13)
+    assert all(np.all(np.linalg.eigvalsh(c) >= -1e-18) for c in got)
+
+
+def test_pnp_error_has_its_own_slope():
+    p, _ = ideal_params()
+    vt125 = K_OVER_Q * 398.15
+    assert float(p.pnp_error(125.0, 0.002, 0.01)) == pytest.approx(
+        vt125 * (math.log(1.002) + 0.01 * math.log(398.15 / 300.15)), rel=1e-9)
+    assert float(p.pnp_error(27.0, 0.0, 0.01)) == pytest.approx(0.0, abs=1e-15)
+    # eps_tc of the bank against Q1 tilts the PTAT term, so the slope: of opposite signs for +-
+    p.eps_q_tc = 0.01
+    up = float(p.vref(125.0, 31.5) - p.vref(-40.0, 31.5))
+    p.eps_q_tc = -0.01
+    down = float(p.vref(125.0, 31.5) - p.vref(-40.0, 31.5))
+    p.eps_q_tc = 0.0
+    flat = float(p.vref(125.0, 31.5) - p.vref(-40.0, 31.5))
+    assert up - flat == pytest.approx(flat - down, rel=0.05) and up > flat
 
 
 def test_yield_refuses_missing_or_short_samples(tmp_path):
