@@ -96,8 +96,10 @@ def trim_codes():
     import trim_yield as yl  # the same sigmas and draws as `make yield`
     for i, c in enumerate(CORNERS):
         p = pm.Params.load(need(ROOT / "build/signoff/yield_model/spec/model" / c / "params.toml"))
-        s, vcos_mean = yl.sigmas(c)
-        parts, noise = pm.draw(p, s, 20000, seed=7 + i, vcos_mean=vcos_mean)
+        s, pairs, _ = yl.sigmas(ROOT / "build/signoff", c)
+        mean, cov = yl.offsets(ROOT / "build/signoff", c)
+        parts, noise = pm.draw(p, {**s, "vcos": float(np.sqrt(cov[0, 0]))}, 20000, seed=7 + i,
+                               vcos_mean=float(mean[0]), pairs=pairs)
         y = pm.trimmed_yield(parts, noise)
         ax.hist(y["codes"], bins=bins, density=True, histtype="step", color=STYLE[c],
                 label=f"model, {c}")
