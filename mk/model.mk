@@ -8,11 +8,12 @@
 #                     1.80 V as on the tester) under 30 samples a corner, then model/trim_yield.py
 #                     draws 10^5 parts a corner; printed and kept in build/yield.txt
 #   make yield-runs   the block runs alone; yield-model-runs, yield-block-runs, yield-offset-runs
-#                     each a part of them
+#                     each a part of them; make yield-report the draws alone, on the runs made
 YIELD_J ?= 2
 T2 ?= 100
 YIELD_RUNS = build/signoff
-.PHONY: model model-cases yield yield-runs yield-model-runs yield-block-runs yield-offset-runs
+.PHONY: model model-cases yield yield-report yield-runs yield-model-runs yield-block-runs \
+        yield-offset-runs
 
 model: build layout
 	$(SIGNOFF) sim signoff/peltrim.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 2
@@ -25,8 +26,14 @@ model-cases: build layout
 	  cp $$f tests/cases/model/$$c.toml; echo "tests/cases/model/$$c.toml from $$f"; \
 	done
 
+YIELD_REPORT = $(PYTHON) model/trim_yield.py --runs $(YIELD_RUNS) --t2 $(T2) > build/yield.txt; \
+	  rc=$$?; cat build/yield.txt; exit $$rc
+
 yield: yield-runs
-	$(PYTHON) model/trim_yield.py --runs $(YIELD_RUNS) --t2 $(T2) | tee build/yield.txt
+	$(YIELD_REPORT)
+
+yield-report:
+	$(YIELD_REPORT)
 
 yield-runs: yield-model-runs yield-block-runs yield-offset-runs
 
