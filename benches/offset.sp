@@ -34,6 +34,9 @@ bdac vdac 0 v = l_ideal - span/2 + v(vcode) * lsb
 
 .control
 set num_threads=1
+* XSPICE devices make ngspice tighten trtol from 7 to 1 for the whole circuit; xtrtol keeps 7.
+* Decisions and figures are those of trtol 1 (design notes).
+set xtrtol=7
 save vref vrefc vcode vdone vfail cmp_clk vtst xcmp.oa xcmp.ob
 tran 20n $&t_stop 0 $&tmax
 meas tran m_code find v(vcode) at=$&t_end

@@ -23,19 +23,24 @@ Peltrim trim: power up, trim at 27 C through the comparator and trim logic, hold
 *   cmp_en_left         insertions whose done left CMP_EN high (0 expected), read in each transient
 * VTST is 0.600 V plus half an LSB. VDD moves to {vdd} only after the search ends at 270 us,
 * because a move during the last decision upset it (design notes). The later insertions run at
-* 1.80 V and the temperature points at {vdd}; b and the TC step are the nominal part's at tt
-* (datasheet constants).
+* 1.80 V and the temperature points at {vdd}. b (VREF(T2)/VREF(27 C) - 1) and step_t2 (VREF(T2) a
+* TC code, over VREF(27 C)) are the nominal part's at tt, codes 32 and 31 to 33 (datasheet
+* constants).
 .param otp5=0 otp4=0 otp3=0 otp2=0 otp1=0 otp0=0
 .param start_on=1 t_sw=280u vtst=0.6008 ns=1
-.param t2 = 100 b_t2 = -256e-6 tc_step_ppm = 2.0
+.param t2 = 100 b_t2 = -260e-6 step_t2 = 149e-6 insertions = 2
 .csparam vdd_cs = {vdd}
 .csparam t2 = {t2}
 .csparam b_t2 = {b_t2}
-.csparam tc_step_ppm = {tc_step_ppm}
+.csparam step_t2 = {step_t2}
+.csparam insertions = {insertions}
 .include $ROOT/benches/include/trim_setup.spice
 
 .control
 set num_threads=1
+* XSPICE devices make ngspice tighten trtol from 7 to 1 for the whole circuit; xtrtol keeps 7.
+* Decisions and figures are those of trtol 1 (design notes).
+set xtrtol=7
 save vref vtst xdut.xcmp.oa xdut.xcmp.ob cmp_clk trim5 trim4 trim3 trim2 trim1 trim0 done cmp_en
 + tc5 tc4 tc3 tc2 tc1 tc0 tcode tdone tfail vdd xdut.va xdut.vb xdut.qe xdut.vpg xdut.xstart.s
 + xdut.xcore.e3 ptrim5 ptrim4 ptrim3 ptrim2 ptrim1 ptrim0 ptc5 ptc4 ptc3 ptc2 ptc1 ptc0
@@ -91,6 +96,9 @@ set m0 = $&c0
 set code_fused = $&code
 
 * ---- THE CODE FUSED, TC CODE 32, OVER TEMPERATURE ON OPERATING POINTS
+* reltol 1e-5: at 1e-4 an operating point can stop 50 uV short at VREF, its last Newton step inside
+* the tolerance (0.5 ppm/C of box TC, design notes).
+option reltol=1e-5
 alter vsup dc = $&vdd_cs
 alter vh5 dc = $&vdd_cs*$m5
 alter vh4 dc = $&vdd_cs*$m4
@@ -152,12 +160,18 @@ echo "q3_ua = $&q3_ua_27"
 echo "dvbe13_abs_mv = $&dvbe13_abs_mv"
 set v27_single = $&v27
 
+* the model bench (insertions = 1) stops after the single trim
+if insertions < 2
+  quit
+end
+
 * ---- INSERTION 1, CONTINUED: RESET WITH M FUSED, COMPARE MODE AND THE TESTER'S SEARCH OF VTST
 * From the running state at 1.80 V: rst_n at 1 us, the clock's edges at 2 us + k 20 us. Compare
 * mode starts at E0 = 62 us; a decision every two periods from 142 us, the tenth at 502 us. The
 * tester's search starts at 42 us (VTST 0.600 V), steps on each valid and is done at 522 us; start
 * falls at 470 us, so compare mode ends (done, CMP_EN low) at 522 us.
 option temp = 27
+option reltol=1e-4
 foreach b 0 1 2 3 4 5
   alter rl$b = 1
   alter rh$b = 1e12
@@ -202,7 +216,7 @@ set en2 = $&en2
 
 * ---- INSERTION 2 AT T2: THE TC SEARCH AGAINST V27 (1 + b) PLUS HALF A TC STEP
 * The TC search starts at E0 = 62 us, one decision every two periods, done at 342 us.
-let vtst_t2_v = v27_v*(1 + b_t2) + 0.5e-6*tc_step_ppm*(t2 - 27)*v27_v
+let vtst_t2_v = v27_v*(1 + b_t2 + 0.5*step_t2)
 echo "vtst_t2_v = $&vtst_t2_v"
 alter vmode1 dc = 1
 alter vmode0 dc = 0
@@ -245,6 +259,7 @@ set s0 = $&t0
 set tc_fused = $&tc_code
 
 * ---- BOTH CODES FUSED, OVER TEMPERATURE AT {vdd}
+option reltol=1e-5
 alter vsup dc = $&vdd_cs
 * The tester fuses s ^ 100000, which the logic reads back as s (logic bench); the held buffers
 * give the TC pins s.

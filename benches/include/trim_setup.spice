@@ -112,10 +112,10 @@ btcode tcode 0 v = 512*v(t9) + 256*v(t8) + 128*v(t7) + 64*v(t6) + 32*v(t5) + 16*
 bforce tp_f 0 v = v(tp_sel) > 0.5 ? 0.592 + v(tcode)*0.016/1024 : v(tp_lv)
 xpin tp_f vtst tester_pin
 
-* ---- the running state, for operating points (ns = 1)
+* ---- the running state at 27 C (tt), for operating points (ns = 1)
 * ngspice takes .nodeset values as initial conditions in a uic transient, so transients run with
 * ns = 0 (every node from 0 V).
-.nodeset v(xdut.va)={0.7*ns} v(xdut.vb)={0.7*ns} v(xdut.qe)={0.645*ns} v(xdut.vpg)={(vdd-0.6)*ns}
-+ v(xdut.top)={0.65*ns} v(vref)={0.6*ns} v(xdut.xstart.s)=0
-+ v(xdut.xamp.x)={(vdd-0.7)*ns} v(xdut.xamp.d)={(vdd-0.7)*ns} v(xdut.xamp.nb)={0.65*ns}
-+ v(xdut.xamp.t)={0.62*ns} v(xdut.xcore.vcp)={(vdd-1.05)*ns} v(xdut.xstart.d)={(vdd-0.7)*ns}
+.nodeset v(xdut.va)={0.673*ns} v(xdut.vb)={0.673*ns} v(xdut.qe)={0.618*ns} v(xdut.vpg)={(vdd-0.72)*ns}
++ v(xdut.top)={0.647*ns} v(vref)={0.6*ns} v(xdut.xstart.s)=0 v(xdut.xcore.e3)={0.673*ns}
++ v(xdut.xamp.x)={(vdd-0.482)*ns} v(xdut.xamp.d)={(vdd-0.489)*ns} v(xdut.xamp.nb)={0.598*ns}
++ v(xdut.xamp.t)={0.594*ns} v(xdut.xcore.vcp)={(vdd-0.971)*ns} v(xdut.xstart.d)={(vdd-0.901)*ns}
