@@ -7,7 +7,8 @@ Peltrim startup: VREF 50 us after a 10 us supply ramp, against the started opera
 *    pull-down off). The deck checks that this point is the running state (VREF 0.5 to 0.7 V, PTAT
 *    voltage across R1 above 30 mV, pull-down gate below 0.2 V) and prints no figure for the code
 *    otherwise.
-* 2. Start-up: VDD ramps from 0 V to {vdd} in 10 us (tran uic, from 0 V everywhere), with the trim
+* 2. Start-up: VDD ramps from 0 V to {vdd} in 10 us (tran uic, from 0 V everywhere, steps up to
+*    500 ns), with the trim
 *    logic in d_cosim (logic_io): 50 kHz clock from 1 us, rst_n released 1 us after the ramp,
 *    start low, so TRIM = otp_code through the combinational mux (R7) and the comparator stays off.
 * Figures, once per code:
@@ -25,35 +26,34 @@ Peltrim startup: VREF 50 us after a 10 us supply ramp, against the started opera
 
 .control
 set num_threads=1
-save v(vref) v(vdd) v(xdut.xstart.s) v(xdut.va) v(xdut.vb) v(xdut.qe) v(ptrim0) v(cmp_en)
+save v(vref) v(vdd) v(xdut.xstart.s) v(xdut.va) v(xdut.vb) v(xdut.qe) v(trim0) v(cmp_en)
 foreach f 0 1
   if $f = 0
     echo "startup: fused code 0"
   else
     echo "startup: fused code 63"
   end
-  * ---- 1. the started operating point, TRIM from the held buffers
+  * ---- 1. the started operating point, TRIM and TC from the held levels
   alterparam fused = $f
   alterparam ns = 1
   reset
+  let fcode = 1.62*$f
+  alter vlhold dc = 1
   foreach b 0 1 2 3 4 5
-    alter rl$b = 1e12
-    alter rh$b = 1
-    alter rlt$b = 1e12
-    alter rht$b = 1
+    alter vlht$b dc = $&fcode
   end
   op
   set pop = $curplot
   let vptat = v(xdut.vb) - v(xdut.qe)
-  echo "startup_op: vref $&v(vref) va $&v(xdut.va) vptat $&vptat pd_gate $&v(xdut.xstart.s) trim0 $&v(ptrim0) cmp_en $&v(cmp_en)"
+  echo "startup_op: vref $&v(vref) va $&v(xdut.va) vptat $&vptat pd_gate $&v(xdut.xstart.s) trim0 $&v(trim0) cmp_en $&v(cmp_en)"
   let run_ok = (v(vref) gt 0.5) & (v(vref) lt 0.7) & (vptat gt 0.03) & (v(xdut.xstart.s) lt 0.2)
   if run_ok = 0
     echo "startup: ERROR the operating point is not the running state; no figure for this code"
   else
-    * ---- 2. the supply ramp, same draw, TRIM from the logic (the reset restores rl, rh)
+    * ---- 2. the supply ramp, same draw, TRIM from the logic (the reset restores the bridge at the buffers)
     alterparam ns = 0
     reset
-    tran 50n $&t_stop uic
+    tran 50n $&t_stop 0 500n uic
     let m_vend = 0
     let m_pd = 0
     * the curve for the datasheet's plot (docs/plots.py), in this run's folder

@@ -25,36 +25,35 @@ Peltrim startup_slow: VREF 50 us after a 1 ms supply ramp, against the started o
 
 .control
 set num_threads=1
-save v(vref) v(xdut.xstart.s) v(xdut.va) v(xdut.vb) v(xdut.qe) v(ptrim0) v(cmp_en)
+save v(vref) v(xdut.xstart.s) v(xdut.va) v(xdut.vb) v(xdut.qe) v(trim0) v(cmp_en)
 foreach f 0 1
   if $f = 0
     echo "startup_slow: fused code 0"
   else
     echo "startup_slow: fused code 63"
   end
-  * ---- 1. the started operating point, TRIM from the held buffers
+  * ---- 1. the started operating point, TRIM and TC from the held levels
   alterparam fused = $f
   alterparam ns = 1
   reset
+  let fcode = 1.62*$f
+  alter vlhold dc = 1
   foreach b 0 1 2 3 4 5
-    alter rl$b = 1e12
-    alter rh$b = 1
-    alter rlt$b = 1e12
-    alter rht$b = 1
+    alter vlht$b dc = $&fcode
   end
   op
   set pop = $curplot
   let vptat = v(xdut.vb) - v(xdut.qe)
-  echo "startup_op: vref $&v(vref) va $&v(xdut.va) vptat $&vptat pd_gate $&v(xdut.xstart.s) trim0 $&v(ptrim0) cmp_en $&v(cmp_en)"
+  echo "startup_op: vref $&v(vref) va $&v(xdut.va) vptat $&vptat pd_gate $&v(xdut.xstart.s) trim0 $&v(trim0) cmp_en $&v(cmp_en)"
   let run_ok = (v(vref) gt 0.5) & (v(vref) lt 0.7) & (vptat gt 0.03) & (v(xdut.xstart.s) lt 0.2)
   if run_ok = 0
     echo "startup_slow: ERROR the operating point is not the running state; no figure for this code"
   else
-    * ---- 2. the supply ramp, same draw, TRIM from the logic (the reset restores rl, rh)
+    * ---- 2. the supply ramp, same draw, TRIM from the logic (the reset restores the bridge at the buffers)
     alterparam ns = 0
     reset
     * 200 ns print step: the ramp is slow; the logic's clock edges are breakpoints anyway
-    tran 200n $&t_stop uic
+    tran 200n $&t_stop 0 2u uic
     let m_vend = 0
     let m_pd = 0
     meas tran m_vend find v(vref) at=$&t_meas

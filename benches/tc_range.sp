@@ -1,6 +1,8 @@
 Peltrim tc_range: the TC code's slope range and step, and VREF(27 C) across the code with 1 mV at the amplifier's input
-* Hand-written deck. The whole circuit (cells/peltrim.spice) at trim code 32 with the comparator off
-* (held_code32), the TC code held by kit buffers (tc_held) and stepped with alter. Every point is
+* Hand-written deck. The whole circuit at trim code 32 with the comparator off, as held_code32 holds
+* it, the TC code held by kit buffers (tc_held) and stepped with alter. The top cell is a bench copy
+* of peltrim's wiring with a DC source in series with the amplifier's INP, 0 V except for the 1 mV
+* case at 27 C, so that one circuit serves both. Every point is
 * an operating point at the corner's supply from a .nodeset on the running state, and the deck
 * quits with an error unless each is that state (VREF 0.5 to 0.7 V, PTAT voltage across R1 above
 * 30 mV, start-up pull-down gate below 0.2 V). slope(s) = (VREF(125 C) - VREF(-40 C)) /
@@ -12,8 +14,8 @@ Peltrim tc_range: the TC code's slope range and step, and VREF(27 C) across the 
 *                                     (7 to 8 .. 55 to 56) and every step of the bottom and top
 *                                     groups (0 to 8, 55 to 63)
 *   shift27_pct                       VREF(27 C, 63) / VREF(27 C, 0) - 1, in %
-*   shift27_1mv_pct                   |the same| on a bench copy of the top wiring with 1 mV in
-*                                     series with the amplifier's INP (INP = VB + 1 mV)
+*   shift27_1mv_pct                   |the same| with 1 mV in series with the amplifier's INP
+*                                     (INP = VB + 1 mV)
 *   ron_pct                           the worst share of R3a that the on switches make, at codes 0,
 *                                     32 and 63 and each temperature: R3a against R3a with the
 *                                     switches' 1/gds taken out, in %
@@ -27,17 +29,36 @@ Peltrim tc_range: the TC code's slope range and step, and VREF(27 C) across the 
 * step_min_ppm 1.946 / 1.936 / 1.958, shift27_1mv_pct 0.087 / 0.090 / 0.086, ron_pct 0.33 / 0.34 / 0.34.
 .param vtst=0.6008
 .csparam vdd_v = {vdd}
-.include $ROOT/benches/include/held_code32.spice
+.include $ROOT/benches/include/vref_load.spice
+.include $ROOT/benches/include/tester_pin.spice
+vforce tp_f 0 dc {vtst}
+xpin tp_f vtst tester_pin
+.include $ROOT/benches/include/tc_held.spice
 vsup vdd 0 dc {vdd}
 
-* ---- COPY OF THE TOP WIRING WITH 1 MV AT THE AMPLIFIER'S INP
-* peltrim's own instances, node names prefixed o; trim, TC, CMP_EN and CMP_CLK from the same buffers
-xocore  vdd 0 ovpg ova ovb oqe otop tc5 tc4 tc3 tc2 tc1 tc0 pt_core
-voffset oinp ovb dc 1m
-xoamp   vdd 0 oinp ova ovpg pt_amp
-xostart vdd 0 ovpg ova ovb oqe pt_start
-xotrim  vdd 0 otop ovref trim5 trim4 trim3 trim2 trim1 trim0 pt_trim
-xocmp   vdd 0 ovpg ovref vtst cmp_clk cmp_en ocmp_out pt_cmp
+* ---- THE TOP WIRING WITH A SOURCE AT THE AMPLIFIER'S INP
+.subckt tc_top VDD VSS VREF VTST TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TC5 TC4 TC3 TC2 TC1 TC0
++ CMP_EN CMP_CLK CMP_OUT
+xcore  VDD VSS VPG VA VB QE TOP TC5 TC4 TC3 TC2 TC1 TC0 pt_core
+voffset INP VB dc 0
+xamp   VDD VSS INP VA VPG pt_amp
+xstart VDD VSS VPG VA VB QE pt_start
+xtrim  VDD VSS TOP VREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 pt_trim
+xcmp   VDD VSS VPG VREF VTST CMP_CLK CMP_EN CMP_OUT pt_cmp
+.ends tc_top
+xdut vdd 0 vref vtst trim5 trim4 trim3 trim2 trim1 trim0 tc5 tc4 tc3 tc2 tc1 tc0
++ cmp_en cmp_clk cmp_out tc_top
+vhi ahi 0 dc {vdd}
+vlo alo 0 dc 0
+xb5 ahi 0 0 vdd vdd trim5 sky130_fd_sc_hd__buf_2
+xb4 alo 0 0 vdd vdd trim4 sky130_fd_sc_hd__buf_2
+xb3 alo 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_2
+xb2 alo 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_2
+xb1 alo 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
+xb0 alo 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
+xben alo 0 0 vdd vdd cmp_en sky130_fd_sc_hd__buf_2
+xbclk alo 0 0 vdd vdd cmp_clk sky130_fd_sc_hd__buf_2
+cout cmp_out 0 10f
 
 * the running state at temperature tnode (VA = VB ~ VBE, QE ~ VBE - V_T ln 8, VPG ~ VDD - 0.7 V,
 * pull-down off), straight lines through the nominal operating points at -40, 27 and 125 C (tt):
@@ -50,12 +71,6 @@ xocmp   vdd 0 ovpg ovref vtst cmp_clk cmp_en ocmp_out pt_cmp
 + v(xdut.xamp.nb)={0.598-0.00070*(tnode-27)} v(xdut.xamp.t)={0.594-0.00070*(tnode-27)}
 + v(xdut.xcore.vcp)={vdd-0.971+0.00116*(tnode-27)} v(xdut.xstart.d)={vdd-0.901-0.00300*(tnode-27)}
 + v(xdut.top)=0.647 v(vref)=0.600 v(xdut.xstart.s)=0 v(xdut.xcore.e3)={0.6727-0.00195*(tnode-27)}
-.nodeset v(ova)={0.6727-0.00189*(tnode-27)} v(ovb)={0.6727-0.00189*(tnode-27)}
-+ v(oqe)={0.6183-0.00207*(tnode-27)} v(ovpg)={vdd-0.720+0.00165*(tnode-27)}
-+ v(xoamp.x)={vdd-0.482+0.00196*(tnode-27)} v(xoamp.d)={vdd-0.489+0.00194*(tnode-27)}
-+ v(xoamp.nb)={0.598-0.00070*(tnode-27)} v(xoamp.t)={0.594-0.00070*(tnode-27)}
-+ v(xocore.vcp)={vdd-0.971+0.00116*(tnode-27)} v(xostart.d)={vdd-0.901-0.00300*(tnode-27)}
-+ v(otop)=0.647 v(ovref)=0.586 v(xostart.s)=0 v(xocore.e3)={0.6727-0.00195*(tnode-27)}
 
 .control
 set num_threads=1
@@ -89,17 +104,11 @@ foreach tk 27 -40 125
     op
     set pop = $curplot
 
-    * ---- the running state, in the circuit and in its copy
+    * ---- the running state
     let vptat = v(xdut.vb) - v(xdut.qe)
-    let vptat_o = v(ovb) - v(oqe)
     let run_ok = (v(vref) gt 0.5) & (v(vref) lt 0.7) & (vptat gt 0.03) & (v(xdut.xstart.s) lt 0.2)
-    let run_ok_o = (v(ovref) gt 0.5) & (v(ovref) lt 0.7) & (vptat_o gt 0.03) & (v(xostart.s) lt 0.2)
     if run_ok = 0
       echo "tc_range: ERROR code $code at $tk C is not the running state: vref $&v(vref) vptat $&vptat pd_gate $&v(xdut.xstart.s)"
-      quit 2
-    end
-    if run_ok_o = 0
-      echo "tc_range: ERROR the copy at code $code, $tk C is not the running state: vref $&v(ovref) vptat $&vptat_o"
       quit 2
     end
 
@@ -190,15 +199,38 @@ foreach tk 27 -40 125
     end
     if $tk = 27
       let const.vroom[$code] = v(vref)
-      let const.vroom_1mv[$code] = v(ovref)
     end
     if $tk = 125
       let const.vhot[$code] = v(vref)
     end
     let const.measured[$code] = 1
-    echo "tc_range_op: code $code at $tk C: vref $&v(vref) va $&v(xdut.va) e3 $&v(xdut.xcore.e3) vref_1mv $&v(ovref)"
+    echo "tc_range_op: code $code at $tk C: vref $&v(vref) va $&v(xdut.va) e3 $&v(xdut.xcore.e3)"
     setplot const
     destroy $pop
+  end
+
+  * ---- 1 mV at the amplifier's INP, codes 0 and 63 at 27 C
+  if $tk = 27
+    alter v.xdut.voffset dc = 1m
+    foreach code 0 63
+      foreach b 5 4 3 2 1 0
+        let lvl = vdd_v*(floor($code/2^$b) - 2*floor($code/2^($b + 1)))
+        alter vtc{$b} dc = $&lvl
+      end
+      op
+      set pop = $curplot
+      let vptat = v(xdut.vb) - v(xdut.qe)
+      let run_ok = (v(vref) gt 0.5) & (v(vref) lt 0.7) & (vptat gt 0.03) & (v(xdut.xstart.s) lt 0.2)
+      if run_ok = 0
+        echo "tc_range: ERROR code $code at 27 C with 1 mV at INP is not the running state: vref $&v(vref) vptat $&vptat"
+        quit 2
+      end
+      let const.vroom_1mv[$code] = v(vref)
+      echo "tc_range_op: code $code at 27 C, 1 mV at INP: vref $&v(vref)"
+      setplot const
+      destroy $pop
+    end
+    alter v.xdut.voffset dc = 0
   end
 end
 

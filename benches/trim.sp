@@ -43,7 +43,7 @@ set num_threads=1
 set xtrtol=7
 save vref vtst xdut.xcmp.oa xdut.xcmp.ob cmp_clk trim5 trim4 trim3 trim2 trim1 trim0 done cmp_en
 + tc5 tc4 tc3 tc2 tc1 tc0 tcode tdone tfail vdd xdut.va xdut.vb xdut.qe xdut.vpg xdut.xstart.s
-+ xdut.xcore.e3 ptrim5 ptrim4 ptrim3 ptrim2 ptrim1 ptrim0 ptc5 ptc4 ptc3 ptc2 ptc1 ptc0
++ xdut.xcore.e3
 * ---- INSERTION 1 AT 27 C: POWER-UP AND THE MAGNITUDE SEARCH
 * Steps up to 2 us between the edges: the decisions and VREF at each strobe (within 3 uV) are those
 * of 50 ns steps (design notes). The operating point at t = 0 takes VDD's DC value, here 0 V: the
@@ -100,19 +100,13 @@ set code_fused = $&code
 * the tolerance (0.5 ppm/C of box TC, design notes).
 option reltol=1e-5
 alter vsup dc = $&vdd_cs
-alter vh5 dc = $&vdd_cs*$m5
-alter vh4 dc = $&vdd_cs*$m4
-alter vh3 dc = $&vdd_cs*$m3
-alter vh2 dc = $&vdd_cs*$m2
-alter vh1 dc = $&vdd_cs*$m1
-alter vh0 dc = $&vdd_cs*$m0
-alter vht5 dc = $&vdd_cs
-foreach b 0 1 2 3 4 5
-  alter rl$b = 1e12
-  alter rh$b = 1
-  alter rlt$b = 1e12
-  alter rht$b = 1
-end
+alter vlhold dc = 1
+alter vlht5 dc = 1.62*$m5
+alter vlht4 dc = 1.62*$m4
+alter vlht3 dc = 1.62*$m3
+alter vlht2 dc = 1.62*$m2
+alter vlht1 dc = 1.62*$m1
+alter vlht0 dc = 1.62*$m0
 setplot const
 let vmx = -10
 let vmn = 10
@@ -128,8 +122,8 @@ foreach tk -40 -15 10 27 50 75 100 125
   let vptat = v(xdut.vb) - v(xdut.qe)
   * the running state at the held codes, as the start-up bench checks it
   let vh = 0.5*v(vdd)
-  let code_op = 32*(v(ptrim5) gt vh) + 16*(v(ptrim4) gt vh) + 8*(v(ptrim3) gt vh) + 4*(v(ptrim2) gt vh) + 2*(v(ptrim1) gt vh) + (v(ptrim0) gt vh)
-  let tc_op = 32*(v(ptc5) gt vh) + 16*(v(ptc4) gt vh) + 8*(v(ptc3) gt vh) + 4*(v(ptc2) gt vh) + 2*(v(ptc1) gt vh) + (v(ptc0) gt vh)
+  let code_op = 32*(v(trim5) gt vh) + 16*(v(trim4) gt vh) + 8*(v(trim3) gt vh) + 4*(v(trim2) gt vh) + 2*(v(trim1) gt vh) + (v(trim0) gt vh)
+  let tc_op = 32*(v(tc5) gt vh) + 16*(v(tc4) gt vh) + 8*(v(tc3) gt vh) + 4*(v(tc2) gt vh) + 2*(v(tc1) gt vh) + (v(tc0) gt vh)
   let run_ok = (vk gt 0.5) & (vk lt 0.7) & (vptat gt 0.03) & (v(xdut.xstart.s) lt 0.2) & (code_op eq $code_fused) & (tc_op eq 32)
   if run_ok = 0
     echo "trim: ERROR the operating point at $tk C is not the running state at the fused codes: VREF $&vk V, VB - QE $&vptat V, codes $&code_op $&tc_op"
@@ -172,16 +166,8 @@ end
 * falls at 470 us, so compare mode ends (done, CMP_EN low) at 522 us.
 option temp = 27
 option reltol=1e-4
-foreach b 0 1 2 3 4 5
-  alter rl$b = 1
-  alter rh$b = 1e12
-  alter rlt$b = 1
-  alter rht$b = 1e12
-end
-* A d_cosim library reports an output only when it differs from the last value it reported, in
-* this or an earlier transient, while XSPICE starts every transient at 0. So each later transient
-* begins with every logic output at 0 in reset (fuses reading 0 and TC fuses reading 100000) and
-* sets the fuses at 0.5 us, before rst_n rises.
+alter vlhold dc = 0
+* the fuses set at 0.5 us, every logic output starting at 0 (trim_setup)
 alter @votp5[pwl] = [ 0 0 0.5u 0 0.6u $m5 ]
 alter @votp4[pwl] = [ 0 0 0.5u 0 0.6u $m4 ]
 alter @votp3[pwl] = [ 0 0 0.5u 0 0.6u $m3 ]
@@ -261,20 +247,15 @@ set tc_fused = $&tc_code
 * ---- BOTH CODES FUSED, OVER TEMPERATURE AT {vdd}
 option reltol=1e-5
 alter vsup dc = $&vdd_cs
-* The tester fuses s ^ 100000, which the logic reads back as s (logic bench); the held buffers
+* The tester fuses s ^ 100000, which the logic reads back as s (logic bench); the held levels
 * give the TC pins s.
-alter vht5 dc = $&vdd_cs*$s5
-alter vht4 dc = $&vdd_cs*$s4
-alter vht3 dc = $&vdd_cs*$s3
-alter vht2 dc = $&vdd_cs*$s2
-alter vht1 dc = $&vdd_cs*$s1
-alter vht0 dc = $&vdd_cs*$s0
-foreach b 0 1 2 3 4 5
-  alter rl$b = 1e12
-  alter rh$b = 1
-  alter rlt$b = 1e12
-  alter rht$b = 1
-end
+alter vlhold dc = 1
+alter vlhc5 dc = 1.62*$s5
+alter vlhc4 dc = 1.62*$s4
+alter vlhc3 dc = 1.62*$s3
+alter vlhc2 dc = 1.62*$s2
+alter vlhc1 dc = 1.62*$s1
+alter vlhc0 dc = 1.62*$s0
 setplot const
 let vmx2 = -10
 let vmn2 = 10
@@ -286,8 +267,8 @@ foreach tk -40 -15 10 27 50 75 100 125
   let vk = v(vref)
   let vptat = v(xdut.vb) - v(xdut.qe)
   let vh = 0.5*v(vdd)
-  let code_op = 32*(v(ptrim5) gt vh) + 16*(v(ptrim4) gt vh) + 8*(v(ptrim3) gt vh) + 4*(v(ptrim2) gt vh) + 2*(v(ptrim1) gt vh) + (v(ptrim0) gt vh)
-  let tc_op = 32*(v(ptc5) gt vh) + 16*(v(ptc4) gt vh) + 8*(v(ptc3) gt vh) + 4*(v(ptc2) gt vh) + 2*(v(ptc1) gt vh) + (v(ptc0) gt vh)
+  let code_op = 32*(v(trim5) gt vh) + 16*(v(trim4) gt vh) + 8*(v(trim3) gt vh) + 4*(v(trim2) gt vh) + 2*(v(trim1) gt vh) + (v(trim0) gt vh)
+  let tc_op = 32*(v(tc5) gt vh) + 16*(v(tc4) gt vh) + 8*(v(tc3) gt vh) + 4*(v(tc2) gt vh) + 2*(v(tc1) gt vh) + (v(tc0) gt vh)
   let run_ok = (vk gt 0.5) & (vk lt 0.7) & (vptat gt 0.03) & (v(xdut.xstart.s) lt 0.2) & (code_op eq $code_fused) & (tc_op eq $tc_fused)
   if run_ok = 0
     echo "trim: ERROR the operating point at $tk C is not the running state at both fused codes: VREF $&vk V, VB - QE $&vptat V, codes $&code_op $&tc_op"

@@ -26,19 +26,49 @@ aout [dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dtc5 dtc4 dtc3 dtc2 dtc1 dtc0
 +    [ltrim5 ltrim4 ltrim3 ltrim2 ltrim1 ltrim0 ltc5 ltc4 ltc3 ltc2 ltc1 ltc0
 +     lcmp_en lcmp_clk done trim_active tc_active decision valid] lio_tovolts
 .model lio_tovolts dac_bridge out_low=0 out_high=1.62 t_rise=1n t_fall=1n
+* ---- levels held for operating points
+* d_cosim outputs read 0 in an operating point, so a deck that needs the codes there sets vlhold to
+* 1 V and the levels vlht5..0 (TRIM) and vlhc5..0 (TC) with alter: each TRIM and TC buffer then
+* takes its input from them instead of the bridge. The selection is bench logic ahead of the kit
+* buffers; by default it passes the bridge.
+vlhold lhold 0 dc 0
+vlht5 lht5 0 dc 0
+vlht4 lht4 0 dc 0
+vlht3 lht3 0 dc 0
+vlht2 lht2 0 dc 0
+vlht1 lht1 0 dc 0
+vlht0 lht0 0 dc 0
+vlhc5 lhc5 0 dc 1.62
+vlhc4 lhc4 0 dc 0
+vlhc3 lhc3 0 dc 0
+vlhc2 lhc2 0 dc 0
+vlhc1 lhc1 0 dc 0
+vlhc0 lhc0 0 dc 0
+bsel5 lst5 0 v = v(lhold) > 0.5 ? v(lht5) : v(ltrim5)
+bsel4 lst4 0 v = v(lhold) > 0.5 ? v(lht4) : v(ltrim4)
+bsel3 lst3 0 v = v(lhold) > 0.5 ? v(lht3) : v(ltrim3)
+bsel2 lst2 0 v = v(lhold) > 0.5 ? v(lht2) : v(ltrim2)
+bsel1 lst1 0 v = v(lhold) > 0.5 ? v(lht1) : v(ltrim1)
+bsel0 lst0 0 v = v(lhold) > 0.5 ? v(lht0) : v(ltrim0)
+bselt5 lsc5 0 v = v(lhold) > 0.5 ? v(lhc5) : v(ltc5)
+bselt4 lsc4 0 v = v(lhold) > 0.5 ? v(lhc4) : v(ltc4)
+bselt3 lsc3 0 v = v(lhold) > 0.5 ? v(lhc3) : v(ltc3)
+bselt2 lsc2 0 v = v(lhold) > 0.5 ? v(lhc2) : v(ltc2)
+bselt1 lsc1 0 v = v(lhold) > 0.5 ? v(lhc1) : v(ltc1)
+bselt0 lsc0 0 v = v(lhold) > 0.5 ? v(lhc0) : v(ltc0)
 * kit buffers on VDD: the logic's output drivers; the bridge's 1.62 V high level passes their
 * threshold (~VDD/2) at every supply from 1.62 to 1.98 V
-xb5 ltrim5 0 0 vdd vdd trim5 sky130_fd_sc_hd__buf_2
-xb4 ltrim4 0 0 vdd vdd trim4 sky130_fd_sc_hd__buf_2
-xb3 ltrim3 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_2
-xb2 ltrim2 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_2
-xb1 ltrim1 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
-xb0 ltrim0 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
+xb5 lst5 0 0 vdd vdd trim5 sky130_fd_sc_hd__buf_2
+xb4 lst4 0 0 vdd vdd trim4 sky130_fd_sc_hd__buf_2
+xb3 lst3 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_2
+xb2 lst2 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_2
+xb1 lst1 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
+xb0 lst0 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
 xben lcmp_en 0 0 vdd vdd cmp_en sky130_fd_sc_hd__buf_2
 xbclk lcmp_clk 0 0 vdd vdd cmp_clk sky130_fd_sc_hd__buf_2
-xbt5 ltc5 0 0 vdd vdd tc5 sky130_fd_sc_hd__buf_2
-xbt4 ltc4 0 0 vdd vdd tc4 sky130_fd_sc_hd__buf_2
-xbt3 ltc3 0 0 vdd vdd tc3 sky130_fd_sc_hd__buf_2
-xbt2 ltc2 0 0 vdd vdd tc2 sky130_fd_sc_hd__buf_2
-xbt1 ltc1 0 0 vdd vdd tc1 sky130_fd_sc_hd__buf_2
-xbt0 ltc0 0 0 vdd vdd tc0 sky130_fd_sc_hd__buf_2
+xbt5 lsc5 0 0 vdd vdd tc5 sky130_fd_sc_hd__buf_2
+xbt4 lsc4 0 0 vdd vdd tc4 sky130_fd_sc_hd__buf_2
+xbt3 lsc3 0 0 vdd vdd tc3 sky130_fd_sc_hd__buf_2
+xbt2 lsc2 0 0 vdd vdd tc2 sky130_fd_sc_hd__buf_2
+xbt1 lsc1 0 0 vdd vdd tc1 sky130_fd_sc_hd__buf_2
+xbt0 lsc0 0 0 vdd vdd tc0 sky130_fd_sc_hd__buf_2

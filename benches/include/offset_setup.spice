@@ -14,15 +14,24 @@ xpin tp_f vtst tester_pin
 .include $ROOT/benches/include/tc_held.spice
 
 vsup vdd 0 pwl(0 {ns*vdd} 10u {vdd})
-* the core that biases the comparator, its trim network at code 32 as its load
+* the core that biases the comparator
 xcore  vdd 0 vpg va vb qe top tc5 tc4 tc3 tc2 tc1 tc0 pt_core
 xamp   vdd 0 vb va vpg pt_amp
 xstart vdd 0 vpg va vb qe pt_start
-vt5 lt5 0 dc 1.62
-vt0 lt0 0 dc 0
-xbt5 lt5 0 0 vdd vdd t5 sky130_fd_sc_hd__buf_2
-xbt0 lt0 0 0 vdd vdd t0 sky130_fd_sc_hd__buf_2
-xtrim  vdd 0 top vrefc t5 t0 t0 t0 t0 t0 pt_trim
+* The core's load is the trim string's resistance at code 32: R_base's eight units, then the 32 and
+* the 31 Ru above them as two res_high_po_5p73 units, each with its missing heads added as body
+* (1.00 um a head pair). The string's switches and decoders carry no DC current and are left out,
+* because they were a quarter of the search's devices.
+xrl1 0 rl1 0 sky130_fd_pr__res_high_po_1p41 L=71.78
+xrl2 rl1 rl2 0 sky130_fd_pr__res_high_po_1p41 L=71.78
+xrl3 rl2 rl3 0 sky130_fd_pr__res_high_po_1p41 L=71.78
+xrl4 rl3 rl4 0 sky130_fd_pr__res_high_po_1p41 L=71.78
+xrl5 rl4 rl5 0 sky130_fd_pr__res_high_po_1p41 L=71.78
+xrl6 rl5 rl6 0 sky130_fd_pr__res_high_po_1p41 L=71.78
+xrl7 rl6 rl7 0 sky130_fd_pr__res_high_po_1p41 L=71.78
+xrl8 rl7 rl8 0 sky130_fd_pr__res_high_po_1p41 L=71.78
+xrl9 rl8 vrefc 0 sky130_fd_pr__res_high_po_5p73 L=199.7
+xrl10 vrefc top 0 sky130_fd_pr__res_high_po_5p73 L=193.5
 * the comparator under test
 xcmp   vdd 0 vpg vref vtst cmp_clk cmp_en cmp_out pt_cmp
 

@@ -8,15 +8,12 @@
 vforce tp_f 0 dc {vtst}
 xpin tp_f vtst tester_pin
 
-* The DUT's TRIM and TC pins (ptrim5..0, ptc5..0) reach either the trim logic's buffers (trim5..0,
-* tc5..0, logic_io) or kit buffers held at the fused codes (htrim5..0, htc5..0: the blank TC code
-* 32), through 1 ohm on the side in use and 1 Tohm on the other (alter before the operating point;
-* reset restores them): the operating point uses the held buffers, the start-up the logic. The d_cosim outputs are not evaluated in an operating
-* point (they read 0 there), so the held buffers give the operating point the fused code; with
-* rst_n and start low the logic gives the same levels in the transient (trim_active cleared,
-* TRIM = otp_code). CMP_EN and CMP_CLK come from the logic in both: 0 at the operating point, and
-* 0 with start low.
-xdut vdd 0 vref vtst ptrim5 ptrim4 ptrim3 ptrim2 ptrim1 ptrim0 ptc5 ptc4 ptc3 ptc2 ptc1 ptc0
+* The operating point takes the fused code and the blank TC code from the levels that logic_io
+* holds at its TRIM and TC buffers' inputs (vlhold and the levels set with alter before it; the
+* reset before the ramp restores them), because the d_cosim outputs read 0 there. In the ramp the
+* logic drives them: with rst_n and start low, TRIM = otp_code (trim_active cleared). CMP_EN and
+* CMP_CLK come from the logic in both: 0 at the operating point, and 0 with start low.
+xdut vdd 0 vref vtst trim5 trim4 trim3 trim2 trim1 trim0 tc5 tc4 tc3 tc2 tc1 tc0
 + cmp_en cmp_clk cmp_out peltrim
 * the logic input on CMP_OUT and its wire
 cout cmp_out 0 10f
@@ -29,64 +26,27 @@ vsup vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vclk aclk 0 pulse(0 1 1u 100n 100n 9.9u 20u)
 vrst arst 0 pwl(0 0 {tramp + 1u} 0 {tramp + 1.1u} 1)
 vstart astart 0 dc 0
-votp5 aotp5 0 dc {fused}
-votp4 aotp4 0 dc {fused}
-votp3 aotp3 0 dc {fused}
-votp2 aotp2 0 dc {fused}
-votp1 aotp1 0 dc {fused}
-votp0 aotp0 0 dc {fused}
+votp5 aotp5 0 dc {fused} pwl(0 0 0.5u 0 0.6u {fused})
+votp4 aotp4 0 dc {fused} pwl(0 0 0.5u 0 0.6u {fused})
+votp3 aotp3 0 dc {fused} pwl(0 0 0.5u 0 0.6u {fused})
+votp2 aotp2 0 dc {fused} pwl(0 0 0.5u 0 0.6u {fused})
+votp1 aotp1 0 dc {fused} pwl(0 0 0.5u 0 0.6u {fused})
+votp0 aotp0 0 dc {fused} pwl(0 0 0.5u 0 0.6u {fused})
 * magnitude search, one strobe a decision, blank TC fuses
+* A d_cosim library reports an output only when it differs from the last value it reported, in
+* this or an earlier transient of the run (resets included), while XSPICE starts every transient at
+* 0. So the fuses read 0 and the TC fuses 100000 (TC = 0) for the first 0.5 us: every logic output
+* starts at 0 and then moves.
 vmode1 amode1 0 dc 0
 vmode0 amode0 0 dc 0
 vvotes1 avotes1 0 dc 0
 vvotes0 avotes0 0 dc 0
-votc5 aotc5 0 dc 0
+votc5 aotc5 0 dc 0 pwl(0 1 0.5u 1 0.6u 0)
 votc4 aotc4 0 dc 0
 votc3 aotc3 0 dc 0
 votc2 aotc2 0 dc 0
 votc1 aotc1 0 dc 0
 votc0 aotc0 0 dc 0
-rl5 trim5 ptrim5 1
-rl4 trim4 ptrim4 1
-rl3 trim3 ptrim3 1
-rl2 trim2 ptrim2 1
-rl1 trim1 ptrim1 1
-rl0 trim0 ptrim0 1
-
-* ---- the fused code held by kit buffers on VDD, for the operating point
-vcode acode 0 dc {fused*vdd}
-xh5 acode 0 0 vdd vdd htrim5 sky130_fd_sc_hd__buf_2
-xh4 acode 0 0 vdd vdd htrim4 sky130_fd_sc_hd__buf_2
-xh3 acode 0 0 vdd vdd htrim3 sky130_fd_sc_hd__buf_2
-xh2 acode 0 0 vdd vdd htrim2 sky130_fd_sc_hd__buf_2
-xh1 acode 0 0 vdd vdd htrim1 sky130_fd_sc_hd__buf_2
-xh0 acode 0 0 vdd vdd htrim0 sky130_fd_sc_hd__buf_2
-rh5 htrim5 ptrim5 1e12
-rh4 htrim4 ptrim4 1e12
-rh3 htrim3 ptrim3 1e12
-rh2 htrim2 ptrim2 1e12
-rh1 htrim1 ptrim1 1e12
-rh0 htrim0 ptrim0 1e12
-rlt5 tc5 ptc5 1
-rlt4 tc4 ptc4 1
-rlt3 tc3 ptc3 1
-rlt2 tc2 ptc2 1
-rlt1 tc1 ptc1 1
-rlt0 tc0 ptc0 1
-vtch atch 0 dc {vdd}
-vtcl atcl 0 dc 0
-xht5 atch 0 0 vdd vdd htc5 sky130_fd_sc_hd__buf_2
-xht4 atcl 0 0 vdd vdd htc4 sky130_fd_sc_hd__buf_2
-xht3 atcl 0 0 vdd vdd htc3 sky130_fd_sc_hd__buf_2
-xht2 atcl 0 0 vdd vdd htc2 sky130_fd_sc_hd__buf_2
-xht1 atcl 0 0 vdd vdd htc1 sky130_fd_sc_hd__buf_2
-xht0 atcl 0 0 vdd vdd htc0 sky130_fd_sc_hd__buf_2
-rht5 htc5 ptc5 1e12
-rht4 htc4 ptc4 1e12
-rht3 htc3 ptc3 1e12
-rht2 htc2 ptc2 1e12
-rht1 htc1 ptc1 1e12
-rht0 htc0 ptc0 1e12
 
 * the running state, roughly, for the operating point (ns = 1), the amplifier's and the start-up's
 * inner nodes included. (Before the amplifier's release clamp, one mismatch sample at ss_cold found

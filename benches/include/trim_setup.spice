@@ -12,83 +12,33 @@
 .include $ROOT/benches/include/tester_pin.spice
 * an operating point takes VDD's DC value, {vdd}; the transient its ramp
 vsup vdd 0 dc {vdd} pwl(0 0 10u 1.8 {t_sw} 1.8 {t_sw + 10u} {vdd})
-xdut vdd 0 vref vtst ptrim5 ptrim4 ptrim3 ptrim2 ptrim1 ptrim0 ptc5 ptc4 ptc3 ptc2 ptc1 ptc0
+xdut vdd 0 vref vtst trim5 trim4 trim3 trim2 trim1 trim0 tc5 tc4 tc3 tc2 tc1 tc0
 +    cmp_en cmp_clk cmp_out peltrim
 * chip clock and power-on reset, 0/1 V logic levels with 100 ns edges into the logic's bridges
 vclk aclk 0 pulse(0 1 10u 100n 100n 9.9u 20u)
 vrst arst 0 pwl(0 0 40u 0 40.1u 1)
 vstart astart 0 pwl(0 0 60u 0 60.1u {start_on})
-votp5 aotp5 0 dc {otp5} pwl(0 {otp5} 1 {otp5})
-votp4 aotp4 0 dc {otp4} pwl(0 {otp4} 1 {otp4})
-votp3 aotp3 0 dc {otp3} pwl(0 {otp3} 1 {otp3})
-votp2 aotp2 0 dc {otp2} pwl(0 {otp2} 1 {otp2})
-votp1 aotp1 0 dc {otp1} pwl(0 {otp1} 1 {otp1})
-votp0 aotp0 0 dc {otp0} pwl(0 {otp0} 1 {otp0})
+votp5 aotp5 0 dc {otp5} pwl(0 0 0.5u 0 0.6u {otp5})
+votp4 aotp4 0 dc {otp4} pwl(0 0 0.5u 0 0.6u {otp4})
+votp3 aotp3 0 dc {otp3} pwl(0 0 0.5u 0 0.6u {otp3})
+votp2 aotp2 0 dc {otp2} pwl(0 0 0.5u 0 0.6u {otp2})
+votp1 aotp1 0 dc {otp1} pwl(0 0 0.5u 0 0.6u {otp1})
+votp0 aotp0 0 dc {otp0} pwl(0 0 0.5u 0 0.6u {otp0})
 * magnitude search, one strobe a decision, blank TC fuses, until a deck alters them
+* A d_cosim library reports an output only when it differs from the last value it reported, in
+* this or an earlier transient of the run (resets included), while XSPICE starts every transient at
+* 0. So the fuses read 0 and the TC fuses 100000 (TC = 0) for the first 0.5 us: every logic output
+* starts at 0 and then moves.
 vmode1 amode1 0 dc 0
 vmode0 amode0 0 dc 0
 vvotes1 avotes1 0 dc 0
 vvotes0 avotes0 0 dc 0
-votc5 aotc5 0 dc 0 pwl(0 0 1 0)
+votc5 aotc5 0 dc 0 pwl(0 1 0.5u 1 0.6u 0)
 votc4 aotc4 0 dc 0 pwl(0 0 1 0)
 votc3 aotc3 0 dc 0 pwl(0 0 1 0)
 votc2 aotc2 0 dc 0 pwl(0 0 1 0)
 votc1 aotc1 0 dc 0 pwl(0 0 1 0)
 votc0 aotc0 0 dc 0 pwl(0 0 1 0)
-
-* ---- TRIM and TC pins: the logic's buffers or held buffers
-* d_cosim outputs read 0 in an operating point, so an operating point takes the codes from kit
-* buffers held at them: a deck alters rl and rlt to 1 Tohm and rh and rht to 1 ohm, and back for a
-* transient (a reset restores them). The held TC code is 32 until a deck alters it.
-rl5 trim5 ptrim5 1
-rl4 trim4 ptrim4 1
-rl3 trim3 ptrim3 1
-rl2 trim2 ptrim2 1
-rl1 trim1 ptrim1 1
-rl0 trim0 ptrim0 1
-vh5 ah5 0 dc {otp5*vdd}
-vh4 ah4 0 dc {otp4*vdd}
-vh3 ah3 0 dc {otp3*vdd}
-vh2 ah2 0 dc {otp2*vdd}
-vh1 ah1 0 dc {otp1*vdd}
-vh0 ah0 0 dc {otp0*vdd}
-xh5 ah5 0 0 vdd vdd htrim5 sky130_fd_sc_hd__buf_2
-xh4 ah4 0 0 vdd vdd htrim4 sky130_fd_sc_hd__buf_2
-xh3 ah3 0 0 vdd vdd htrim3 sky130_fd_sc_hd__buf_2
-xh2 ah2 0 0 vdd vdd htrim2 sky130_fd_sc_hd__buf_2
-xh1 ah1 0 0 vdd vdd htrim1 sky130_fd_sc_hd__buf_2
-xh0 ah0 0 0 vdd vdd htrim0 sky130_fd_sc_hd__buf_2
-rh5 htrim5 ptrim5 1e12
-rh4 htrim4 ptrim4 1e12
-rh3 htrim3 ptrim3 1e12
-rh2 htrim2 ptrim2 1e12
-rh1 htrim1 ptrim1 1e12
-rh0 htrim0 ptrim0 1e12
-
-rlt5 tc5 ptc5 1
-rlt4 tc4 ptc4 1
-rlt3 tc3 ptc3 1
-rlt2 tc2 ptc2 1
-rlt1 tc1 ptc1 1
-rlt0 tc0 ptc0 1
-vht5 aht5 0 dc {vdd}
-vht4 aht4 0 dc 0
-vht3 aht3 0 dc 0
-vht2 aht2 0 dc 0
-vht1 aht1 0 dc 0
-vht0 aht0 0 dc 0
-xht5 aht5 0 0 vdd vdd htc5 sky130_fd_sc_hd__buf_2
-xht4 aht4 0 0 vdd vdd htc4 sky130_fd_sc_hd__buf_2
-xht3 aht3 0 0 vdd vdd htc3 sky130_fd_sc_hd__buf_2
-xht2 aht2 0 0 vdd vdd htc2 sky130_fd_sc_hd__buf_2
-xht1 aht1 0 0 vdd vdd htc1 sky130_fd_sc_hd__buf_2
-xht0 aht0 0 0 vdd vdd htc0 sky130_fd_sc_hd__buf_2
-rht5 htc5 ptc5 1e12
-rht4 htc4 ptc4 1e12
-rht3 htc3 ptc3 1e12
-rht2 htc2 ptc2 1e12
-rht1 htc1 ptc1 1e12
-rht0 htc0 ptc0 1e12
 
 * ---- the tester: VTST forced at vtlevel, or (vtsel = 1) by its search of VTST
 * The tester's search is pt_search (N = 10, 0.592 to 0.608 V, 15.6 uV a step) on the chip's clock,
