@@ -12,9 +12,16 @@ Prints (bench model):
   tc_err_ppm         the model's TC at k_tr minus the transistors', box method, same temperatures
 and the fitted values (base_over_ru, vbe0_v, eta, q3_vbe0_v, q3_eta, n_dvbe, n at -40 and 125 C,
 vos_mv, g_out, the switches' leakage at 125 C, noise_uvrms) and the legs' currents at -40, 27 and
-125 C. Q3's block run feeds its seven units 3.5 times the PTAT current of an R1 unit, which is Q1's
+125 C. The TC ladder's figures are the model's: r3a_tc0_ohm, r3a_tc32_ohm, r3a_tc63_ohm (27 C),
+ron_pct (the on switches' worst share of R3a at codes 0, 32 and 63 over the temperatures),
+tc_step_ppm ((slope(63) - slope(0)) / 63 at the trim code, slope from -40 to 125 C as tc_range
+takes it), tc_leak_vref125_tc*_uv (what the ladder's junction leakage moves VREF by at 125 C), and
+each switch size's on-resistance at the corner's temperature, one junction's leakage and the off
+channel's conductance at 125 C (the model leaves that conductance out).
+Q3's block run feeds its seven units 3.5 times the PTAT current of an R1 unit, which is Q1's
 current density. The comparator's offset is 0 here: the bench runs without mismatch and the
-comparator is symmetric; its sigma enters `make yield`.
+comparator is symmetric; its sigma enters `make yield`. The trim deck runs its first insertion
+only (insertions = 1); the TC code is 32 in every run.
 """
 
 import os
@@ -22,6 +29,8 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+
+from dataclasses import replace
 
 import numpy as np
 from scipy.optimize import curve_fit
@@ -50,6 +59,8 @@ PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 T2 = 100.0              # the second trim temperature of ratio_err_ppm
 TOP_SWING = 0.1         # M3's drain held at VB -+ this for its output conductance (V)
 JUNCTION_V = 0.6        # the trim switches' drains and sources, held for their leakage (V)
+TC_SWITCH_DV = 1e-3     # across an on TC switch for its on-resistance (V)
+TC_SWITCH = "sky130_fd_pr__nfet_03v3_nvt"
 
 
 class BenchError(RuntimeError):
@@ -115,16 +126,23 @@ def per_temp(text, name, where, count):
     return got
 
 
-def rerun(workdir, name, deck, header, netlist):
-    """One of the project's decks run again here at 27 C (its title line and .end dropped)."""
+def rerun(workdir, name, deck, header, netlist, params=None):
+    """One of the project's decks run again here at 27 C (its title line and .end dropped), each
+    of params {name: (as the deck has it, as run here)} replaced in its text."""
     body = inline(ROOT / "benches" / deck).split("\n", 1)[1].rsplit(".end", 1)[0]
+    for key, (old, new) in (params or {}).items():
+        if body.count(old) != 1:
+            raise BenchError(f"benches/{deck}: '{old}' ({key}) is not in the deck exactly once")
+        body = body.replace(old, new)
     return run_deck(workdir, name, f"Peltrim model bench: benches/{deck} at 27 C",
                     header_at(header, 27), netlist, body)
 
 
 # ---- 1. the whole circuit
 def whole_circuit(workdir, header, netlist):
-    text = rerun(workdir, "whole", "trim.sp", header, netlist)
+    """The trim deck's first insertion: the trim at 27 C and the fused code over temperature."""
+    text = rerun(workdir, "whole", "trim.sp", header, netlist,
+                 {"insertions": ("insertions = 2", "insertions = 1")})
     res = {"code": int(figure(text, "code", "whole")),
            "untrimmed": figure(text, "vref_untrimmed_v", "whole"),
            "tc": figure(text, "tc_ppm", "whole"),
@@ -180,7 +198,8 @@ def mirror_lines():
         "vma ma 0 dc 0.65",
         "vmb mb 0 dc 0.65",
         "vmtop mtop 0 dc 0.65",
-        "xmcore vdd 0 mpg ma mb mqe mtop pt_core",
+        "xmcore vdd 0 mpg ma mb mqe mtop tc5 tc4 tc3 tc2 tc1 tc0 pt_core",
+        f".include {ROOT}/benches/include/tc_held.spice",
     ]
 
 
@@ -194,6 +213,24 @@ def junction_lines():
     return lines
 
 
+def tc_switch_lines():
+    lines = ["* one TC switch of each size on, gate at VDD, source at the core's VA and drain",
+             "* TC_SWITCH_DV above it: its on-resistance; the same size off, its gate at VSS: its",
+             "* channel's conductance; and one off with drain and source held together at VA: the",
+             "* leakage of its two junctions"]
+    for name, sw in pm.TC_SWITCHES.items():
+        size = (f"W={sw['W']} L={sw['L']} ad={sw['area']} as={sw['area']} pd={sw['perimeter']} "
+                f"ps={sw['perimeter']}")
+        lines += [f"vs{name} ns{name} 0 dc 0.65",
+                  f"vd{name} nd{name} ns{name} dc {TC_SWITCH_DV}",
+                  f"xon{name} nd{name} vdd ns{name} 0 {TC_SWITCH} {size}",
+                  f"vo{name} no{name} ns{name} dc {TC_SWITCH_DV}",
+                  f"xoff{name} no{name} 0 ns{name} 0 {TC_SWITCH} {size}",
+                  f"vl{name} nl{name} 0 dc 0.65",
+                  f"xleak{name} nl{name} 0 nl{name} 0 {TC_SWITCH} {size}"]
+    return lines
+
+
 def control(op=None):
     """One operating point at each temperature of TEMPS; op = {T: [VA, VPG]} sets the amplifier's
     and the mirror's."""
@@ -204,7 +241,10 @@ def control(op=None):
             va, vpg = op[t]
             lines += [f"alter vinn dc = {va:.6f}", f"alter vtgt dc = {vpg:.6f}",
                       f"alter vmpg dc = {vpg:.6f}", f"alter vma dc = {va:.6f}",
-                      f"alter vmb dc = {va:.6f}", f"alter vmtop dc = {va - TOP_SWING:.6f}", "op",
+                      f"alter vmb dc = {va:.6f}", f"alter vmtop dc = {va - TOP_SWING:.6f}"]
+            lines += [f"alter v{kind}{name} dc = {va:.6f}" for name in pm.TC_SWITCHES
+                      for kind in ("s", "l")]
+            lines += ["op",
                       f'echo "mirror_low_a = $&i(vmtop) at {t} C"',
                       f"alter vmtop dc = {va + TOP_SWING:.6f}"]
         lines.append("op")
@@ -222,13 +262,21 @@ def control(op=None):
                       f'echo "amp_uv = $&vos_uv at {t} C"',
                       f'echo "mirror_high_a = $&i(vmtop) at {t} C"',
                       f'echo "leak_a = $&leak_fine $&leak_coarse at {t} C"']
+            for name in pm.TC_SWITCHES:
+                lines += [f"let ron_{name} = -{TC_SWITCH_DV}/i(vd{name})",
+                          f"let goff_{name} = (-i(vo{name}) + i(vl{name})/2)/{TC_SWITCH_DV}",
+                          f"let tcleak_{name} = -i(vl{name})/2"]
+            names = list(pm.TC_SWITCHES)
+            for fig in ("ron", "goff", "tcleak"):
+                values = " ".join(f"$&{fig}_{name}" for name in names)
+                lines.append(f'echo "tc_{fig} = {values} at {t} C"')
     return lines + [".endc"]
 
 
 def blocks_body(op):
     """Deck body of the block runs; op = {T: [VA, VPG]} from the whole circuit."""
     return "\n".join(res_lines() + pnp_lines() + amp_lines() + mirror_lines() + junction_lines()
-                     + control(op))
+                     + tc_switch_lines() + control(op))
 
 
 def resistors(workdir, header):
@@ -250,6 +298,8 @@ def blocks(workdir, header, netlist, op):
             raise BenchError(f"blocks: the amplifier's servo missed VPG at {t} C "
                              f"({amp[t][2]:.4f} V against {vpg:.4f} V)")
     extra = {name: per_temp(text, name, "blocks", 2) for name in ("pnp_uv", "leak_a")}
+    for fig in ("ron", "goff", "tcleak"):
+        extra[f"tc_{fig}"] = per_temp(text, f"tc_{fig}", "blocks", len(pm.TC_SWITCHES))
     extra["amp_uv"] = per_temp(text, "amp_uv", "blocks", 1)
     low, high = (per_temp(text, f"mirror_{end}_a", "blocks", 1) for end in ("low", "high"))
     extra["mirror_a"] = {t: low[t] + high[t] for t in TEMPS}
@@ -258,8 +308,11 @@ def blocks(workdir, header, netlist, op):
         if not 1e-6 < high < low < 1.1 * high:
             raise BenchError(f"blocks: M3's current at {t} C is {low:.4g} A with TOP low and "
                              f"{high:.4g} A with TOP high: not a cascoded mirror's")
-        if min(extra["leak_a"][t]) <= 0:
+        if min(extra["leak_a"][t]) <= 0 or min(extra["tc_tcleak"][t]) <= 0:
             raise BenchError(f"blocks: no junction leakage out of the switches at {t} C")
+        if not all(1.0 < r < 5e3 for r in extra["tc_ron"][t]):
+            raise BenchError(f"blocks: the TC switches' on-resistance at {t} C is "
+                             f"{extra['tc_ron'][t]} ohm: not switches that are on")
     return res, pnp, amp, extra
 
 
@@ -353,6 +406,9 @@ def fit_params(corner, res, pnp, amp, extra, noise_vrms, noise_freq=None, noise_
                   vos0=vos0, vos_drift=[float(v - vos0) for v in vos], g_out=g27, g_out_tc=g_tc,
                   leak_fine=[extra["leak_a"][t][0] for t in temps],
                   leak_coarse=[extra["leak_a"][t][1] for t in temps],
+                  **{f"tc_{kind}_{name}": [extra[f"tc_{fig}"][t][j] for t in temps]
+                     for kind, fig in (("ron", "ron"), ("leak", "tcleak"))
+                     for j, name in enumerate(pm.TC_SWITCHES)},
                   noise_vrms=noise_vrms, noise_freq=noise_freq, noise_density=noise_density,
                   q3_vbe0=q3_vbe0, q3_vg0=q3_vg0, q3_eta=q3_eta,
                   source=f"model bench (model/model_bench.py) block runs at {corner}, no mismatch")
@@ -368,6 +424,29 @@ def ratio_diff_ppm(p, code, vref_tr, t2=T2):
     """The model's VREF(T2) / VREF(27 C) at code against the transistors' {T: VREF}, in ppm."""
     model = float(p.vref(t2, code)) / float(p.vref(pm.T0_C, code))
     return 1e6 * (model / (vref_tr[t2] / vref_tr[pm.T0_C]) - 1)
+
+
+def ladder_figures(p, code, t_corner, extra):
+    """The TC ladder's figures of the fitted set: 'name = value' lines."""
+    out = []
+    for s in (0, pm.TC_BLANK, pm.CODES - 1):
+        out.append(f"r3a_tc{s}_ohm = {float(p.r3a(pm.T0_C, s)):.1f}")
+    bare = replace(p, tc_ron_main=None, tc_ron_group=None, tc_ron_tree=None)
+    share = [100 * (1 - float(bare.r3a(t, s)) / float(p.r3a(t, s)))
+             for t in TEMPS for s in (0, pm.TC_BLANK, pm.CODES - 1)]
+    out.append(f"ron_pct = {max(share):.3f}")
+    for name in pm.TC_SWITCHES:
+        out.append(f"tc_ron_{name}_ohm = {float(p.tc_switch(name, t_corner)):.2f}")
+        out.append(f"tc_leak_{name}_125_pa = {1e12 * float(p.tc_switch(name, 125, 'leak')):.3f}")
+        out.append(f"tc_goff_{name}_125_ns = {1e9 * extra['tc_goff'][125][list(pm.TC_SWITCHES).index(name)]:.4f}")
+    slope = [(float(p.vref(125, code, s)) - float(p.vref(-40, code, s)))
+             / (float(p.vref(pm.T0_C, code, s)) * 165) for s in (0, pm.CODES - 1)]
+    out.append(f"tc_step_ppm = {1e6 * (slope[1] - slope[0]) / (pm.CODES - 1):.4f}")
+    tight = replace(p, tc_leak_main=None, tc_leak_group=None, tc_leak_tree=None)
+    for s in (0, pm.TC_BLANK, pm.CODES - 1):
+        out.append(f"tc_leak_vref125_tc{s}_uv = "
+                   f"{1e6 * float(p.vref(125, code, s) - tight.vref(125, code, s)):+.2f}")
+    return out
 
 
 def main():
@@ -426,6 +505,8 @@ def main():
     print(f"g_out_125_ppm_per_v = {1e6 * (p.g_out + 98 * p.g_out_tc):.1f}")
     print(f"leak_fine_125_pa = {1e12 * p.leak_fine[-1]:.3f}")
     print(f"leak_coarse_125_pa = {1e12 * p.leak_coarse[-1]:.3f}")
+    for line in ladder_figures(p, k, t_corner, extra):
+        print(line)
     print(f"noise_uvrms = {1e6 * p.noise_vrms:.2f}")
     print(f"noise_spectrum_uvrms = {1e6 * pm.band_noise(p, *pm.NOISE_BAND):.2f}")
     slow, fast = pm.noise_split(p, pm.VOTES)

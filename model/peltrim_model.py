@@ -4,9 +4,9 @@ Equations, one line for each node of the core:
 
     VREF(T, k, s) = I_out R(k) - sum_m i_m R(min(m, k)),   R(m) = R_base + m Ru      output, taps
     I_out       = m3 I (1 + g_out (VB - TOP)),   TOP = I_out R(63)                  M3 into TOP
-    I / (1 + eps_m2) = IQ1 + VA / R2a + (VA - VE3) / R3a(s)                        branch A, M1 into VA
+    I / (1 + eps_m2) = IQ1 + VA / R2a + (VA - VE3) / R3a(s) + j_A(s)               branch A, M1 into VA
     I           = IQ2 + VB / R2b + (VB - VE3) / R3b,   VB = VA + Vos(T)            branch B, M2 into VB
-    IQ3         = m4q I + (VA - VE3) / R3a(s) + (VB - VE3) / R3b                   E3, M4Q into Q3
+    IQ3         = m4q I + (VA - VE3) / R3a(s) + (VB - VE3) / R3b - j_E3(s)         E3, M4Q into Q3
     VA          = VBE(T) + n V_T ln(IQ1 / IQ0) - dV(eps_q1),   IQ0 = V_T ln N / R1(T)
     IQ2 R1      = dVBE(T) + n V_T ln(IQ1 / IQ2) + Vos                              R1 into the bank
     VE3         = VBE3(T) + n V_T ln(IQ3 / (n3 IQ0)) - dV(eps_q3),   n3 = Q3 units / Q1 units
@@ -46,8 +46,14 @@ part of its own in V_T ln(T/T0), eps_tc, drawn with eps (dV above). Every resist
 
     R_unit(T) = H0 (1 + h1 dT + h2 dT^2) + L B0 (1 + b1 dT + b2 dT^2),   dT = T - 27 C
 
-R3a is the TC ladder: TC code s (0..63, 32 for a blank part) adds s segments of body to a fixed
-part, so a higher s lowers R3a's conductance, which raises the slope.
+R3a is the TC ladder, two legs in parallel from VA to E3 whose taps reach E3 through native nMOS
+switches. TC code s = 8c + f (0..63, 32 for a blank part) selects in the main leg its base, S1..Sc
+and switch TM(c), and in the fine leg its base, P1..Pf, the tree's three levels, G1..Gc and switch
+TG(c); a higher s raises R3a, which raises the slope. Every segment is a unit of its own with its
+head. The switches' on-resistances are their block runs at the corner (gate at VDD, source at VA),
+and their junctions leak to VSS: j_A and j_E3 are what the ladder's nodes draw from VA and from
+E3, each node's leakage split between the ends of its leg by where it sits on the leg's path. An
+off switch's channel (3 nS for the widest at tt, 125 C, with about 1 mV across it) is left out.
 
 The model's own constants are counts and geometries (below); everything else is a parameter set
 (Params) that the model's command bench fits to block runs at the corner (model/model_bench.py), or
@@ -100,13 +106,21 @@ VTST = 0.6008           # the tester's forced level: 0.600 V + 1/2 LSB
 WIDTHS = {"w1p41": 1.41, "w5p73": 5.73}
 TC_TEMPS = (-40, -15, 10, 27, 50, 75, 100, 125)    # the trim deck's and the block runs' points
 
-# ---- R3A, THE TC LADDER
-# Provisional geometry: R3a(32) is two L=70 units and a step 0.35% of R3a at tt, 27 C. A segment is
-# poly body between two taps of one string, so it has no head of its own.
-R3A_FIXED_UNITS, R3A_FIXED_L = 2, 62.02     # res_high_po_1p41 units (um)
-R3A_SEGMENT_L = 0.4984                      # body added by each step of s (um)
-R3A_SWITCH_OHM = 0.0                        # the closed tap switch's on-resistance at 27 C
-R3A_SWITCH_TC1 = 0.0                        # its tc1 (1/K)
+# ---- R3A, THE TC LADDER (cells/pt_core.spice, TC LADDER)
+# Two legs in parallel from VA to E3, every element its own res_high_po_1p41 unit. TC code
+# s = 8c + f: the main leg is R_mb, S1..Sc and switch TM(c); the fine leg R_fb, P1..Pf, the tree's
+# three levels from TF(f) to TG0, G1..Gc and switch TG(c).
+R3A_MAIN_UNITS, R3A_MAIN_L = 2, 85.74       # R_mb, VA to TM0
+R3A_FINE_UNITS, R3A_FINE_L = 4, 115.97      # R_fb, VA to TF0
+R3A_S = (4.68, 4.9, 5.12, 5.36, 5.6, 5.86, 6.13)    # main string, TM0 to TM7
+R3A_G = (5.8, 5.9, 6.0, 6.1, 6.2, 6.31, 6.42)       # fine leg's coarse string, TG0 to TG7
+R3A_P = (5.03, 5.17, 5.31, 5.46, 5.61, 5.76, 5.92)  # fine string, TF0 to TF7
+TC_FINE = 8             # fine codes a coarse group
+TREE_LEVELS = 3
+SWITCH_MAIN = {"W": 40, "L": 0.7, "area": 11.6, "perimeter": 80.58}    # nfet_03v3_nvt, TM(c) onto E3
+SWITCH_GROUP = {"W": 20, "L": 0.7, "area": 5.8, "perimeter": 40.58}    # TG(c) onto E3
+SWITCH_TREE = {"W": 30, "L": 0.7, "area": 8.7, "perimeter": 60.58}     # a level of the fine tree
+TC_SWITCHES = {"main": SWITCH_MAIN, "group": SWITCH_GROUP, "tree": SWITCH_TREE}
 
 
 def vt(temp_c):
@@ -181,6 +195,12 @@ class Params:
     g_out_tc: float = 0.0  # its slope (1/V/K)
     leak_fine: list | None = None    # one fine switch junction's leakage at TC_TEMPS (A)
     leak_coarse: list | None = None  # one coarse switch junction's
+    tc_ron_main: list | None = None     # a TM switch's on-resistance at TC_TEMPS (ohm)
+    tc_ron_group: list | None = None    # a TG switch's
+    tc_ron_tree: list | None = None     # one level of the fine tree's
+    tc_leak_main: list | None = None    # one junction of a TM switch at TC_TEMPS (A)
+    tc_leak_group: list | None = None   # of a TG switch
+    tc_leak_tree: list | None = None    # of a tree switch
     vcos: float = 0.0      # comparator offset, input-referred, added to VREF (V)
     noise_vrms: float = 0.0    # noise at a decision, rms (V)
     noise_freq: list | None = None     # VREF's noise spectrum from .noise: frequencies (Hz) ...
@@ -217,13 +237,67 @@ class Params:
     def r2a(self, t):
         return R2_UNITS * self.w1p41.unit(R2_L, t) * (1 + self.eps_r2a)
 
+    def tc_switch(self, name, t, kind="ron"):
+        """A TC switch's on-resistance (kind "ron") or one junction's leakage ("leak") at t."""
+        values = getattr(self, f"tc_{kind}_{name}")
+        if values is None:
+            return 0.0
+        return measured(t, values, log=(kind == "leak"))
+
+    def ladder_strings(self, t):
+        """R3a's units at t: the two bases, and the main, fine and group strings' resistances
+        from their first tap to each tap (arrays of eight, the first 0)."""
+        unit = lambda length: float(self.w1p41.unit(length, t))  # noqa: E731
+        tapped = lambda lengths: np.cumsum([0.0] + [unit(x) for x in lengths])  # noqa: E731
+        return (R3A_MAIN_UNITS * unit(R3A_MAIN_L), tapped(R3A_S),
+                R3A_FINE_UNITS * unit(R3A_FINE_L), tapped(R3A_P), tapped(R3A_G))
+
+    def r3a_legs(self, t, s=TC_BLANK):
+        """The main and the fine leg from VA to E3 at TC code s, switches included (ohm)."""
+        c, f = np.divmod(np.asarray(s, dtype=int), TC_FINE)
+        base_main, main, base_fine, fine, group = self.ladder_strings(t)
+        main_leg = base_main + main[c] + self.tc_switch("main", t)
+        fine_leg = (base_fine + fine[f] + TREE_LEVELS * self.tc_switch("tree", t) + group[c]
+                    + self.tc_switch("group", t))
+        return main_leg, fine_leg
+
     def r3a(self, t, s=TC_BLANK):
-        """R3a at TC code s: the fixed part, s segments and the closed switch."""
-        dt = np.asarray(t, dtype=float) - T0_C
-        fixed = R3A_FIXED_UNITS * self.w1p41.unit(R3A_FIXED_L, t)
-        segments = np.asarray(s, dtype=float) * self.w1p41.body(R3A_SEGMENT_L, t)
-        switch = R3A_SWITCH_OHM * (1 + R3A_SWITCH_TC1 * dt)
-        return (fixed + segments + switch) * (1 + self.eps_r3a)
+        """R3a at TC code s: the two legs in parallel."""
+        main_leg, fine_leg = self.r3a_legs(t, s)
+        return main_leg * fine_leg / (main_leg + fine_leg) * (1 + self.eps_r3a)
+
+    def ladder_leakage(self, t, s=TC_BLANK):
+        """(from VA, from E3): the TC switches' junction leakage at code s (A). A node on a leg's
+        path at r ohm from VA takes r / R_leg of its leakage from E3 and the rest from VA; a string
+        end beyond the selected tap, or a tree node behind an on switch, leaks at the node it hangs
+        on; E3 also feeds the sixteen coarse drains."""
+        if any(getattr(self, f"tc_leak_{name}") is None for name in TC_SWITCHES):
+            return 0.0, 0.0
+        leak_main, leak_group, leak_tree = (self.tc_switch(name, t, "leak") for name in TC_SWITCHES)
+        ron_tree = self.tc_switch("tree", t)
+        c, f = np.divmod(np.asarray(s, dtype=int), TC_FINE)
+        base_main, main, base_fine, fine, group = self.ladder_strings(t)
+        main_leg, fine_leg = self.r3a_legs(t, s)
+        tf = lambda j: base_fine + fine[np.minimum(j, f)]  # noqa: E731
+        root = tf(f) + TREE_LEVELS * ron_tree
+
+        # (leakage, position, leg) of every node
+        sinks = [(leak_main, base_main + main[np.minimum(j, c)], main_leg) for j in range(TC_FINE)]
+        sinks += [(leak_tree, tf(j), fine_leg) for j in range(TC_FINE)]
+        f0, f1 = f & 1, (f >> 1) & 1
+        for k in range(TC_FINE // 2):      # FA(k): two level-1 drains, a level-2 source
+            sinks.append((3 * leak_tree, np.where(k == f >> 1, tf(f) + ron_tree, tf(2 * k + f0)),
+                          fine_leg))
+        for j in range(TC_FINE // 4):      # FB(j): two level-2 drains, a level-3 source
+            sinks.append((3 * leak_tree,
+                          np.where(j == f >> 2, tf(f) + 2 * ron_tree, tf(4 * j + 2 * f1 + f0)),
+                          fine_leg))
+        sinks.append((2 * leak_tree + leak_group, root, fine_leg))
+        sinks += [(leak_group, root + group[np.minimum(j, c)], fine_leg) for j in range(1, TC_FINE)]
+
+        from_e3 = sum(i * r / leg for i, r, leg in sinks)
+        from_va = sum(i for i, _, _ in sinks) - from_e3
+        return from_va, from_e3 + TC_FINE * (leak_main + leak_group)
 
     def r3b(self, t):
         return R3_UNITS * self.w1p41.unit(R3_L, t) * (1 + self.eps_r3b)
@@ -274,6 +348,7 @@ class Params:
         m2 = 1 + self.eps_m2 * self.mirror_scale(t)
         m4q = M4Q_RATIO * (1 + self.eps_m4q * self.mirror_scale(t))
         iq0 = vtt * math.log(N_Q2) / r1
+        leak_va, leak_e3 = self.ladder_leakage(t, s)
 
         # start from the core without legs or mismatch
         i = (dvbe + vos) / r1 + (vbe + vos) / r2b
@@ -286,10 +361,10 @@ class Params:
             leg_a, leg_b = (va - ve3) / r3a, (vb - ve3) / r3b
             iq2 = (dvbe + nvt * np.log(iq1 / iq2) + vos) / r1
             i = iq2 + vb / r2b + leg_b
-            iq3 = m4q * i + leg_a + leg_b
+            iq3 = m4q * i + leg_a + leg_b - leak_e3
             ve3 = (vbe3 + nvt * np.log(iq3 / (N_Q3 * iq0))
                    - self.pnp_error(t, self.eps_q3, self.eps_q3_tc))
-            iq1 = i / m2 - va / r2a - leg_a
+            iq1 = i / m2 - va / r2a - leg_a - leak_va
         return Core(i, iq1, iq2, iq3, va, vb, ve3, leg_a, leg_b)
 
     def i_branch(self, t, s=TC_BLANK):

@@ -21,7 +21,9 @@ BODY1 = 230.0               # ohm/um of the 1.41 um body in the typed sets
 R1 = 152.1 * BODY1
 R2 = 10 * 112.8 * BODY1
 R3 = 2 * 70.0 * BODY1          # R3b
-R3A = (2 * 62.02 + 32 * 0.4984) * BODY1     # R3a at TC code 32: fixed part and 32 segments
+R3A_MAIN = (2 * 85.74 + 4.68 + 4.9 + 5.12 + 5.36) * BODY1       # R3a's main leg at TC code 32
+R3A_FINE = (4 * 115.97 + 5.8 + 5.9 + 6.0 + 6.1) * BODY1         # its fine leg
+R3A = R3A_MAIN * R3A_FINE / (R3A_MAIN + R3A_FINE)
 COPY = 5 * 16.8 / (4 * 16.0)    # M4Q over one branch, 1.3125
 N3 = 7 / 2                      # Q3 units over Q1 units
 LEG_ZERO_A = 1e-12          # "no leg current": 1 pA against ~200 nA at 125 C
@@ -41,7 +43,7 @@ def ideal_params(vbe0=0.65, body1=BODY1, body5=56.64):
 def legs_open(monkeypatch):
     """The core without its curvature legs (R3a and R3b open), for the Banba core's known answers."""
     monkeypatch.setattr(pm, "R3_UNITS", math.inf)
-    monkeypatch.setattr(pm, "R3A_FIXED_UNITS", math.inf)
+    monkeypatch.setattr(pm.Params, "r3a", lambda self, t, s=32: math.inf)
 
 
 def test_vref_at_nulled_slope_is_bandgap_times_ratio(legs_open):
@@ -120,7 +122,7 @@ def test_amplifier_offset_solves_every_node(monkeypatch):
     # amplifier's input on the core without legs (design notes, the mirror's matching).
     with_legs = float(p.vref(27.0, 31.5)) / v0 - 1
     monkeypatch.setattr(pm, "R3_UNITS", math.inf)
-    monkeypatch.setattr(pm, "R3A_FIXED_UNITS", math.inf)
+    monkeypatch.setattr(pm.Params, "r3a", lambda self, t, s=32: math.inf)
     p.vos0 = 0.0
     v0 = float(p.vref(27.0, 31.5))
     p.vos0 = vos
@@ -341,21 +343,118 @@ def test_leakage_is_log_interpolated():
 
 
 # ---- the TC ladder
-def tt_like():
+# the kit's res_high_po_1p41 at tt, 27 C: a head of 221.007 ohm and 230.307 ohm/um over L + 0.247 um
+KIT_HEAD, KIT_BODY = 221.007, 230.307
+# the switches' on-resistance at tt, 27 C, 0.67 V, gate at 1.8 V: TM, TG and a tree level
+RON = {"main": 90.3, "group": 180.7, "tree": 120.5}
+# R3a against the TC code from the ladder's generator at those values (its --table)
+GENERATOR_R3A = {0: 29298.9, 1: 29402.7, 7: 30030.5, 8: 30137.0, 31: 32681.8, 32: 32797.7,
+                 33: 32913.3, 63: 36584.4}
+
+
+def kit_ladder():
     p, _ = ideal_params()
-    p.w1p41 = pm.Resistor(277.9, 1.03e-4, 0.0, 230.3, 5.07e-4, 0.0)
+    p.w1p41 = pm.Resistor(KIT_HEAD + 0.247 * KIT_BODY, 0.0, 0.0, KIT_BODY, 0.0, 0.0)
+    for name, ohm in RON.items():
+        setattr(p, f"tc_ron_{name}", [ohm] * 8)
     return p
 
 
-def test_r3a_ladder_at_blank_code_is_two_l70_units_and_a_step_is_035pct():
-    p = tt_like()
-    two_units = 2 * (277.9 + 70.0 * 230.3)
-    assert float(p.r3a(27.0, 32)) == pytest.approx(two_units, rel=2e-4)
-    step = float(p.r3a(27.0, 33) - p.r3a(27.0, 32)) / float(p.r3a(27.0, 32))
-    assert step == pytest.approx(0.0035, abs=0.0001)
-    assert float(p.r3a(27.0, 0)) < float(p.r3a(27.0, 63))
+@pytest.mark.parametrize("code", sorted(GENERATOR_R3A))
+def test_r3a_ladder_is_the_generators(code):
+    assert float(kit_ladder().r3a(27.0, code)) == pytest.approx(GENERATOR_R3A[code], abs=0.15)
+
+
+def test_r3a_switches_count_in_their_legs():
+    # 10 ohm more on TM adds (R3a / main)^2 of it, about half; on a tree level (R3a / fine)^2 x 1
+    p = kit_ladder()
+    main, fine = (float(x) for x in p.r3a_legs(27.0, 32))
+    r32 = float(p.r3a(27.0, 32))
+    assert main / (main + fine) == pytest.approx(0.285, abs=0.005)      # the fine leg's share
+    p.tc_ron_main = [RON["main"] + 10.0] * 8
+    assert float(p.r3a(27.0, 32)) - r32 == pytest.approx(10.0 * (r32 / main) ** 2, rel=1e-3)
+    p.tc_ron_main = [RON["main"]] * 8
+    p.tc_ron_tree = [RON["tree"] + 10.0] * 8
+    assert float(p.r3a(27.0, 32)) - r32 == pytest.approx(30.0 * (r32 / fine) ** 2, rel=1e-3)
+
+
+def test_tc_knob_is_monotonic_in_equal_steps():
+    p = pm.Params.load(ROOT / "tests/cases/model/tt.toml")
+    codes = np.arange(64)
+    for t in (-40.0, 27.0, 125.0):
+        r3a = np.array([float(p.r3a(t, s)) for s in codes])
+        steps = np.diff(np.log(r3a))
+        assert np.all(steps > 0)
+        assert steps.max() / steps.min() < 1.05
+        assert steps.mean() == pytest.approx(1.97 / 559, rel=0.02)
+    assert np.array_equal(p.r3a(27.0, codes), [p.r3a(27.0, s) for s in codes])
+    ratio = np.array([float(p.vref(100.0, 32, s) / p.vref(27.0, 32, s)) for s in codes])
+    assert np.all(np.diff(ratio) > 0)
     assert float(p.r3a(27.0)) == float(p.r3a(27.0, 32))
-    assert float(p.r3b(27.0)) == pytest.approx(two_units, rel=1e-12)
+
+
+def ladder_network(s, p, t, leak):
+    """The ladder's generated block read from the cell, its on switches as their resistance and
+    the off ones open, every junction a sink of leak[W]; VA and E3 at 0 V. Returns the currents
+    that VA and E3 give the ladder (A), found by solving the nodes."""
+    import re
+    text = (ROOT / "cells/pt_core.spice").read_text()
+    c, f = divmod(s, 8)
+    bits = {i: (s >> i) & 1 for i in range(6)}
+    elements, sinks = [], {}
+    for m in re.finditer(r"^XR3\w+ (\S+) (\S+) VSS sky130_fd_pr__res_high_po_1p41 L=(\S+)$", text, re.M):
+        if m.group(1) != "VSS":
+            elements.append((m.group(1), m.group(2), float(p.w1p41.unit(float(m.group(3)), t))))
+    ron = {40.0: RON["main"], 20.0: RON["group"], 30.0: RON["tree"]}
+    for m in re.finditer(r"^XMT\w+ (\S+) (\S+) (\S+) VSS sky130_fd_pr__nfet_03v3_nvt W=(\S+) ", text, re.M):
+        d, g, src, w = m.group(1), m.group(2), m.group(3), float(m.group(4))
+        on = (g == f"DTC{c}" or (g.startswith("TC") and bits[int(g[2:])] == 1)
+              or (g.startswith("NTF") and bits[int(g[3:])] == 0))
+        if on:
+            elements.append((d, src, ron[w]))
+        for node in (d, src):
+            sinks[node] = sinks.get(node, 0.0) + leak[w]
+    nodes = sorted({n for a, b, _ in elements for n in (a, b)} - {"VA", "E3"})
+    index = {n: i for i, n in enumerate(nodes)}
+    g = np.zeros((len(nodes), len(nodes)))
+    for a, b, r in elements:
+        for x, y in ((a, b), (b, a)):
+            if x in index:
+                g[index[x], index[x]] += 1 / r
+                if y in index:
+                    g[index[x], index[y]] -= 1 / r
+    v = np.linalg.solve(g, -np.array([sinks.get(n, 0.0) for n in nodes]))
+    volts = {**{n: v[i] for n, i in index.items()}, "VA": 0.0, "E3": 0.0}
+    into = lambda end: sum((volts[b if a == end else a] - 0.0) / r  # noqa: E731
+                           for a, b, r in elements if end in (a, b))
+    return -into("VA"), sinks.get("E3", 0.0) - into("E3")
+
+
+@pytest.mark.parametrize("code", [0, 5, 13, 31, 32, 46, 58, 63])
+def test_ladder_leakage_against_the_cells_network(code):
+    p = kit_ladder()
+    leak = {40.0: 41e-12, 20.0: 21e-12, 30.0: 31e-12}
+    p.tc_leak_main, p.tc_leak_group, p.tc_leak_tree = ([leak[w]] * 8 for w in (40.0, 20.0, 30.0))
+    from_va, from_e3 = (float(x) for x in p.ladder_leakage(125.0, code))
+    want_va, want_e3 = ladder_network(code, p, 125.0, leak)
+    assert from_va == pytest.approx(want_va, rel=1e-9)
+    assert from_e3 == pytest.approx(want_e3, rel=1e-9)
+    # every junction once: 16 of each coarse switch's size and 28 of the tree's
+    assert from_va + from_e3 == pytest.approx(16 * 41e-12 + 16 * 21e-12 + 28 * 31e-12, rel=1e-12)
+
+
+def test_ladder_leakage_from_e3_raises_vref_when_hot():
+    # E3's drains and most of the taps' leakage come out of Q3's current, which raises VREF
+    # (+10 to +27 uV at 125 C by code in the ladder's own runs at tt)
+    p = pm.Params.load(ROOT / "tests/cases/model/tt.toml")
+    tight = pm.Params(**{**{f: getattr(p, f) for f in p.__dataclass_fields__},
+                         "tc_leak_main": None, "tc_leak_group": None, "tc_leak_tree": None})
+    moved = [float(p.vref(125.0, 32, s) - tight.vref(125.0, 32, s)) for s in (0, 32, 63)]
+    assert 5e-6 < moved[2] < moved[1] < moved[0] < 40e-6
+    assert abs(float(p.vref(27.0, 32) - tight.vref(27.0, 32))) < 1e-6
+    codes = np.array([0, 32, 63])
+    both = p.ladder_leakage(125.0, codes)
+    assert [float(x) for x in both[0]] == [float(p.ladder_leakage(125.0, s)[0]) for s in codes]
 
 
 def test_tc_code_raises_the_slope_and_leaves_27c_alone():
