@@ -53,7 +53,8 @@ TG(c); a higher s raises R3a, which raises the slope. Every segment is a unit of
 head. The switches' on-resistances are their block runs at the corner (gate at VDD, source at VA),
 and their junctions leak to VSS: j_A and j_E3 are what the ladder's nodes draw from VA and from
 E3, each node's leakage split between the ends of its leg by where it sits on the leg's path. An
-off switch's channel (3 nS for the widest at tt, 125 C, with about 1 mV across it) is left out.
+off switch's channel (3 nS for the widest at tt, 125 C in the model bench's block run, with about
+1 mV across it) is left out.
 
 The model's own constants are counts and geometries (below); everything else is a parameter set
 (Params) that the model's command bench fits to block runs at the corner (model/model_bench.py), or
