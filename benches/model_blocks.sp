@@ -1,14 +1,14 @@
 Peltrim model blocks: the mismatch of each block that the model's trimmed yield draws from
-*   r1_ohm r2a_ohm r2b_ohm r3a_ohm r3b_ohm rbase_ohm ru_ohm   resistances
+*   r1_ohm r2a_ohm r2b_ohm r3a_ohm r3b_ohm rbase_ohm ru_ohm   resistances (R3a at TC code 32)
 *   dvbe12_uv dvbe13_uv (and _m40, _125)   VBE1 - VBE2 and VBE1 - VBE3, Q1, the bank and Q3 fed
 *                                          from one R1 unit (Q3 at 3.5 times, Q1's density)
 *   i1_ua i2_ua i3_ua i4_ua (and _m40, _125)   the mirror branches' and Q3's copy's currents
 *   vpg_v (and _m40, _125)                 the top cell's VPG, which biases the mirror units
 *   vos_amp_mv                             the amplifier's offset, VB - VA
 * Separate instances of the cells' own sizes, so that each sample draws the mismatch the circuit
-* sees. The whole circuit runs beside them at code 32 in the same sample, and its own VPG, copied
-* by an ideal buffer of the bench, biases the mirror units and sets the amplifier's output at
-* each temperature.
+* sees. The whole circuit runs beside them at trim and TC code 32 in the same sample, and its own
+* VPG, copied by an ideal buffer of the bench, biases the mirror units and sets the amplifier's
+* output at each temperature.
 .param vtst=0.6008
 .include $ROOT/benches/include/held_code32.spice
 vsup vdd 0 dc {vdd}
@@ -44,9 +44,23 @@ xr2b_7 r2b6 r2b7 0 sky130_fd_pr__res_high_po_1p41 L=112.8
 xr2b_8 r2b7 r2b8 0 sky130_fd_pr__res_high_po_1p41 L=112.8
 xr2b_9 r2b8 r2b9 0 sky130_fd_pr__res_high_po_1p41 L=112.8
 xr2b_10 r2b9 0 0 sky130_fd_pr__res_high_po_1p41 L=112.8
+* R3a at TC code 32 from the ladder's units: the main leg (R_mb, S1..S4) beside the fine leg (R_fb,
+* G1..G4), without the switches (0.34% of R3a at most, tc_range)
 ir3a 0 r3a0 dc 1u
-xr3a_1 r3a0 r3a1 0 sky130_fd_pr__res_high_po_1p41 L=70
-xr3a_2 r3a1 0 0 sky130_fd_pr__res_high_po_1p41 L=70
+xr3m_1 r3a0 r3m1 0 sky130_fd_pr__res_high_po_1p41 L=85.74
+xr3m_2 r3m1 r3m2 0 sky130_fd_pr__res_high_po_1p41 L=85.74
+xr3s_1 r3m2 r3m3 0 sky130_fd_pr__res_high_po_1p41 L=4.68
+xr3s_2 r3m3 r3m4 0 sky130_fd_pr__res_high_po_1p41 L=4.9
+xr3s_3 r3m4 r3m5 0 sky130_fd_pr__res_high_po_1p41 L=5.12
+xr3s_4 r3m5 0 0 sky130_fd_pr__res_high_po_1p41 L=5.36
+xr3f_1 r3a0 r3f1 0 sky130_fd_pr__res_high_po_1p41 L=115.97
+xr3f_2 r3f1 r3f2 0 sky130_fd_pr__res_high_po_1p41 L=115.97
+xr3f_3 r3f2 r3f3 0 sky130_fd_pr__res_high_po_1p41 L=115.97
+xr3f_4 r3f3 r3f4 0 sky130_fd_pr__res_high_po_1p41 L=115.97
+xr3g_1 r3f4 r3f5 0 sky130_fd_pr__res_high_po_1p41 L=5.8
+xr3g_2 r3f5 r3f6 0 sky130_fd_pr__res_high_po_1p41 L=5.9
+xr3g_3 r3f6 r3f7 0 sky130_fd_pr__res_high_po_1p41 L=6
+xr3g_4 r3f7 0 0 sky130_fd_pr__res_high_po_1p41 L=6.1
 ir3b 0 r3b0 dc 1u
 xr3b_1 r3b0 r3b1 0 sky130_fd_pr__res_high_po_1p41 L=70
 xr3b_2 r3b1 0 0 sky130_fd_pr__res_high_po_1p41 L=70
