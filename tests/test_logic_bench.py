@@ -44,15 +44,18 @@ def test_run_logic_fails_on_a_bad_case_file(tmp_path, damage):
     assert "failures =" not in run.stdout, run.stdout
 
 
-def test_tc_table_slope_about_code_32():
-    """2 ppm/C a code over 73 K: 146 ppm of VREF(100 C) a code, zero at code 32, rising with s."""
+def test_tc_table_is_the_models_knob():
+    """VREF(100 C) at each TC code is the model's own, rising with s by about 149 ppm of VREF(27 C)
+    a code (the nominal part's TC step at T2, tt), and code 32 is the blank part's."""
     p, _, _ = rl.load_set(CASES / "tt.toml")
     table = rl.tc_table(p, 25)
-    v100 = float(p.vref(100.0, 25))
-    assert table[32] == pytest.approx(v100, rel=1e-12)
-    assert (table[33] - table[32]) / v100 == pytest.approx(146e-6, rel=1e-9)
-    assert (table[0] - table[32]) / v100 == pytest.approx(-32 * 146e-6, rel=1e-9)
-    assert np.all(np.diff(table) > 0)
+    assert table.shape == (64,)
+    for s in (0, 7, 8, 32, 63):
+        assert table[s] == pytest.approx(float(p.vref(100.0, 25, s)), rel=1e-12)
+    assert table[32] == pytest.approx(float(p.vref(100.0, 25)), rel=1e-12)
+    steps = np.diff(table) / float(p.vref(27.0, 25))
+    assert np.all(steps > 0)
+    assert steps.mean() == pytest.approx(149e-6, rel=0.05)
 
 
 def test_votes_take_the_majority_of_each_window():

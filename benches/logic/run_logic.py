@@ -45,8 +45,6 @@ MODES = {"magnitude": 0, "compare": 1, "tc": 2, "idle": 3}
 
 # TC code at the second insertion
 T2_C = 100.0
-STEP_PPM = 2.0         # ppm/C a code, the TC code's nominal step (Peltrim architecture, Budgets)
-TC_MID = 32
 
 # the tester's search of VTST (rtl/pt_search.sv)
 SEARCH_BITS = 10
@@ -68,11 +66,10 @@ def strobes_of(votes):
     return 2 ** (votes + 1) - 1
 
 
-def tc_table(p, code, t2=T2_C, step_ppm=STEP_PPM):
-    """VREF at t2 for TC codes 0..63 at trim code `code`: the model's VREF(t2, code), with the TC
-    code applied as a slope of step_ppm ppm/C a code about code 32 over t2 - 27 C."""
-    s = np.arange(pm.CODES)
-    return float(p.vref(t2, code)) * (1 + step_ppm * 1e-6 * (s - TC_MID) * (t2 - pm.T0_C))
+def tc_table(p, code, t2=T2_C):
+    """VREF at t2 for TC codes 0..63 at trim code `code`: the model's VREF(t2, code, s), its TC
+    ladder at each code."""
+    return np.asarray(p.vref(t2, code, np.arange(pm.CODES)), dtype=float)
 
 
 # ---- emulation of the decisions, in the bench's order of arithmetic
@@ -421,7 +418,7 @@ def main(argv=None):
     cases, tables = Cases(), []
     print(f"logic: parameter sets {' '.join(SETS)} from {args.cases}; "
           f"seeds {SEED}..{SEED + len(SETS) - 1}")
-    print(f"logic: TC code at T2 = {T2_C:.0f} C as {STEP_PPM} ppm/C a code about code {TC_MID}; "
+    print(f"logic: TC code at T2 = {T2_C:.0f} C through the model's TC ladder, VREF(T2, M, s); "
           f"b = VREF(T2)/VREF(27 C) - 1 = {1e6 * b_tt:+.1f} ppm from set tt at code {m_tt}")
     for i, (p, white, flicker) in enumerate(sets):
         n0 = len(cases.lines)
