@@ -11,6 +11,7 @@ under RUNS (build/signoff):
                                                 27 C and at T2, 1.80 V (extracted comparator)
 Sigmas from the samples (relative for resistors and mirrors, in V for offsets):
   eps_r1, eps_r2, eps_r2a, eps_r3a, eps_r3b, eps_base   sigma / mean of R1, R2b, R2a, R3a, R3b, R_base
+                            (R3a the TC ladder's units at code 32, without its switches)
   eps_ru                    sigma / mean of one Ru unit, over sqrt(32): a code's R_tap takes the mean
                             of its units (about half the string at mid-code)
   eps_q1, eps_q, eps_q3     Q1's, the bank's and Q3's VBE errors over V_T, each a pair (eps,
@@ -27,7 +28,8 @@ The model then draws 10^5 parts a corner (numpy default_rng, seed 7 + corner ind
 trimmed at 27 C by the emulated search with its offset and the .noise estimate frozen into its six
 decisions (the single trim), then runs compare mode and the tester's search of VTST, and the TC
 search at T2 against VTST = V27 (1 + b) + half a TC step, with b and the step the nominal tt part's
-(the two-temperature trim). Compare and TC decisions take the majority of `votes` strobes: the
+(the two-temperature trim); the TC code moves R3a along the model's TC ladder, and a part whose
+code ends at 0 or 63 has its slope outside the ladder's range. Compare and TC decisions take the majority of `votes` strobes: the
 noise below the vote window is frozen into a decision whole, the rest is each strobe's own.
 Printed per corner: yield at 1.5% and 0.75% (at 27 C, and over -40 to 125 C), at 10 and 15 ppm/C
 after one trim and after both, within 0.75% over temperature after both, the parts at a TC end
@@ -173,7 +175,9 @@ def corner_yield(p, s, pairs, offset_stats, seed, constants, t2, t2_measured, vo
         out[f"single_{lim:g}"] = float(np.mean(single["tc_ppm"] <= lim))
         out[f"tc2_{lim:g}"] = float(np.mean(tc2 <= lim))
     out["over_t2_0.75"] = float(np.mean(over_t2 <= 0.75))
-    out["ends"] = int(np.sum((tc_code == 0) | (tc_code == pm.CODES - 1)))
+    out["at_0"] = int(np.sum(tc_code == 0))
+    out["at_63"] = int(np.sum(tc_code == pm.CODES - 1))
+    out["ends"] = out["at_0"] + out["at_63"]
     return out
 
 
@@ -243,7 +247,10 @@ def main(argv=None):
             print(f"yield_single_{lim:g}ppm_pct_{corner} = {100 * y[f'single_{lim:g}']:.3f}")
             print(f"yield_tc2_{lim:g}ppm_pct_{corner} = {100 * y[f'tc2_{lim:g}']:.3f}")
         print(f"yield_tc2_over_t_0.75_pct_{corner} = {100 * y['over_t2_0.75']:.3f}")
+        print(f"  TC end codes: {y['at_0']} parts at 0 and {y['at_63']} at 63, "
+              f"{100 * y['ends'] / PARTS:.3f}% of {PARTS}")
         print(f"tc_code_ends_{corner} = {y['ends']}")
+        print(f"tc_code_ends_pct_{corner} = {100 * y['ends'] / PARTS:.3f}")
         print(f"shift27_above_{SHIFT27_PCT}_{corner} = {np.mean(np.abs(y['shift']) > SHIFT27_PCT):.5f}")
         print(f"err_max_pct_{corner} = {np.max(np.abs(err)):.4f}")
         print(f"tc_max_ppm_{corner} = {np.max(tc):.2f}")
