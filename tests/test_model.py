@@ -345,7 +345,7 @@ def test_leakage_is_log_interpolated():
 # ---- the TC ladder
 # the kit's res_high_po_1p41 at tt, 27 C: a head of 221.007 ohm and 230.307 ohm/um over L + 0.247 um
 KIT_HEAD, KIT_BODY = 221.007, 230.307
-# the switches' on-resistance at tt, 27 C, 0.67 V, gate at 1.8 V: TM, TG and a tree level
+# the switches' on-resistance that the generator types in (tt, 27 C, 0.67 V, gate at 1.8 V, hand run)
 RON = {"main": 90.3, "group": 180.7, "tree": 120.5}
 # R3a against the TC code from the ladder's generator at those values (its --table)
 GENERATOR_R3A = {0: 29298.9, 1: 29402.7, 7: 30030.5, 8: 30137.0, 31: 32681.8, 32: 32797.7,
