@@ -403,3 +403,117 @@ named, or hand runs of the psrr deck with an .op print and an .ac from VDD to in
     again: M2 / M1 0.26% (was 0.32%), TC above 40 ppm/C 0.43 / 0.77 / 0.84% (was 1.1 / 1.9 /
     1.5%), within 0.75% over temperature 99.836 / 99.836 / 99.608% (was 99.761 / 99.749 / 99.514%)
     at tt / ss_cold / ff_hot (the model's).
+
+## The sign-off run made cheaper (Peltrim design review, R35)
+
+Each change below was shown on the three nominal runs and five mismatch samples a corner, the
+same draws both ways (one scratch deck running the old and the new form in one run, or the same
+deck twice with one setting changed), comparator extracted, the rest schematic. Per-run costs
+are signoff sim runs at tt on this machine, old and new side by side.
+
+62. **The trim deck's temperature points were 80 us transients from zero.** Fix: each is an
+    operating point from a .nodeset on the running state, checked to be that state (VREF 0.5 to
+    0.7 V, PTAT voltage across R1 above 30 mV, start-up pull-down off, the held codes on the pins)
+    or the deck quits with an error. Codes equal in 18 of 18 runs; tc_ppm moved by -0.005 to
+    +0.054 ppm/C (8.205 / 7.270 / 13.784 by transient, 8.254 / 7.322 / 13.788 by operating point at
+    tt / ss_cold / ff_hot, fourth-stage circuit); the transients had not quite settled at 79 us at
+    the hot and cold ends. The d_cosim outputs read 0 in an operating point, so the codes are held
+    there as levels ahead of the logic's kit buffers (logic_io).
+63. **The search transient ran at 50 ns steps.** tran with no maximum step caps every step at
+    tstep. Fix: steps up to 2 us between the edges. Codes and VREF at the end equal in 18 of 18
+    runs, VREF at the six strobes within 3 uV of the 50 ns run (within 1 uV at 500 ns).
+64. **An operating point at reltol 1e-4 can stop 50 uV short.** Two sets of nodesets gave VREF at
+    50 C 52 uV apart at tt (box TC 8.156 against 7.832 ppm/C), both inside Newton's tolerance of
+    0.6 V x 1e-4. Fix: the trim deck's temperature points run at reltol 1e-5 (three nodeset sets
+    then agree to 0.1 uV); the transients keep the sign-off's 1e-4.
+65. **The offset search ran for 330 us at 20 ns steps.** Fix: the clock at 12 us (a 6 us half
+    period is 8.2 time constants of VREF's 146 kohm and 5 pF, 9 uV left of a 32 mV step), the
+    transient from the running state's operating point (search done at 158 us), steps up to 1 us.
+    Codes equal in 18 of 18 runs, preamplifier common mode equal, gain within 0.07%. One run at tt
+    took 19.4 s against 50.4 s.
+66. **XSPICE devices tighten the whole circuit's time step.** With any 'A' device ngspice lowers
+    trtol from 7 to 1 ("Reducing trtol to 1 for xspice 'A' devices"). Fix: `set xtrtol=7` in the
+    trim and offset decks. Offset: one run at tt 22.8 -> 15.4 s, codes equal in 14 of 15 samples and
+    all nominal runs, one sample (ss_cold) one LSB (62.5 uV) apart. Trim: magnitude codes, tc_ppm
+    and untrimmed VREF equal in 18 of 18 runs; the tester's V27 one of its LSB (15.6 uV) apart in 1
+    of 18 and the TC code one step apart in 2 of 18 (ss_cold samples 1 and 4, tc2_ppm 8.02 / 7.75
+    and 6.54 / 7.33). Those decisions lie within the transient's own tolerance of their threshold
+    (reltol 1e-4 is 60 uV at VREF); a step at T2 is 89 uV. One trim run at tt took 69 s against 95 s.
+67. **The ladder raised the offset bench's cost by a third.** The offset bench's core carried the
+    whole trim network as its load, 254 of the deck's ~900 elements, and the ladder added 112 more
+    to pt_core. Fix: the core's load is the trim string's resistance at code 32 (R_base's eight
+    units and two res_high_po_5p73 units for the 32 and 31 Ru above, with the missing heads as
+    body); the string's switches carry no DC current. Nominal offset, preamplifier common mode
+    and gain equal at the three corners (0.03125 / 0.03125 / -0.03125 mV). This changes the
+    comparator's mismatch draws (instance order), as the ladder had already.
+68. **tc_range solved the circuit twice.** Its 1 mV case was a second copy of the top wiring in the
+    same netlist, so every one of its 84 operating points solved both. Fix: one bench copy of the
+    top wiring with a source at the amplifier's INP, 0 V except for the 1 mV points at 27 C.
+    Every figure equal at tt; 30 s a corner, was 65 s.
+69. **Start-up transients at 50 and 200 ns steps.** Fix: up to 0.5 and 2 us. settle_err_pct and
+    vref_final_v equal to six digits at three corners and five samples at ss_cold, but for one
+    sample at 0.000287 against 0.000272%.
+
+## The second trim temperature (Peltrim design review, R31 to R37)
+
+70. **The TC ladder's first cut had uneven steps.** With the fine leg alone across R3a in equal
+    conductance steps, the slope steps ran 1.72 to 2.10 ppm/C, and at ss_cold range_down was 56.8
+    and step_max 2.09 (tc_range). Cause: the slope follows ln R3a (~560 ppm/C a unit), not its
+    conductance. Fix: the coarse code moves a tap in both legs, with segment lengths fitted for equal
+    steps of ln R3a (tools/gen_tc_ladder.py): steps 1.95 to 2.00 ppm/C.
+71. **One-hot fine decoding was expensive.** With and3 decoders the trim bench's first transient
+    went from 22.5 to 35.0 s (446 -> 638 transistors). Fix: a fine tree switched by TC0..TC2 and
+    nor3 cells for the coarse one-hot (572 transistors).
+72. **Carries were 5% large at 125 C.** Carry steps read 2.06 to 2.08 ppm/C against 1.95 for fine
+    steps, and with junction areas zeroed they were flat. Cause: the fine leg's eight coarse-switch
+    drains sat at the head of its fine string, so part of their leakage came from VA. Fix: those
+    switches moved to the E3 end; carries 1.99 to 2.00 ppm/C.
+73. **Cold operating points in tc_range needed gmin stepping** (933 to 1375 iterations from 27 C
+    nodesets at -40 C). Fix: nodesets that follow the temperature (alterparam tnode, reset); ~45
+    iterations each.
+74. **Two d_cosim libraries in one deck crashed ngspice.** The trim deck runs the trim logic and the
+    tester's search of VTST (pt_search), each in its own Verilator library. With both at the
+    default irreversible = 1, ngspice 45 warned "Duplicate value 1 in cm_irreversible()" and ended
+    on a segmentation fault. Fix: irreversible = 2 on the tester's instance.
+75. **The second library ran the first one's model.** The tester's search then stepped through
+    codes 192, 224 and 96 before it had started. Cause: vlnggen names every model class Vlng, and
+    d_cosim opens each library with RTLD_GLOBAL, so the second library's shim bound to the first
+    one's symbols. Fix: mk/build.mk links each library again from vlnggen's objects with
+    -Wl,-Bsymbolic.
+76. **Logic outputs stuck at 0 in a deck's later transients.** In the trim deck's compare-mode
+    transient VREF sat at code 0 (0.5518 V) with the fuses at 32, and in the start-up decks the
+    code-63 run settled 0.39% (ss_cold) and 0.66% (ff_hot) away from its operating point, since
+    the TC pins sat at 0, not 32. Cause: the Verilator shim reports an output only when it differs
+    from the value it last reported, kept in static storage for the whole ngspice run (resets
+    included), while XSPICE starts every transient with the outputs at 0. Fix: every deck with
+    the logic starts each transient with the fuses reading 0 and the TC fuses 100000, so every
+    output starts at 0, and sets the fuses at 0.5 us; the start-up runs then settle within
+    0.0003% at both codes.
+77. **The logic's die was too small for the new modes.** Over 200 cells (Yosys on the typical
+    library) would have filled the 60 um die to ~90%. Fix: an 80 um die, routed at 64% with every
+    flow row met.
+78. **Icarus refused an enum assigned from a conditional expression** in the controller's bias
+    state, which Verilator and the flow had accepted. Fix: written as if/else.
+79. **The reset test counted 6 unknown bits**, its sampler running on TRIM's change before TC had
+    settled in the same time step. Fix: the codes are sampled 1 ns after the fuses are set.
+80. **The model's VREF(100 C)/VREF(27 C) was 650 / 490 / 845 ppm low** at tt / ss_cold / ff_hot.
+    Cause, from node-by-node comparison with operating points of the transistors at eight
+    temperatures: the PNPs' emission coefficient (the kit's VAR of 4.3 V and ISE with NE = 1.64),
+    n = 1.0118 at 27 C and 1.0127 at 100 C for one unit, where the model took 1 in every
+    V_T ln of a current ratio; the legs' current came out 1% low at 100 C. Fix: n(T) from the
+    Q1/bank block run in every log term (+299 and +491 ppm at tt for n and its rise), and from the
+    same comparison R1's TC in the VBE fit, the amplifier's offset drift as measured, M3's drain
+    conductance at TOP and the trim switches' junction leakage.
+81. **The model's provisional ladder had no switches.** With 0 ohm switches the ratio error was
+    -151 / -147 / -163 ppm, because the on switches make 0.34% of R3a. Fix: the model's ladder is
+    the drawn geometry with the switches' on-resistance from a block run at the corner and
+    temperature: ratio_err_ppm -20.5 / -11.4 / -30.4 (model bench, three corners). The remaining
+    20 ppm is not explained; the off switches' channel is one candidate.
+82. **The yield drew each PNP's VBE mismatch as one number scaled with temperature.** Each sample's
+    VBE difference at 27 C correlates only 0.45 to 0.73 with the same difference at -40 and 125 C.
+    Fix: an offset and a V_T ln(T/T0) part a PNP, from the three pairwise differences; the model's
+    single-trim TC sigma went from 6.4 to 8.3 ppm/C at tt.
+83. **The logic bench's parameter sets were stale.** Typed for an older model, tt gave VREF(31.5)
+    at +1.79% and the untrimmed pair -20.4 / +20.9%, set by an amplifier offset of -8 / +8 mV that
+    the legs now make worth 2.4% a mV. Fix: the sets copied from the model bench's own and the
+    untrimmed pair set by R_base's error (-8.00 / +8.00%).
