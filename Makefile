@@ -1,7 +1,7 @@
 # Peltrim: a trimmed 0.600 V current-mode bandgap reference on SKY130.
 #   make build     d_cosim libraries of the trim logic and the offset search instrument (build/cosim)
 #   make trim      the main job: the whole circuit powers up and trims itself at typical; prints the
-#                  code, the untrimmed and the trimmed VREF
+#                  code, the untrimmed and the trimmed VREF, and the second insertion's TC code
 #   make test      pytest (product tests), then `signoff run` on each configuration in signoff/
 #   make tables    regenerate the gm/ID tables (tables/gmid_*.csv) and the StrongARM delay table
 #   make bench B=name [C=tt]   one bench at one corner, no mismatch (while designing)
@@ -30,7 +30,7 @@ trim: build layout
 	@log=build/signoff/peltrim.sim.trim/spec/trim/tt_temp_27/run.log; \
 	  test -f $$log || { echo "make trim: no run log $$log" >&2; exit 1; }; \
 	  echo "---- Peltrim trim at typical (tt, 27 C, comparator core extracted), from $$log"; \
-	  grep -E '^(code|vref_untrimmed_v|vref_untrimmed_pct|vref_v|vref_err_pct|trim_done|cmp_en_after) = ' $$log; \
+	  grep -E '^(code|vref_untrimmed_v|vref_untrimmed_pct|vref_v|vref_err_pct|trim_done|cmp_en_after|tc_ppm|v27_v|tc_code|tc2_ppm|shift27_pct|acc_temp_pct) = ' $$log; \
 	  grep -qE '^vref_err_pct = ' $$log || { echo "make trim: no trimmed VREF in the log" >&2; exit 1; }
 
 pytest: build

@@ -5,7 +5,7 @@ Peltrim's architecture plan was reviewed before any design work, and again with 
 so far before each later stage. The reviewers worked concrete cases through the plan or the landed
 circuit and reported only faults they could show, each with its failing case. Every finding was
 answered in the architecture, and no requirement was eased. Findings of later stages are built
-with their stage. The findings came in four rounds:
+with their stage. The findings came in five rounds:
 
 - R1 to R13, the plan, by reading and by hand arithmetic on the kit's model files.
 - R14 to R21, the first cut and the plan for the second and third stages. R14 to R16 come from the
@@ -13,6 +13,8 @@ with their stage. The findings came in four rounds:
 - R22 to R25, the built specification, by reading and one psrr run at ss_cold.
 - R26 to R30, the plan for the fourth to sixth stages, by hand arithmetic on the kit's Gummel-Poon
   and resistor parameters.
+- R31 to R37, the plan for the fifth and sixth stages against the landed fourth stage, by hand
+  arithmetic, a copy of the landed model and operating points of the landed circuit.
 
 The second review of the plan added two cases, listed at the end of the table. Its record is
 "Peltrim: second review of the plan", and the long runs behind the table are in "Peltrim: review
@@ -212,8 +214,10 @@ simulate the extracted comparator and every other block as its schematic.
      - false pass (yield)
      - Mirror units biased from the top cell's own VPG at each temperature, PNP sigma from
        VBE1 - VBE2.
-     - not yet (fifth stage, the second trim temperature); the block bench has the core's sizes
-       and degenerated branches on the stand-in's VPG (design notes)
+     - ``make yield``: benches/model_blocks.sp biases the mirror units from a copy of the top
+       cell's own VPG at each temperature (0.969 / 1.078 / 1.240 V at -40 / 27 / 125 C, tt), draws
+       Q3, its copy and the legs, and each PNP's VBE error as an offset and a V_T ln(T/T0) part
+       from the samples' VBE differences (design notes 82); "Peltrim: review runs", Trimmed yield
    * - R25 Preamplifier figures under the wrong corners
      - The trim bench trims at 27 C and 1.80 V, yet its preamplifier figures were given as ss_cold
        and ff_hot. pt_core's comment gave M4 ~1 uA for half a unit's W/L.
@@ -251,22 +255,80 @@ simulate the extracted comparator and every other block as its schematic.
      - blocks a row (two-temperature TC)
      - VTST with half a TC step, b from the transistor-level trim, frozen noise from the .noise
        spectrum, budget rewritten.
-     - not yet (fifth stage, the second trim temperature)
+     - trim bench's second insertion in CI (12 samples a corner, comparator extracted): row tc2
+       (15 ppm/C) met, worst 12.29 / 11.93 / 14.94 ppm/C at tt / ss_cold / ff_hot, over the 10 / 10
+       / 12 targets for one draw (signoff/pending, tc2-target). ``make yield`` with the .noise
+       spectrum frozen into the decisions
    * - R29 Modes 1 and 2 cannot run
      - Only start sets trim_active, which also loads sar_code, so at the second insertion the
        comparator is off or TRIM leaves the fused code.
      - blocks the build (second trim)
      - CMP_EN from any active mode, TRIM from sar_code only in mode 0, and modes 1 and 2 never load
        sar_code. The tester's search reads the decision inverted.
-     - not yet (fifth stage, the second trim temperature)
+     - logic_bench (insertion 2 from power-up with M != 32, TC read back after fusing), the trim
+       bench's compare mode and TC search in CI, fault logic_tc_without_xor caught
    * - R30 Core's PNP array and R3 ladder cannot be drawn
      - Shared collector rings break n-well spacing and the cell's own pitch breaks tap spacing.
        One R1 unit cannot make 1% conductance steps.
      - blocks the build (pt_core DRC)
      - 6.44 um pitch with the rings abutting, R3 ladders as their own segments with matched
        dummies.
-     - not yet (the R3 ladder in the fifth stage, the second trim temperature; the array in the
-       sixth, the core drawn)
+     - the R3a ladder as its own segments (1.2 to 2.1 kohm, fitted lengths, end dummies) in the
+       schematic: tc_range in CI. The array and pt_core.toml's DRC and LVS: not yet (sixth stage,
+       the core drawn)
+   * - R31 The TC code moves VREF at 27 C through the amplifier's offset
+     - With both legs scaled, the offset across R3b reaches the level through the conductance
+       change: 0.14% sigma at the range's end, and the TC search pins the wrong ratio, so about one
+       part in five would fail the two-temperature rows.
+     - blocks a row (two-temperature TC)
+     - The TC code scales R3a alone, whose voltage VA - E3 is VBE1 - VBE3; R3b stays fixed.
+     - tc_range in CI: VREF(27 C) from code 0 to 63 with 1 mV at the amplifier's INP 0.087 / 0.090 /
+       0.086% (row tc_shift_1mv, 0.10%); the trim bench's shift27 over 12 samples a corner, at most
+       0.024% (row 0.05%)
+   * - R32 TC range misses its own sizing rule
+     - 3 sigma of the landed 13.8 ppm/C slope spread plus ff_hot's offset of b is 46.7 ppm/C
+       against a range of +-45.
+     - blocks a row (two-temperature TC)
+     - Range at least +-55 ppm/C and step at most 2.2 ppm/C at every corner; the ladder's taps in
+       equal steps of ln R3a.
+     - tc_range in CI: +61.1 / -62.9 ppm/C and steps of at most 2.005 / 2.005 / 2.016 ppm/C at tt /
+       ss_cold / ff_hot; TC codes 18 to 41 over 36 samples (row tc_code_inside)
+   * - R33 10 ppm/C unreachable at ff_hot; the noise doubled
+     - The landed nominal curves tilted to tt's b box at 8.2 / 7.8 / 11.9 ppm/C, and VREF's noise is
+       331 uVrms, ~5 ppm/C sigma at T2.
+     - design target
+     - Targets 10 ppm/C at tt and ss_cold and 12 at ff_hot; the row stays 15 at every corner; the
+       yield carries the measured noise.
+     - trim bench without mismatch in CI: tc2 8.16 / 7.21 / 11.73 ppm/C. ``make yield``
+   * - R34 The model cannot judge the two-temperature yield
+     - The model's VREF(100 C)/VREF(27 C) is 650 / 489 / 845 ppm below the transistors', 8.9 / 6.7 /
+       11.6 ppm/C of the slope that the TC search pins.
+     - false pass (yield)
+     - The PNPs' emission coefficient in every log term, and four smaller terms from block runs
+       (design notes 80, 81); row ratio_err, at most 100 ppm.
+     - model bench in CI: ratio_err 20.5 / 11.4 / 30.4 ppm, model_agreement 0.001 / 0.000 / 0.005%
+   * - R35 The second insertion would double CI
+     - A trim run was ~980 us of transients; the second insertion adds ~1.2 ms, so two cores would
+       need hours.
+     - CI time
+     - Temperature points as checked operating points, larger time steps between the edges, the
+       offset search at a 12 us clock from the running state, XSPICE's time-step rule relaxed, the
+       offset bench's core loaded by the string's resistance alone (design notes 62 to 69).
+     - per-bench CPU time, old against new on one machine: offset 0.16, the whole sign-off's
+       simulation 0.42 of the fourth stage's; ``make test``'s wall and CPU time in README
+   * - R36 CMP_EN stays on after every search
+     - trim_active stays high after a magnitude search, so a CMP_EN that includes it never powers
+       the comparator down.
+     - blocks a row (supply_current)
+     - CMP_EN high only while a search or compare mode runs; done clears it in every mode.
+     - logic_bench (cmp_en after done in each mode); trim bench row cmp_off_after_done at three
+       corners; iq
+   * - R37 The tester's search reads stale decisions
+     - pt_search steps at every clock, while compare mode gives one decision every V + 1 periods.
+     - blocks a row (two-temperature TC)
+     - A one-clock valid with each decision; pt_search steps only on valid.
+     - tests/test_search.py (valid gating), logic_bench (tester's search with votes 3 and 15), the
+       trim bench's compare mode in CI
    * - Second review, case 1: start-up release threshold
      - The first-planned pair released at 30 mV of VB - QE at ss_cold against 42 mV running, and a
        late release is invisible to the startup rows.

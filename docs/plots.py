@@ -8,8 +8,8 @@ Hand-written. Reads (paths under the project's root):
   build/signoff/datasheet_schematic/...    `make datasheet-runs`: the same benches with every block
                                            its schematic (the offset's 30 samples a corner)
   build/signoff/yield_*/...                `make yield`'s runs: the model's codes under mismatch
-and writes docs/vref_temp.png, docs/trim_codes.png, docs/offset_hist.png, docs/psrr.png,
-docs/startup.png (the layout's picture is docs/pt_cmp_layout.png, from docs/pt_cmp_layout.py).
+and writes docs/vref_temp.png, docs/vref_two_temp.png, docs/trim_codes.png, docs/offset_hist.png,
+docs/psrr.png, docs/startup.png (the layout's picture is docs/pt_cmp_layout.png, from docs/pt_cmp_layout.py).
 A missing run or file stops it with a message.
 """
 
@@ -163,8 +163,33 @@ def startup():
     save(fig, "startup.png", "signoff run, bench startup: 10 us supply ramp, fused code 0")
 
 
+def curve(log, name):
+    pts = sorted((float(t), float(v)) for v, t in
+                 re.findall(rf"^{name} = (\S+) at (\S+) C", need(log).read_text(), re.M))
+    if len(pts) != 8:
+        sys.exit(f"plots: {log} has {len(pts)} '{name}' points, not 8")
+    return np.array(pts).T
+
+
+def vref_two_temp():
+    fig, axes = plt.subplots(1, 2, figsize=(6.4, 3.0), dpi=110, sharey=True)
+    logs = sample_logs(RUN / "trim", "tt_temp_27_sample_*/run.log")[:6]
+    for ax, name, title in ((axes[0], "vref_tc", "single trim, TC code 32"),
+                            (axes[1], "vref2_tc", "after the TC trim at 100 C")):
+        ax.grid(True, alpha=0.3)
+        for i, log in enumerate(logs):
+            t, v = curve(log, name)
+            ax.plot(t, 1e3 * v, "o-", ms=2.5, lw=0.9, color=f"C{i}")
+        ax.set_title(title, fontsize=8)
+        ax.set_xlabel("temperature (C)")
+    axes[0].set_ylabel("VREF (mV)")
+    save(fig, "vref_two_temp.png", "signoff run signoff/peltrim.toml, bench trim (comparator "
+         "extracted), tt, the first six of the trimmed_accuracy samples: the same parts before "
+         "and after the second insertion")
+
+
 def main():
-    for plot in (vref_temp, trim_codes, offset_hist, psrr, startup):
+    for plot in (vref_temp, vref_two_temp, trim_codes, offset_hist, psrr, startup):
         plot()
     return 0
 

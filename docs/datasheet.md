@@ -13,6 +13,14 @@ reaches both branches through R3a and R3b, which leaves a bow of 7 to 14 ppm/C w
 (box method, -40 to 125 C). The mirror's units are source-degenerated with poly resistors so that
 their threshold mismatch moves the trimmed slope less.
 
+A single trim leaves each part its own slope, about 14 ppm/C sigma under the kit's mismatch. An
+optional second insertion at T2 = 100 C sets that slope with a 6-bit TC code, which scales the
+conductance of R3a alone. The tester reads VREF at 27 C through the same comparator in compare
+mode, and at T2 the TC search aims at that reading times the nominal part's ratio, so the
+comparator's offset cancels between the two insertions. The TC code moves the slope by -63 to +61 ppm/C
+from mid-scale in steps of 1.95 to 2.02 ppm/C (tc_range at three corners). A blank part sits at mid-scale and behaves as a
+single-trim part.
+
 This sheet gives what was run, on which view: **schematic** (every block its hand-written SPICE),
 **extracted** (the trim comparator's core pt_cmp extracted from its layout, capacitance only; the
 other blocks are not drawn and run as their schematics) and **model** (model/peltrim_model.py,
@@ -24,28 +32,70 @@ fitted at each corner to block runs made in the same sign-off run). Every figure
 |---|---|---|---|
 | VDD, VSS | peltrim | supply | 1.62 to 1.98 V; supply current 24.5 uA at tt with the comparator off |
 | VREF | peltrim | output | 0.600 V after trim; for MOS gate loads (5 pF), no DC load |
-| VTST | peltrim | input | the tester's forced level during trim, 0.6008 V (0.600 V + 1/2 LSB), into the comparator's input gate (no DC current) |
+| VTST | peltrim | input | the tester's forced level during trim, into the comparator's input gate (no DC current) |
 | clk | pt_trim_ctrl | input | 50 kHz trim clock from the chip |
-| rst_n | pt_trim_ctrl | input | power-on reset, asynchronous, active low: TRIM follows otp_code after it |
+| rst_n | pt_trim_ctrl | input | power-on reset, asynchronous, active low: TRIM and TC follow the fuses after it |
 | start | pt_trim_ctrl | input | the tester's start level (asynchronous; synchronised by two flops, acted on at its rising edge) |
-| otp_code[5:0] | pt_trim_ctrl | input | the fused code, selected while trim_active is low |
-| done | pt_trim_ctrl | output | the search has finished; the code is held for fusing |
-| trim_active | pt_trim_ctrl | output | TRIM follows the search (1) or otp_code (0) |
-| TRIM[5:0], CMP_EN, CMP_CLK, CMP_OUT | between the two | internal | trim code to pt_trim; comparator enable, strobe and decision |
+| mode[1:0] | pt_trim_ctrl | input | 0 magnitude search, 1 compare, 2 TC search, 3 idle; sampled at the start edge |
+| votes[1:0] | pt_trim_ctrl | input | strobes a decision: 1, 3, 7 or 15, majority; sampled at the start edge |
+| otp_code[5:0] | pt_trim_ctrl | input | the fused trim code |
+| otp_tc[5:0] | pt_trim_ctrl | input | the fused TC code, stored as s ^ 100000 so that a blank part reads 32 |
+| done | pt_trim_ctrl | output | the search or compare mode has ended; CMP_EN is low |
+| trim_active | pt_trim_ctrl | output | TRIM follows the magnitude search (1) or otp_code (0) |
+| tc_active | pt_trim_ctrl | output | TC follows the TC search (1) or otp_tc ^ 100000 (0) |
+| decision, valid | pt_trim_ctrl | output | modes 1 and 2: a window's majority decision (1: VREF above VTST), valid high for one clock with each |
+| TRIM[5:0], TC[5:0], CMP_EN, CMP_CLK, CMP_OUT | between the blocks | internal | trim code to pt_trim, TC code to pt_core; comparator enable, strobe and decision |
+
+## Codes and muxes
+
+| Signal | Value |
+|---|---|
+| TRIM | sar_code while trim_active is set and the held mode is 0, else otp_code |
+| TC | sar_tc while tc_active is set, else otp_tc ^ 100000 |
+| CMP_EN | high from a start to done in modes 0, 1 and 2; low after done in every mode and after reset |
+| sar_code, trim_active | loaded by a mode-0 start only; held after done until reset |
+| sar_tc, tc_active | loaded by a mode-2 start only; held after done until reset |
 
 ## Trim and fuse
 
+Insertion 1 at 27 C, VDD 1.80 V (the product's default flow):
+
 1. Power up; hold rst_n low until VDD is up, then release it. TRIM = otp_code (all zeros on a blank
-   part: VREF is then 8% low until fused).
-2. Force VTST = 0.6008 V. Raise start (it must have been low for two clocks since reset).
+   part: VREF is then 8% low until fused) and TC = 32.
+2. Set mode 0 and votes 0. Force VTST = 0.6008 V (0.600 V + 1/2 LSB). Raise start (it must have
+   been low for two clocks since reset).
 3. Two clocks bias the comparator, then six compare periods set bits 5 to 0: in each, VREF settles
    for the first half period and the comparator decides on the strobe in the second. done rises
-   eight clocks (160 us) after the start edge; the comparator is then off (CMP_EN low) and TRIM
-   holds the code, which is the largest code with VREF at or below VTST.
-4. Read TRIM[5:0] (or the logic's sar_code) and fuse it into otp_code. A start held high after
-   done does nothing; lower it and raise it again to search again.
-5. At every later power-up rst_n clears trim_active, and TRIM = otp_code, combinationally: the fused
-   code reaches the switches with the supply, with no load event.
+   eight clocks (160 us) after the start edge; CMP_EN is then low and TRIM holds the code, which is
+   the largest code with VREF at or below VTST.
+4. Fuse TRIM[5:0] into otp_code. A start held high after done does nothing; lower it and raise it
+   again to search again.
+
+Still at 27 C, 1.80 V, the tester reads the part's VREF through the comparator:
+
+5. Pulse rst_n (TRIM = otp_code = M from now on). Set mode 1 and raise start. After the two bias
+   clocks the logic gives one decision every two periods (a settling period, then the strobe),
+   each with valid. Run the tester's successive approximation on VTST over 0.592 to 0.608 V in 10
+   steps of 15.6 uV, stepping at each valid and reading decision inverted (VTST is on INN):
+   V27 = VTST's final step + 7.8 uV is VREF(27 C) plus the comparator's offset. Lower start: done
+   follows and CMP_EN falls.
+
+Insertion 2 at T2 = 100 C, VDD 1.80 V:
+
+6. Pulse rst_n. Force VTST = V27 (1 + b + h/2) with the datasheet constants b = -260 ppm (VREF(T2)
+   / VREF(27 C) - 1 of the nominal part) and h = 149 ppm (VREF(T2) a TC code, over VREF(27 C)).
+   Set mode 2 and raise start. After the two bias clocks each TC bit takes one window; a decision
+   of 1 clears the bit. done rises fourteen clocks (280 us) after the start edge with votes 0.
+7. Fuse the found TC code s as s ^ 100000 into otp_tc.
+
+At every later power-up rst_n clears trim_active and tc_active, and TRIM = otp_code and TC =
+otp_tc ^ 100000, combinationally: the fused codes reach the switches with the supply, with no load
+event. With votes V a decision takes V strobes (a window of V + 1 periods in modes 1 and 2). The
+transistor runs use one strobe a decision, since a transient has no noise; the votes average the
+white part of VREF's noise and leave its flicker below the window (logic bench, and `make yield`
+with the noise frozen into the decisions). b's spread over the corners is the nominal parts' own:
+-260 / -175 / -543 ppm at tt / ss_cold / ff_hot (model bench, transistors), 1.2 and 3.9 ppm/C of
+slope from tt's over the 73 K to T2.
 
 ## Specification table
 
