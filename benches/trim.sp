@@ -191,8 +191,9 @@ meas tran dn2 find v(done) at=528u
 meas tran en2 find v(cmp_en) at=528u
 meas tran tr2 find v(trim0) at=528u
 if (td_27 lt 0.5) | (tf_27 gt 0.5) | (dn2 lt 0.8)
-  echo "trim: ERROR the tester's search of VTST did not end inside its span (done $&td_27, fail $&tf_27, compare done $&dn2)"
-  quit 2
+  * the single trim's figures stand; the two-temperature ones are missing, so their rows fail
+  echo "trim: ERROR the tester's search of VTST did not end inside its span (done $&td_27, fail $&tf_27, compare done $&dn2); no two-temperature figure"
+  quit
 end
 let v27_code = tc_27
 let v27_v = 0.592 + (v27_code + 0.5)*0.016/1024
@@ -221,8 +222,8 @@ meas tran s0 find v(tc0) at=348u
 meas tran dn3 find v(done) at=348u
 meas tran en3 find v(cmp_en) at=348u
 if dn3 lt 0.8
-  echo "trim: ERROR the TC search is not done at 348 us"
-  quit 2
+  echo "trim: ERROR the TC search is not done at 348 us; no two-temperature figure"
+  quit
 end
 let t5 = s5 gt 0.5*v(vdd)[0]
 let t4 = s4 gt 0.5*v(vdd)[0]
