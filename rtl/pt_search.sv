@@ -1,35 +1,11 @@
-// pt_search: closed-loop offset search instrument (simulation product, synthesisable style).
-//
-// The comparator under test sits in an N-bit successive-approximation loop: the bench's ideal DAC
-// (outside the IP) turns code c into v(c) = l_ideal - span/2 + c span/2^N at the comparator's
-// input, and the search drives v(c) onto the comparator's effective threshold in N clocks instead
-// of the span/accuracy clocks of a ramp (architecture, Search instrument; review R5). The method is
-// the one of "Closed-loop Simulation Method for Evaluation of Static Offset in Discrete-Time
-// Comparators", section III; its section IV.A gives the behavioural cases the tests repeat.
-//
-// Sequence, clock period T, from the rising edge E0 after a rising edge of start:
-//   E0          cmp_en = 1, code = 2^(N-1), so v(c) = l_ideal, the centre of the span
-//   E0..EB      BIAS clocks for the comparator's bias (parameter, default 2 like pt_trim_ctrl)
-//   then N compare periods, bit N-1 down to bit 0: the bit is set at a rising edge, the input
-//   settles for the first half period, cmp_clk is high for the second half (the comparator decides
-//   when it rises and holds its decision), and the next rising edge reads cmp:
-//   cmp = 1 (input above threshold) clears the bit; the same edge sets the next bit.
-//   A compare period steps (reads cmp, clears or sets bits, counts the decision) only on a rising
-//   edge with valid = 1; bias clocks count every clock. Tied high, every compare period decides
-//   as above. In the tester's search of VTST, valid is the trim logic's one-clock strobe that
-//   comes with each majority decision of compare mode.
-//   After the last decision: done = 1, cmp_en = 0, code held.
-//   fail = 1 with done when the final code is 0 or 2^N - 1: a code at either end means the
-//   threshold lies outside the span (or the comparator never answered), a failed search, not a
-//   figure.
-// The final code is the largest c with v(c) <= threshold for a comparator that reads 1 at and
-// above its threshold. The measured threshold is the final bin's centre v(c) + span/2^(N+1),
-// within span/2^(N+1) of the true one; the bench computes it from code.
-//
-// start: the search starts on its rising edge (one flop of edge detection; the bench drives start
-// synchronously or slowly); an edge during a search is ignored, and start must go low before
-// another search. cmp_clk = cmp_phase & ~clk, glitch-free as cmp_phase changes only while clk is
-// high.
+// Closed-loop search of a comparator's threshold by N-bit successive approximation.
+
+// The method is that of "Closed-loop Simulation Method for Evaluation of Static Offset in
+// Discrete-Time Comparators", section III. The search starts at code 2^(N-1), the span's centre, and
+// ends on the largest code c with v(c) <= threshold; the bench reports the final bin's centre. A
+// final code at either end is a failed search (fail), not a figure. A compare period steps only on
+// a rising edge with valid = 1 (tied high for the offset search, the trim logic's strobe for the
+// tester's search of VTST); bias clocks count every clock.
 
 module pt_search #(
     parameter int N    = 10,   // decisions: ceil(log2(span/accuracy))
@@ -110,6 +86,7 @@ module pt_search #(
         end
     end
 
+    // glitch-free: the state changes only just after a rising edge, while clk is high
     assign cmp_clk = (state == S_CMP) & ~clk;
 
     // Parameter range, checked at elaboration.

@@ -1,20 +1,13 @@
-// pt_search_cosim: d_cosim wrapper of the offset search instrument pt_search, one input vector and
-// one output vector (ngspice's vlnggen reorders separate ports, so the order is fixed here).
-//
-// Build (from a folder of its own for each N, since the library is named after this file):
-//   ngspice vlnggen -GN=12 ../../../rtl/pt_search_cosim.v ../../../rtl/pt_search.sv
-// mk/build.mk makes N = 10 (offset runs), 11 and 12 (tests) in build/cosim/pt_search_nN/.
-//
-// In a d_cosim instance the first node listed on a port is the vector's highest bit, so the nodes
-// are listed in the order below, top bit first:
-//   in  [4:0]:   in[4] clk, in[3] rst_n, in[2] start, in[1] cmp, in[0] valid
-//   out [N+3:0]: out[N+3:4] code[N-1:0], out[3] cmp_clk, out[2] cmp_en, out[1] done, out[0] fail
-// Instance for N = 10:
+// d_cosim wrapper of pt_search with one input vector and one output vector.
+
+// vlnggen reorders separate ports, so the order is fixed here. The first node listed on a d_cosim
+// port is the vector's highest bit:
 //   asearch [clk rst_n start cmp valid]
-//   +       [c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 cmp_clk cmp_en done fail] search
-//   .model search d_cosim simulation="build/cosim/pt_search_n10/pt_search_cosim.so"
-// N + 4 <= 31: vlnggen's interface moves a port of at most 31 bits.
-// Use one instance of a library per deck: the library keeps its output history in static storage.
+//   +       [c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 cmp_clk cmp_en done fail] search   (N = 10)
+// Build in a folder of its own for each N (the library is named after this file):
+// ngspice -- vlnggen -GN=12 pt_search_cosim.v pt_search.sv. vlnggen moves a port of at most 31
+// bits, so N + 4 <= 31. The library's shim keeps the last outputs it reported in static storage
+// for the whole ngspice run, so a deck uses one instance of it.
 
 module pt_search_cosim #(
     parameter N    = 10,

@@ -5,8 +5,9 @@
 //   adut [clk rst_n start cmp_out mode1 mode0 votes1 votes0 otp5 .. otp0 otc5 .. otc0]
 //   +    [trim5 .. trim0 tc5 .. tc0 cmp_en cmp_clk done trim_active tc_active decision valid] ctrl
 // Build from build/cosim: ngspice -- vlnggen pt_trim_ctrl_cosim.v pt_trim_ctrl.sv (the .v first,
-// since the library is named after it). The library keeps its output history in static storage,
-// so a deck uses one instance of it.
+// since the library is named after it). The library's shim keeps the last outputs it reported in
+// static storage for the whole ngspice run, resets included, so a deck uses one instance of it and
+// starts every transient with each output at 0 (benches/include/trim_setup.spice).
 
 module pt_trim_ctrl_cosim (
     input  wire [19:0] in,

@@ -114,6 +114,51 @@ and 25.6 (CPU).
 
 ## Trimmed yield (`make yield`)
 
+The model's figures (R19, R24, R33), from `make yield` on 2026-12-26 on the fifth-stage circuit
+(commit e99bce4: the TC ladder on R3a, the offset samples on the extracted comparator, the other
+blocks' samples on their schematics), run with YIELD_J=6. The model bench's parameter set at each
+corner (no mismatch), the blocks' sigmas from 30 samples a corner of benches/model_blocks.sp
+(resistors, the three PNP groups as pairs of an offset and a V_T ln(T/T0) part from the samples'
+VBE differences at -40, 27 and 125 C, the mirror's branches and Q3's copy biased from a copy of the
+top cell's own VPG at each temperature, the amplifier's offset), the comparator's offset at 27 C
+and at 100 C, 1.80 V, paired by sample (offset bench, 30 samples a corner), and 10^5 parts a corner
+drawn by model/trim_yield.py. Each part is trimmed at 27 C, read in compare mode by the tester's
+10-step search of VTST, and TC-trimmed at T2 = 100 C against V27 (1 + b) plus half a TC step (b
+and the step the model's nominal tt part's: -280.3 ppm, 44.69 uV), with 15 votes a decision; the
+.noise spectrum (325 to 331 uVrms) gives 107 uV frozen into a decision (flicker below the vote
+window) and 313 uV a strobe that the votes average. Printed to build/yield.txt.
+
+| corner | single trim: TC mean / sigma / max, above 40 ppm/C | both trims: TC mean, 99.9th pct, max | within 10 ppm/C, single / both | within 15 ppm/C, single / both | within 0.75% over -40 to 125 C, single / both | parts at a TC end code |
+|---|---|---|---|---|---|---|
+| tt | 16.2 / 7.7 / 82.9 ppm/C, 1.29% | 9.7, 19.1, 27.0 ppm/C | 20.6 / 62.1% | 55.2 / 98.2% | 99.461 / 99.974% | 10 of 10^5 (all at 0) |
+| ss_cold | 16.0 / 8.0 / 84.6 ppm/C, 1.38% | 9.2, 18.9, 27.8 ppm/C | 25.0 / 70.8% | 56.8 / 98.8% | 99.535 / 99.974% | 21 (all at 0) |
+| ff_hot | 19.0 / 7.1 / 78.9 ppm/C, 1.64% | 12.9, 22.2, 31.3 ppm/C | 0.5 / 2.2% | 34.0 / 87.2% | 98.786 / 99.928% | 7 (4 at 0, 3 at 63) |
+
+Within 1.5% at 27 C: 100.000% at every corner; within 0.75% at 27 C: 99.998% at the worst corner
+(ff_hot). The comparator's offset: sigma 0.82 / 0.83 / 0.82 mV at 27 C and 0.82 / 0.84 / 0.82 mV at
+100 C, drift sigma 0.045 to 0.051 mV. The tester's V27 error sigma is 103 to 105 uV, most of it the
+frozen noise. VREF(27 C) moves by more than 0.05% in 0.4 to 0.9% of parts (the model's; at most
+0.024% over the 36 transistor samples of CI). b's spread from tt's: +1.28 ppm/C of slope at ss_cold,
+-4.02 at ff_hot.
+
+T2 study (the same draws, the offset's drift taken linear from its runs at 27 and 100 C, the noise
+at 27 C's): within 10 / 15 ppm/C after both trims.
+
+| T2 | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 85 C | 55.5 / 96.4% | 64.2 / 97.3% | 1.9 / 79.8% |
+| 100 C | 62.1 / 98.2% | 70.8 / 98.8% | 2.2 / 87.2% |
+| 110 C | 65.3 / 98.5% | 73.7 / 99.2% | 3.9 / 83.5% |
+| 125 C | 68.4 / 98.5% | 76.8 / 99.4% | 5.9 / 68.5% |
+
+The worst corner, ff_hot, is best at 100 C, so T2 stays there; tt and ss_cold would gain 3 to 6
+points at 10 ppm/C at 125 C. ff_hot's nominal curve boxes at 11.7 ppm/C after its own TC trim
+(transistors), so few of its parts reach 10 ppm/C. Noise is the largest loss at the other corners:
+the earlier run of the same emulation without noise (provisional ladder) gave 81% within 10 ppm/C
+at tt. The transistors (CI, 12 samples a corner, no noise): tc2 at most 12.29 / 11.93 / 14.94 ppm/C.
+
+### Fourth stage
+
 The model's figures (R19), from `make yield` on 2026-12-26 on the fourth-stage circuit (commit
 34c138d's circuit, with benches/model_blocks.sp brought to the core's own sizes: R1 one L=152.1
 unit, R2a and R2b ten L=112.8 units, Q1 two units and the bank sixteen, each mirror branch four
