@@ -85,7 +85,9 @@ def yield_lines():
     got = {m.group(1): float(m.group(2)) for m in
            re.finditer(r"^(\S+) = (\S+)\s*$", need(YIELD).read_text(), re.M)}
     out = {}
-    for key in ("err_max_pct", "tc_max_ppm", "tc_above_40", "yield_1.5_pct", "yield_0.75_pct"):
+    for key in ("err_max_pct", "tc_max_ppm", "tc_above_40", "yield_1.5_pct", "yield_0.75_pct",
+                "yield_tc2_15ppm_pct", "yield_tc2_10ppm_pct", "yield_tc2_over_t_0.75_pct",
+                "shift27_above_0.05", "tc_code_ends"):
         missing = [c for c in CORNERS if f"{key}_{c}" not in got]
         if missing:
             sys.exit(f"datasheet_table: {YIELD} has no {key} at {missing}: run make yield")
@@ -111,6 +113,23 @@ def model_cell(name, mdl, yld):
         i = CORNERS.index("tt")
         return (f"tt: {100 * yld['tc_above_40'][i]:.1f}% of 10^5 parts above 40, "
                 f"max {yld['tc_max_ppm'][i]:.1f}")
+    if name == "tc2":
+        return ("within 15 ppm/C: " + " / ".join(f"{v:.1f}" for v in yld["yield_tc2_15ppm_pct"])
+                + "%, within 10: " + " / ".join(f"{v:.1f}" for v in yld["yield_tc2_10ppm_pct"])
+                + "% of 10^5 parts (tt / ss_cold / ff_hot, noise frozen in)")
+    if name == "tc2_nominal":
+        return " / ".join(f"{mdl[c]['tc_model_ppm']:.1f}" for c in CORNERS) + " (single trim, TC code 32)"
+    if name == "shift27":
+        return ("beyond 0.05%: " + " / ".join(f"{100 * v:.2f}" for v in yld["shift27_above_0.05"])
+                + "% of 10^5 parts")
+    if name == "acc_temp":
+        return ("within 0.75%: " + " / ".join(f"{v:.2f}" for v in yld["yield_tc2_over_t_0.75_pct"])
+                + "% of 10^5 parts")
+    if name == "tc_code_inside":
+        return ("at an end code: " + " / ".join(f"{int(v)}" for v in yld["tc_code_ends"])
+                + " of 10^5 parts")
+    if name == "ratio_err":
+        return " / ".join(f"{mdl[c]['ratio_err_ppm']:.1f}" for c in CORNERS) + " (tt / ss_cold / ff_hot)"
     if name == "output_noise":
         return " / ".join(f"{mdl[c]['noise_uvrms']:.0f}" for c in CORNERS) + " (its .noise input)"
     return ""

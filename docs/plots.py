@@ -80,7 +80,7 @@ def vref_temp():
         ax.plot(t, 1e3 * v, "o-", color=STYLE[c], ms=3, label=f"{c} (code {code})")
         p = pm.Params.load(need(RUN / "model" / c / "params.toml"))
         tt = np.linspace(-40, 125, 67)
-        ax.plot(tt, 1e3 * p.vref(tt, code), "--", color=STYLE[c], lw=0.8)
+        ax.plot(tt, [1e3 * p.vref(t, code) for t in tt], "--", color=STYLE[c], lw=0.8)
     ax.set_xlabel("temperature (C)")
     ax.set_ylabel("trimmed VREF (mV)")
     ax.legend(fontsize=7, title="transistors (dots), model (dashed)", title_fontsize=6.5)

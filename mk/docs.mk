@@ -6,7 +6,7 @@
 #   make plots           the datasheet's curves, docs/*.png (docs/plots.py, matplotlib), from the
 #                        same runs; and the layout's picture (make layout-png)
 DATASHEET_J ?= 3
-ROW_BENCHES := trim offset psrr psrr_vdd startup startup_slow iq noise loop model logic reset flow
+ROW_BENCHES := trim offset tc_range psrr psrr_vdd startup startup_slow iq noise loop model logic reset flow
 .PHONY: datasheet-runs datasheet plots
 
 datasheet-runs: build layout

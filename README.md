@@ -146,8 +146,9 @@ CI's cost, bench by bench, against the fourth stage on the same machine (one sig
 each bench at tt, both circuits side by side, times each bench's count of runs in the sign-off):
 the offset bench 10.9 s against 69.0 s a run (0.16), the trim bench with the second insertion
 63.7 s against 76.2 s, the model bench 34.1 s against 79.8 s; the whole sign-off's simulation
-4,295 against 10,291 CPU-seconds (0.42), design notes 62 to 69. On two cores (`taskset -c 0,1`)
-`.ci/run` took TWOCORE_WALL.
+4,295 against 10,291 CPU-seconds (0.42), design notes 62 to 69. On two cores (`taskset -c 0,1`, a
+second fresh clone of e99bce4) `.ci/run` took 2,173 s wall (36 minutes) and 4,159 s user and 66 s
+system CPU time, SIGNOFF PASS on both configurations.
 
 The loads: VREF drives 5 pF of MOS gates whose channel is on ground (benches/include/vref_load.spice);
 VTST reaches the comparator through a tester-pin model (benches/include/tester_pin.spice), which
