@@ -8,9 +8,9 @@ Peltrim startup_slow: VREF 50 us after a 1 ms supply ramp, against the started o
 *    voltage across R1 above 30 mV, pull-down gate below 0.2 V) and prints no figure for the code
 *    otherwise.
 * 2. Start-up: VDD ramps from 0 V to {vdd} in 1 ms (tran uic, from 0 V everywhere, steps up to
-*    2 us), with the trim
-*    logic in d_cosim (logic_io): 50 kHz clock from 1 us, rst_n released 1 us after the ramp,
-*    start low, so TRIM = otp_code through the combinational mux (R7) and the comparator stays off.
+*    2 us), with the trim logic in d_cosim (logic_io): 50 kHz clock from 1 us, rst_n released
+*    1 us after the ramp, start low, so TRIM = otp_code through the combinational mux (R7) and the
+*    comparator stays off.
 * Figures, once per code:
 *   vref_final_v        VREF at the started operating point
 *   settle_err_pct      100 |VREF(t_ramp + 50 us) - vref_final_v| / vref_final_v
