@@ -17,9 +17,9 @@ A single trim leaves each part its own slope, 10 to 14 ppm/C sigma under the kit
 optional second insertion at T2 = 100 C sets that slope with a 6-bit TC code, which scales the
 conductance of R3a alone. The tester reads VREF at 27 C through the same comparator in compare mode,
 and at T2 the TC search aims at that reading times the nominal part's ratio, so the comparator's
-offset cancels between the two insertions. The TC code moves the slope by -63 to +61 ppm/C from mid-
-scale in steps of 1.95 to 2.02 ppm/C (tc_range at three corners). A blank part sits at mid-scale and
-behaves as a single-trim part.
+offset cancels between the two insertions. The TC code moves the slope by -63 to +61 ppm/C from
+mid-scale in steps of 1.95 to 2.02 ppm/C (tc_range at three corners). A blank part sits at mid-scale
+and behaves as a single-trim part.
 
 This sheet gives what was run, on which view: **schematic** (every block its hand-written SPICE),
 **extracted** (the trim comparator's core pt_cmp extracted from its layout, capacitance only; the
