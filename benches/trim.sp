@@ -189,7 +189,6 @@ meas tran td_27 find v(tdone) at=528u
 meas tran tf_27 find v(tfail) at=528u
 meas tran dn2 find v(done) at=528u
 meas tran en2 find v(cmp_en) at=528u
-meas tran tr2 find v(trim0) at=528u
 if (td_27 lt 0.5) | (tf_27 gt 0.5) | (dn2 lt 0.8)
   * the single trim's figures stand; the two-temperature ones are missing, so their rows fail
   echo "trim: ERROR the tester's search of VTST did not end inside its span (done $&td_27, fail $&tf_27, compare done $&dn2); no two-temperature figure"
