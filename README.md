@@ -148,7 +148,9 @@ the offset bench 10.9 s against 69.0 s a run (0.16), the trim bench with the sec
 63.7 s against 76.2 s, the model bench 34.1 s against 79.8 s; the whole sign-off's simulation
 4,295 against 10,291 CPU-seconds (0.42), design notes 62 to 69. On two cores (`taskset -c 0,1`, a
 second fresh clone of e99bce4) `.ci/run` took 2,173 s wall (36 minutes) and 4,159 s user and 66 s
-system CPU time, SIGNOFF PASS on both configurations.
+system CPU time, SIGNOFF PASS on both configurations. Repeated on 8 cores on a fresh clone of commit 22ac9d7
+(documents and one unused measure of the trim deck changed since e99bce4): the same table of
+figures, `.ci/run` 750 s wall, 4,768 s user and 77 s system CPU time.
 
 The loads: VREF drives 5 pF of MOS gates whose channel is on ground (benches/include/vref_load.spice);
 VTST reaches the comparator through a tester-pin model (benches/include/tester_pin.spice), which
