@@ -167,14 +167,12 @@ end
 option temp = 27
 option reltol=1e-4
 alter vlhold dc = 0
-* the fuses set at 0.5 us, every logic output starting at 0 (trim_setup)
-alter @votp5[pwl] = [ 0 0 0.5u 0 0.6u $m5 ]
-alter @votp4[pwl] = [ 0 0 0.5u 0 0.6u $m4 ]
-alter @votp3[pwl] = [ 0 0 0.5u 0 0.6u $m3 ]
-alter @votp2[pwl] = [ 0 0 0.5u 0 0.6u $m2 ]
-alter @votp1[pwl] = [ 0 0 0.5u 0 0.6u $m1 ]
-alter @votp0[pwl] = [ 0 0 0.5u 0 0.6u $m0 ]
-alter @votc5[pwl] = [ 0 1 0.5u 1 0.6u 0 ]
+alter votp5 dc = $m5
+alter votp4 dc = $m4
+alter votp3 dc = $m3
+alter votp2 dc = $m2
+alter votp1 dc = $m1
+alter votp0 dc = $m0
 alter vmode0 dc = 1
 alter vsup dc = 1.8
 alter @vsup[pwl] = [ 0 1.8 1 1.8 ]

@@ -7,7 +7,7 @@
 // Build from build/cosim: ngspice -- vlnggen pt_trim_ctrl_cosim.v pt_trim_ctrl.sv (the .v first,
 // since the library is named after it). The library's shim keeps the last outputs it reported in
 // static storage for the whole ngspice run, resets included, so a deck uses one instance of it and
-// starts every transient with each output at 0 (benches/include/trim_setup.spice).
+// starts every transient with each output at 0 (benches/include/logic_io.spice).
 
 module pt_trim_ctrl_cosim (
     input  wire [19:0] in,

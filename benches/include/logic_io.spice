@@ -8,8 +8,26 @@
 * into sky130_fd_sc_hd__buf_2 cells on VDD, so every analog input sees a kit driver and its edge.
 * done, trim_active, tc_active, decision and valid come back as 0/1.62 V nodes; ddecision, dvalid,
 * dclk and drst_n are digital nodes for a tester-side d_cosim instance.
-ain [aclk arst astart amode1 amode0 avotes1 avotes0 aotp5 aotp4 aotp3 aotp2 aotp1 aotp0
-+    aotc5 aotc4 aotc3 aotc2 aotc1 aotc0]
+* ---- every logic output at 0 for the first 0.5 us of each transient
+* The library's shim reports an output only when it differs from the last value it reported, kept
+* for the whole ngspice run (resets included), while XSPICE starts every transient with the outputs
+* at 0. So the fuses reach the logic as 0 and the TC fuses as 100000 (TC = 0) until 0.5 us, before
+* any deck releases rst_n: every output starts at 0 and then moves. A deck's second transient would
+* otherwise keep TC at 0 where the logic gives 32.
+bzp5 zotp5 0 v = time < 0.5u ? 0 : v(aotp5)
+bzp4 zotp4 0 v = time < 0.5u ? 0 : v(aotp4)
+bzp3 zotp3 0 v = time < 0.5u ? 0 : v(aotp3)
+bzp2 zotp2 0 v = time < 0.5u ? 0 : v(aotp2)
+bzp1 zotp1 0 v = time < 0.5u ? 0 : v(aotp1)
+bzp0 zotp0 0 v = time < 0.5u ? 0 : v(aotp0)
+bzc5 zotc5 0 v = time < 0.5u ? 1 : v(aotc5)
+bzc4 zotc4 0 v = time < 0.5u ? 0 : v(aotc4)
+bzc3 zotc3 0 v = time < 0.5u ? 0 : v(aotc3)
+bzc2 zotc2 0 v = time < 0.5u ? 0 : v(aotc2)
+bzc1 zotc1 0 v = time < 0.5u ? 0 : v(aotc1)
+bzc0 zotc0 0 v = time < 0.5u ? 0 : v(aotc0)
+ain [aclk arst astart amode1 amode0 avotes1 avotes0 zotp5 zotp4 zotp3 zotp2 zotp1 zotp0
++    zotc5 zotc4 zotc3 zotc2 zotc1 zotc0]
 +   [dclk drst_n dstart dmode1 dmode0 dvotes1 dvotes0 dotp5 dotp4 dotp3 dotp2 dotp1 dotp0
 +    dotc5 dotc4 dotc3 dotc2 dotc1 dotc0] lio_tobits
 .model lio_tobits adc_bridge in_low=0.5 in_high=0.5

@@ -26,22 +26,18 @@ vsup vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vclk aclk 0 pulse(0 1 1u 100n 100n 9.9u 20u)
 vrst arst 0 pwl(0 0 {tramp + 1u} 0 {tramp + 1.1u} 1)
 vstart astart 0 dc 0
-votp5 aotp5 0 dc {fused} pwl(0 0 0.5u 0 0.6u {fused})
-votp4 aotp4 0 dc {fused} pwl(0 0 0.5u 0 0.6u {fused})
-votp3 aotp3 0 dc {fused} pwl(0 0 0.5u 0 0.6u {fused})
-votp2 aotp2 0 dc {fused} pwl(0 0 0.5u 0 0.6u {fused})
-votp1 aotp1 0 dc {fused} pwl(0 0 0.5u 0 0.6u {fused})
-votp0 aotp0 0 dc {fused} pwl(0 0 0.5u 0 0.6u {fused})
+votp5 aotp5 0 dc {fused}
+votp4 aotp4 0 dc {fused}
+votp3 aotp3 0 dc {fused}
+votp2 aotp2 0 dc {fused}
+votp1 aotp1 0 dc {fused}
+votp0 aotp0 0 dc {fused}
 * magnitude search, one strobe a decision, blank TC fuses
-* A d_cosim library reports an output only when it differs from the last value it reported, in
-* this or an earlier transient of the run (resets included), while XSPICE starts every transient at
-* 0. So the fuses read 0 and the TC fuses 100000 (TC = 0) for the first 0.5 us: every logic output
-* starts at 0 and then moves.
 vmode1 amode1 0 dc 0
 vmode0 amode0 0 dc 0
 vvotes1 avotes1 0 dc 0
 vvotes0 avotes0 0 dc 0
-votc5 aotc5 0 dc 0 pwl(0 1 0.5u 1 0.6u 0)
+votc5 aotc5 0 dc 0
 votc4 aotc4 0 dc 0
 votc3 aotc3 0 dc 0
 votc2 aotc2 0 dc 0

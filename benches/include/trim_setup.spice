@@ -18,27 +18,23 @@ xdut vdd 0 vref vtst trim5 trim4 trim3 trim2 trim1 trim0 tc5 tc4 tc3 tc2 tc1 tc0
 vclk aclk 0 pulse(0 1 10u 100n 100n 9.9u 20u)
 vrst arst 0 pwl(0 0 40u 0 40.1u 1)
 vstart astart 0 pwl(0 0 60u 0 60.1u {start_on})
-votp5 aotp5 0 dc {otp5} pwl(0 0 0.5u 0 0.6u {otp5})
-votp4 aotp4 0 dc {otp4} pwl(0 0 0.5u 0 0.6u {otp4})
-votp3 aotp3 0 dc {otp3} pwl(0 0 0.5u 0 0.6u {otp3})
-votp2 aotp2 0 dc {otp2} pwl(0 0 0.5u 0 0.6u {otp2})
-votp1 aotp1 0 dc {otp1} pwl(0 0 0.5u 0 0.6u {otp1})
-votp0 aotp0 0 dc {otp0} pwl(0 0 0.5u 0 0.6u {otp0})
+votp5 aotp5 0 dc {otp5}
+votp4 aotp4 0 dc {otp4}
+votp3 aotp3 0 dc {otp3}
+votp2 aotp2 0 dc {otp2}
+votp1 aotp1 0 dc {otp1}
+votp0 aotp0 0 dc {otp0}
 * magnitude search, one strobe a decision, blank TC fuses, until a deck alters them
-* A d_cosim library reports an output only when it differs from the last value it reported, in
-* this or an earlier transient of the run (resets included), while XSPICE starts every transient at
-* 0. So the fuses read 0 and the TC fuses 100000 (TC = 0) for the first 0.5 us: every logic output
-* starts at 0 and then moves.
 vmode1 amode1 0 dc 0
 vmode0 amode0 0 dc 0
 vvotes1 avotes1 0 dc 0
 vvotes0 avotes0 0 dc 0
-votc5 aotc5 0 dc 0 pwl(0 1 0.5u 1 0.6u 0)
-votc4 aotc4 0 dc 0 pwl(0 0 1 0)
-votc3 aotc3 0 dc 0 pwl(0 0 1 0)
-votc2 aotc2 0 dc 0 pwl(0 0 1 0)
-votc1 aotc1 0 dc 0 pwl(0 0 1 0)
-votc0 aotc0 0 dc 0 pwl(0 0 1 0)
+votc5 aotc5 0 dc 0
+votc4 aotc4 0 dc 0
+votc3 aotc3 0 dc 0
+votc2 aotc2 0 dc 0
+votc1 aotc1 0 dc 0
+votc0 aotc0 0 dc 0
 
 * ---- the tester: VTST forced at vtlevel, or (vtsel = 1) by its search of VTST
 * The tester's search is pt_search (N = 10, 0.592 to 0.608 V, 15.6 uV a step) on the chip's clock,
