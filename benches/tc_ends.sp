@@ -8,7 +8,7 @@ Peltrim tc_ends: trimmed TC with the code fused at 0, 31 and 63 (R3, R8)
 * Run by `make tc-ends` at ff_hot and at ff, 1.62 V (ff_hot with --at vdd=1.62), and at tt;
 * results recorded in the project's review runs; no row of the limits file uses it.
 .param otp5=0 otp4=0 otp3=0 otp2=0 otp1=0 otp0=0
-.param start_on=0 t_sw=12u vtst=0.6008
+.param start_on=0 t_sw=12u vtst=0.6008 ns=0
 .include $ROOT/benches/include/trim_setup.spice
 .control
 set num_threads=1

@@ -7,7 +7,7 @@ Peltrim trim_r1: the trim search with VTST moved so that it must end below code 
 *   code_low, code_high   the codes found (the goals: code_low <= 15, code_high >= 49)
 *   err_low_mv, err_high_mv   VREF at the found code minus VTST, in mV (within 1 LSB, ~1.5 mV, below 0)
 .param otp5=0 otp4=0 otp3=0 otp2=0 otp1=0 otp0=0
-.param start_on=1 t_sw=400u vtst=0.5650
+.param start_on=1 t_sw=400u vtst=0.5650 ns=0
 .include $ROOT/benches/include/trim_setup.spice
 .control
 set num_threads=1

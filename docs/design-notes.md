@@ -485,10 +485,11 @@ are signoff sim runs at tt on this machine, old and new side by side.
     code-63 run settled 0.39% (ss_cold) and 0.66% (ff_hot) away from its operating point, since
     the TC pins sat at 0, not 32. Cause: the Verilator shim reports an output only when it differs
     from the value it last reported, kept in static storage for the whole ngspice run (resets
-    included), while XSPICE starts every transient with the outputs at 0. Fix: every deck with
-    the logic starts each transient with the fuses reading 0 and the TC fuses 100000, so every
-    output starts at 0, and sets the fuses at 0.5 us; the start-up runs then settle within
-    0.0003% at both codes.
+    included), while XSPICE starts every transient with the outputs at 0. Fix: the logic's
+    inputs (benches/include/logic_io.spice, which every deck with the logic includes) read the
+    fuses as 0 and the TC fuses as 100000 for the first 0.5 us of each transient, so every output
+    starts at 0; the start-up runs then settle within 0.0003% at both codes. (A first fix did the
+    same with each deck's fuse sources, written out in three places.)
 77. **The logic's die was too small for the new modes.** Over 200 cells (Yosys on the typical
     library) would have filled the 60 um die to ~90%. Fix: an 80 um die, routed at 64% with every
     flow row met.
@@ -517,3 +518,8 @@ are signoff sim runs at tt on this machine, old and new side by side.
     at +1.79% and the untrimmed pair -20.4 / +20.9%, set by an amplifier offset of -8 / +8 mV that
     the legs now make worth 2.4% a mV. Fix: the sets copied from the model bench's own and the
     untrimmed pair set by R_base's error (-8.00 / +8.00%).
+84. **The trim_r1 and tc_ends decks stopped at parsing** ("Undefined parameter [ns]") from the
+    fourth stage on, when the shared trim set-up gained nodesets scaled by ns and only the trim
+    deck set it; `make r1`, `make tc-ends` and the crossings' tc_ends runs had no result. Fix: both
+    decks set ns = 0 (their transients run from 0 V with uic); rerun at tt, r1 finds codes 8 and
+    56 and tc_ends gives 10.8 / 8.0 / 10.7 ppm/C at codes 0 / 31 / 63 (review runs).
