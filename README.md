@@ -128,8 +128,9 @@ commit e99bce4's circuit, 10^5 parts a corner, the .noise estimate frozen into t
 within 15 ppm/C after both insertions 98.2 / 98.8 / 87.2% of parts at tt / ss_cold / ff_hot
 (single trim 55.2 / 56.8 / 34.0%), within 10 ppm/C 62.1 / 70.8 / 2.2%, within 0.75% over -40 to
 125 C 99.97 / 99.97 / 99.93% (single trim 99.46 / 99.54 / 98.79%), 100.000% within 1.5% at 27 C,
-7 to 21 parts in 10^5 at a TC end code. `make mc-long` and `make crossings` were last run on the
-fourth and third stages' circuits; their records carry their dates.
+7 to 21 parts in 10^5 at a TC end code. `make crossings` ran on the fifth-stage circuit (2026-12-26,
+commit 5e540dc): every row met at the seven crossings, TC after both insertions 7.1 to 13.0 ppm/C.
+`make mc-long` was last run on the fourth stage's circuit; its record carries its date.
 
 CI (`bash .ci/run` on a fresh clone, empty HOME, 2026-12-26, commit e99bce4): pytest 135 passed;
 signoff/peltrim.toml SIGNOFF PASS: 36 of 36 rows met and the four faults caught

@@ -18,29 +18,31 @@ circuit's CI figures are from the fresh-clone run of 2026-12-25.
 Each block's shortest bench once at seven crossings (review/crossings.toml, which includes the
 sign-off configuration and adds the corners; `make crossings`: `signoff sim review/crossings.toml
 trim_dev cmp_dev`, then `startup start_dc loop psrr tc_ends offset trim`, `--corner ... --samples
-0`), run 19:09 to 19:23 on 2026-12-25 on the final circuit (the core's mirror of four W=16 L=8
-units a branch, design notes 49) with the comparator extracted, the other blocks schematic, no
-mismatch. An earlier run on the mirror of two W=16 L=4 units (16:14 to 16:26) met the same rows with
-figures within a few tenths of these. Corners: ss_cold_hv ss, 1.98 V, -40 C, R and C high;
+0`), run 13:41 to 13:50 on 2026-12-26 on the fifth-stage circuit (commit 5e540dc: degenerated
+mirror, curvature correction, the TC ladder on R3a, both insertions in the trim bench) with the
+comparator extracted, the other blocks schematic, no mismatch, REVIEW_J=5. The run of 2026-12-25 on
+the circuit before curvature correction (mirror of four W=16 L=8 units a branch) met its rows.
+Corners: ss_cold_hv ss, 1.98 V, -40 C, R and C high;
 ff_hot_lv ff, 1.62 V, 125 C, low; ff_cold_lv ff, 1.62 V, -40 C, R and C low (the start-up's worst,
 R6); ss_rlow_cold and ss_rlow_hot ss, 1.62 V, R and C low, at -40 and 125 C; ff_rhigh_cold and
 ff_rhigh_hot ff, 1.98 V, R and C high, at -40 and 125 C. Slow process at the low supply (least
 headroom), fast at the high supply (most leakage), except where the crossing names the other end.
-The trim bench trims at 27 C at every corner (its rows' at) and reads VREF at the corner's supply;
-it sweeps -40 to 125 C for TC, so the cold and hot crossings of one process and resistor corner
-give the same trim figures.
+The trim bench trims at 27 C at every corner (its rows' at), inserts again at 100 C and reads VREF
+at the corner's supply; it sweeps -40 to 125 C for TC, and tc_ends sweeps its own temperatures, so
+the cold and hot crossings of one process and resistor corner give the same trim and tc_ends
+figures.
 
 | bench | result at the seven crossings | status |
 |---|---|---|
-| trim (main_corners <= 1.5%) | code 33 everywhere; error 0.102 to 0.109% (worst ff_rhigh); untrimmed -0.27% (ss) to -0.49% (ff); TC 23.0 to 26.9 ppm/C | met |
-| psrr (>= 50 dB) | 68.9 (ss_cold_hv) to 72.4 dB | met |
-| startup (<= 1%), codes 0 and 63 | worst 0.0021% (ss_rlow_hot); the pull-down's gate <= 18 mV in the final state | met |
-| start_dc (DC from a zero start) | running at all seven: VREF 0.595 to 0.597 V, VB - QE 42.2 mV at -40 C and 72.3 mV at 125 C; at ff_cold_lv (R6) 42.2 mV with the pull-down's gate at 0.7 mV | met |
-| loop (PM >= 45 deg, GM >= 10 dB) | PM 55.0 deg worst (ff_hot_lv, comparator on; 57.0 off) to 74.9; GM 13.9 dB worst (ff_rhigh_cold) to 25.9 | met |
-| tc_ends (codes 0 / 31 / 63) | worst 29.7 ppm/C at code 63 (ff_rhigh); 25.4 / 23.4 / 26.3 (ss_cold_hv), 25.9 / 25.2 / 28.2 (ff_*_lv), 26.1 / 23.2 / 24.8 (ss_rlow) | recorded |
+| trim (main_corners <= 1.5%, tc2_nominal <= 15 ppm/C) | code 31 (ss) or 32 (ff); error 0.014 to 0.059% (worst ss_rlow); untrimmed -0.14% (ff_*_lv) to +0.10% (ss_cold_hv); single-trim TC 7.2 to 15.8 ppm/C; TC code 31 to 35, TC after both insertions 7.1 to 13.0 ppm/C (worst ff_rhigh), shift at 27 C at most 0.0002%, accuracy over temperature at most 0.20%; CMP_EN low after every done | met |
+| psrr (>= 50 dB) | 68.1 (ff_rhigh_hot) to 80.1 dB | met |
+| startup (<= 1%), codes 0 and 63 | worst 0.0011% (ff_rhigh_hot); the pull-down's gate <= 25 mV in the final state | met |
+| start_dc (DC from a zero start) | running at all seven: VREF 0.5986 to 0.6007 V, VB - QE 42.2 to 42.3 mV at -40 C and 72.1 to 72.3 mV at 125 C; at ff_cold_lv (R6) 42.2 mV with the pull-down's gate at 0.75 mV | met |
+| loop (PM >= 45 deg, GM >= 10 dB) | PM 76.4 deg worst (ff_hot_lv) to 84.0; GM 29.0 dB worst (ff_rhigh_cold) to 37.9; unity gain 35 (ff_rhigh_hot) to 98 kHz | met |
+| tc_ends (codes 0 / 31 / 63, TC fuses blank) | worst 18.5 ppm/C at code 63 (ff_rhigh); 10.6 / 7.2 / 9.8 (ss_cold_hv), 11.3 / 14.2 / 16.9 (ff_*_lv), 12.2 / 8.2 / 8.6 (ss_rlow), 12.7 / 15.7 / 18.5 (ff_rhigh) | recorded |
 | offset (extracted comparator, biased by the core) | code 511 or 512 (-0.03 / +0.03 mV) at all seven: the comparator decides at every crossing on the core's bias | met |
-| trim_dev (stand-in current source) | at ff_rhigh_hot, where its current is within 2% of the core's (3.41 / 3.35 uA), the switch-leakage error at 125 C is -0.27 mV at code 0 and -0.30 mV at code 63: at the R8 budget (0.3 mV), above ff_hot's -0.21 / -0.23 mV, because the same junction leakage flows into a ~30% higher string resistance; its TC effect is small (tc_ends 29.7 ppm/C there). Elsewhere the stand-in is 13 to 60% off the core's current and its figures are the stand-in's (at ff_hot_lv its cascode leaves saturation and the run fails: measures t_up and t_m32 out of interval) | recorded; at budget |
-| cmp_dev (stand-in bias, valid at the three corners only) | where the stand-in is within ~2% of the core (ss_rlow_cold, ff_rhigh_hot): gain 11.7 / 10.2, all decisions right, delay 12.7 / 4.4 ns at 1 mV, kickback 0.013 / 0.023 mV, EN-low current 0.08 / 9.4 nA. At ff_hot_lv the stand-in's 41% excess current (6.30 against 4.47 uA) puts the preamplifier's outputs at 0.95 V and two of four decisions go wrong: the stand-in's failure, not the comparator's (the core-biased offset bench decides there). Slowest decision 57 ns at ss_cold_hv (stand-in 23% low), inside 200 ns | recorded |
+| trim_dev (stand-in current source) | at ff_rhigh_hot, where its current is within 2% of the core's (3.41 / 3.37 uA), the switch-leakage error at 125 C is -0.27 mV at code 0 and -0.30 mV at code 63: at the R8 budget (0.3 mV), above ff_hot's -0.21 / -0.23 mV, because the same junction leakage flows into a ~30% higher string resistance. Elsewhere the stand-in is off the core's current and its figures are the stand-in's (at ff_hot_lv its cascode leaves saturation and the run fails: measures t_up and t_m32 found nothing) | recorded; at budget |
+| cmp_dev (stand-in bias, valid at the three corners only) | where the stand-in is within ~2% of the core (ss_rlow_cold, ff_rhigh_hot): gain 12.2 / 10.2, all decisions right, delay 9.9 / 4.3 ns at 1 mV, kickback 0.014 / 0.023 mV, EN-low current 0.08 / 9.4 nA. At ff_hot_lv the stand-in's 42% excess current (6.39 against 4.49 uA) puts the preamplifier's outputs at 0.98 V and two of four decisions go wrong: the stand-in's failure, not the comparator's (the core-biased offset bench decides there). Slowest decision 48 ns at ss_cold_hv, inside 200 ns | recorded |
 
 No product block stopped working or missed a row at the crossings, so none became a row of
 signoff/peltrim.toml. `make crossings` gates on the product benches and runs the dev benches
@@ -226,7 +228,9 @@ figures at each corner's own supply and temperature come from the offset bench (
 benches/trim_r1.sp at tt, first cut: with VTST at VREF(8.5) and VREF(56.5) of the nominal design
 the search found codes 10 and 58, with VREF at the code 0.38 and 0.73 mV below VTST. Each is the
 largest code with VREF <= VTST, within one LSB. The untrimmed VREF sits 0.47% low, hence 10 and 58
-rather than 8 and 56.
+rather than 8 and 56. Rerun on the fifth-stage circuit (commit 5e540dc, the deck's ns = 0 of
+design notes 84; `make r1`, 2026-12-26): codes 8 and 56, VREF at the code 0.98 and 1.01 mV below
+VTST, the untrimmed VREF now close enough to the design's centre that each search ends at k.
 
 tests/test_trim_ctrl.py checks six strobes, each rising at a falling clock edge and falling at the
 next rising edge, and finds codes 0, 1, 15, 31, 32, 48, 62 and 63 exactly against a behavioural
@@ -246,11 +250,16 @@ missing comparator input and a garbled setting each fail with an error.
 The string alone (hand run at tt) gives R_tap a TC of +500.8 / +495.0 / +489.9 ppm/K at codes 0 /
 31 / 63. The whole circuit (benches/tc_ends.sp), TC at codes 0 / 31 / 63:
 
-| corner | first cut | final circuit |
-|---|---|---|
-| tt | 22.9 / 25.0 / 28.4 ppm/C | 25.5 / 23.4 / 26.4 ppm/C |
-| ff_hot | 23.6 / 25.9 / 29.4 ppm/C | 26.1 / 24.9 / 27.9 ppm/C |
-| ff, 1.62 V, 125 C | 24.0 / not recorded / 29.3 ppm/C | 25.9 / 25.2 / 28.2 ppm/C |
+| corner | first cut | before curvature correction | fifth stage, TC code 32 |
+|---|---|---|---|
+| tt | 22.9 / 25.0 / 28.4 ppm/C | 25.5 / 23.4 / 26.4 ppm/C | 10.8 / 8.0 / 10.7 ppm/C |
+| ff_hot | 23.6 / 25.9 / 29.4 ppm/C | 26.1 / 24.9 / 27.9 ppm/C | 10.7 / 13.5 / 16.3 ppm/C |
+| ff, 1.62 V, 125 C | 24.0 / not recorded / 29.3 ppm/C | 25.9 / 25.2 / 28.2 ppm/C | 11.3 / 14.2 / 16.9 ppm/C |
+
+The fifth-stage column is `make tc-ends` on commit 5e540dc (2026-12-26), the TC fuses blank (code
+32), so it is the single trim's box TC at each magnitude code; between the fourth stage and this
+run the deck stopped at parsing (design notes 84). VREF at 125 C is 0.5515 / 0.6466 V at codes 0 /
+63 at tt and 0.5505 / 0.6453 V at ff_hot.
 
 ### Switch leakage (R8)
 
