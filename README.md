@@ -151,7 +151,10 @@ the offset bench 10.9 s against 69.0 s a run (0.16), the trim bench with the sec
 second fresh clone of e99bce4) `.ci/run` took 2,173 s wall (36 minutes) and 4,159 s user and 66 s
 system CPU time, SIGNOFF PASS on both configurations. Repeated on 8 cores on a fresh clone of commit 22ac9d7
 (documents and one unused measure of the trim deck changed since e99bce4): the same table of
-figures, `.ci/run` 750 s wall, 4,768 s user and 77 s system CPU time.
+figures, `.ci/run` 750 s wall, 4,768 s user and 77 s system CPU time. On commit eaf21e4 (the logic
+outputs' zero start moved into the shared logic set-up, the tc_ends and trim_r1 decks mended,
+review runs; 2026-12-26, fresh clone, empty HOME, 8 cores): the figures read against those above
+and in signoff/pending were equal; `.ci/run` 629 s wall, 4,112 s user and 77 s system CPU time.
 
 The loads: VREF drives 5 pF of MOS gates whose channel is on ground (benches/include/vref_load.spice);
 VTST reaches the comparator through a tester-pin model (benches/include/tester_pin.spice), which

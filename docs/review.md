@@ -424,3 +424,4 @@ bits in 262 samples.
 | fourth stage, the same on commit 34c138d (documents only since 5f0b140; 2026-12-26) | pytest 7.6 s, signoff/peltrim.toml's spec check 1342 s and faults 158 s, signoff/pt_cmp.toml about 16 s; `make test` 1564 s on 8 cores of another machine, inside the 30 minutes; every figure as on 5f0b140 |
 | fifth stage, `bash .ci/run` on a fresh clone with an empty HOME (2026-12-26, commit e99bce4) | pytest 17.7 s, signoff/peltrim.toml's spec check 631 s and faults 50 s; `.ci/run` 752 s wall on 8 cores, 4,796 s user and 81 s system CPU; on two cores (`taskset -c 0,1`) 2,173 s wall, spec check 2,034 s, faults 77 s; per-bench cost against the fourth stage 0.42 (offset bench 0.16), design notes 62 to 69 |
 | fifth stage, the same on commit 22ac9d7 (documents and one unused measure since e99bce4; 2026-12-26) | pytest 15.8 s, signoff/peltrim.toml's spec check 618 s and faults 70 s; `.ci/run` 750 s wall on 8 cores, 4,768 s user and 77 s system CPU; every figure as on e99bce4 |
+| fifth stage, the same on commit eaf21e4 (logic outputs' zero start in the shared logic set-up, two review decks mended, documents; 2026-12-26) | pytest 9.6 s, signoff/peltrim.toml's spec check 546 s and faults 35 s; `.ci/run` 629 s wall on 8 cores, 4,112 s user and 77 s system CPU; the figures read against README's and signoff/pending's were equal |
