@@ -229,7 +229,7 @@ let t2b = s2 gt 0.5*v(vdd)[0]
 let t1 = s1 gt 0.5*v(vdd)[0]
 let t0 = s0 gt 0.5*v(vdd)[0]
 let tc_code = 32*t5 + 16*t4 + 8*t3 + 4*t2b + 2*t1 + t0
-let tc_code_margin = 0.5*(tc_code + 63 - tc_code - abs(2*tc_code - 63))
+let tc_code_margin = 0.5*(63 - abs(2*tc_code - 63))
 echo "tc_code = $&tc_code"
 echo "tc_code_margin = $&tc_code_margin"
 let cmp_en_left = ($en1 gt 0.8) + ($en2 gt 0.8) + (en3 gt 0.8)

@@ -21,7 +21,6 @@ its own corner and temperature.
 """
 
 import argparse
-import sys
 
 from generated_block import write_block
 
