@@ -131,7 +131,7 @@ def model_cell(name, mdl, yld):
     if name == "ratio_err":
         return " / ".join(f"{mdl[c]['ratio_err_ppm']:.1f}" for c in CORNERS) + " (tt / ss_cold / ff_hot)"
     if name == "output_noise":
-        return " / ".join(f"{mdl[c]['noise_uvrms']:.0f}" for c in CORNERS) + " (its .noise input)"
+        return " / ".join(f"{mdl[c]['noise_uvrms']:.0f}" for c in CORNERS) + " (its .noise input, at 27 C)"
     return ""
 
 

@@ -136,7 +136,7 @@ bears on them.
 | model_agreement: the Python model, at the trim code that the transistors found at 27 C, against their trimmed VREF at the corner's supply and temperature | at most 0.5 | % | 0.0051 (ff_hot) | 0.0051 (ff_hot) | 0.001 / 0.000 / 0.005 (tt / ss_cold / ff_hot) | met on the schematic |
 | loop_phase_margin: phase margin of the core's loop, broken at the error amplifier's output, comparator off and on | at least 45 | deg | 76.564 (ff_hot) | 76.551 (ff_hot) |  | met on the schematic |
 | loop_gain_margin: gain margin of the core's loop, comparator off and on | at least 10 | dB | 28.927 (ss_cold) | 28.954 (ss_cold) |  | met on the schematic |
-| output_noise: output noise 10 Hz to 100 kHz, an estimate from .noise | no limit | uVrms | 330.74 (tt) | 330.64 (tt) | 331 / 325 / 331 (its .noise input) | measured on the schematic (stretch) |
+| output_noise: output noise 10 Hz to 100 kHz, an estimate from .noise | no limit | uVrms | 330.74 (tt) | 330.64 (tt) | 331 / 325 / 331 (its .noise input, at 27 C) | measured on the schematic (stretch) |
 | logic_bench: failures of the trim logic's self-checking bench against the model | at most 0 |  | 0 (tt) | 0 (tt) |  | met |
 | logic_reset: outputs unknown after reset, in Icarus | at most 0 |  | 0 (tt) | 0 (tt) |  | met |
 | flow_violations: detailed-routing violations after the stock OpenROAD flow | at most 0 |  | 0 (tt) | 0 (tt) |  | met |
@@ -255,4 +255,8 @@ Made by docs/plots.py (`make plots`) from the runs named under each.
   to 63 with 1 mV at the amplifier's input.
 - The curvature legs raise the amplifier's offset and noise at the output: the untrimmed spread is
   1.9% sigma (the trim's range covers about 4 sigma) and the .noise estimate is 331 uVrms.
+- Skewed process corners are outside the specification's corners. At the fs corner near 125 C
+  the start-up circuit does not release the core, and VREF sits far above 0.600 V. The start-up
+  detector's output rises only to the tail of its PMOS pair, which sits low when that pair is fast,
+  and the slow NMOS inverter after it then stays below its threshold, so the pull-down stays on.
 - What is not met stands in signoff/pending, which CI prints.
