@@ -155,6 +155,11 @@ figures, `.ci/run` 750 s wall, 4,768 s user and 77 s system CPU time. On commit 
 outputs' zero start moved into the shared logic set-up, the tc_ends and trim_r1 decks mended,
 review runs; 2026-12-26, fresh clone, empty HOME, 8 cores): the figures read against those above
 and in signoff/pending were equal; `.ci/run` 629 s wall, 4,112 s user and 77 s system CPU time.
+On commit 9873e0b (documents only since eaf21e4, besides one equal expression in the trim deck
+and one unused import; 2026-12-27, fresh clone, empty HOME, 8 cores of a 2.0 GHz Xeon): SIGNOFF PASS on
+both configurations; `.ci/run` 1,719 s wall, 11,828 s user and 107 s system CPU time, 2.9 times
+eaf21e4's CPU time. An earlier run of the same commit on the same machine gave the same spec table
+and signoff/pending.
 
 The loads: VREF drives 5 pF of MOS gates whose channel is on ground (benches/include/vref_load.spice);
 VTST reaches the comparator through a tester-pin model (benches/include/tester_pin.spice), which
